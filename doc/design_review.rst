@@ -1,0 +1,254 @@
+=============
+Design review
+=============
+
+This table holds every finding raised against the plan of the octopus pixel,
+tile and AER edge, with the fix taken into the plan and the part, bench or
+sign-off run that covers it. The first delivery contains the skeleton, the
+layout primitives, the comparator ``octopus_comparator`` and the bias master
+``octopus_bias``, with the ``offset`` and ``gain`` benches, the own guard-ring
+check and the faults ``narrow_input_device`` and ``guard_ring_removed``. A
+finding against a part that is not built yet names the test that will cover
+it, and its entry is updated when the part lands.
+
+
+1 Findings of the first review
+==============================
+
+The first design review, findings 1 to 11, is summarised in the table below.
+Severity is given as in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 8 26 26
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Global reset turns the reset switch off
+     - The reset PMOS was driven from an OR of spike and ``grst``, so holding
+       ``grst`` high turned the switch off and let 100 pA discharge ``pd``
+       past ``vbot`` in about 186 us, and ``grst`` never reached the event
+       node.
+     - serious
+     - The active-high spike and ``grst`` drive the reset PMOS gate through
+       one NOR, and ``grst`` clears the event through its own NMOS.
+     - Not built yet (pixel). Will be covered by the pixel case that holds
+       ``grst`` high with 1 nA injected and requires ``pd`` within 10 mV of
+       ``vdd``.
+   * - 2
+     - Greedy hand-over resets the next line while ``bus_ack`` is high
+     - In a full-row burst the leaf arbiter handed the grant to column 1
+       about 1 ns after pixel (0,0) cleared, so ``rst_col[1]`` rose while
+       ``rst_row[0]`` was still high and cleared pixel (0,1) unread.
+     - serious
+     - A sender latches a grant only while ``bus_ack`` is low, holds it until
+       its line is idle and ``bus_ack`` is low, and resets its line from a
+       C-element of its grant and a ``bus_ack`` that rose after it.
+     - Not built yet (AER edge and tile). Will be covered by the handshake
+       and edge pattern benches with a receiver that answers at once and one
+       that lowers ``bus_ack`` 20 ns late (rows ``handshake``,
+       ``handshake_corners`` and ``edge_pattern``).
+   * - 3
+     - Narrow-device fault escapes the offset rows
+     - Halving one input device shifts the mean offset by about 22 mV at
+       27 °C but raises sigma only from about 3.7 mV to 4.3 mV, so the sigma
+       row never fails and the band row fails only while 3 sigma stays above
+       about 8 mV.
+     - serious
+     - A binding row ``offset_systematic`` holds the offset without mismatch
+       within ±10 mV at every corner, and the fault names that row.
+     - Row ``offset_systematic`` at every corner on the extracted netlist,
+       and the fault ``narrow_input_device`` in ``signoff run``.
+       run: signoff run signoff/octopus.toml, fault narrow_input_device
+   * - 4
+     - Tile bench exercises 3 of the 15 arbiters of the 16-row edge
+     - With the tile on rows 0 to 3 of ``aer_edge16``, only three arbiters
+       ever saw two requests, and the top two levels and the root were never
+       contended.
+     - moderate
+     - The tile is read through ``aer_edge4`` on both sides, and
+       ``aer_edge16`` gets its own row ``edge_pattern`` with 16 bench
+       requesters contending at every level.
+     - Not built yet (AER edge and tile). Will be covered by row
+       ``edge_pattern``, with contention at every level of ``aer_edge16``,
+       and by the handshake bench reading the tile through ``aer_edge4`` on
+       both sides.
+   * - 5
+     - Verilog comparison has no transistor-level log at unit-test time
+     - ``make test`` ran the unit tests before ``signoff run``, so the
+       comparison with the handshake address log found no log in a fresh
+       checkout.
+     - moderate
+     - The unit test compares the Icarus sequence with the expected one, and
+       a make step after sign-off compares it with the handshake log and
+       fails when the log is missing.
+     - Not built yet (Verilog models). Will be covered by the Icarus unit
+       test against the expected sequence of the write pattern and by the
+       make step after ``signoff run`` that compares with the handshake log
+       at tt.
+   * - 6
+     - Spike outlasts a read, so the event is set again
+     - The comparator needs about 50 ns to recover while a fast read clears
+       the pixel about 10 ns after the spike, so the set that is still active
+       either stores the event again or leaves the node near mid-rail.
+     - serious
+     - The event is set on the leading edge of the spike and re-arms only
+       after the spike has ended, so a clear always wins.
+     - Not built yet (pixel). Will be covered by the write pattern cases with
+       a zero-delay receiver at ff_hot and a ``win`` edge 1 ns into a spike
+       (rows ``handshake`` and ``handshake_corners``).
+   * - 7
+     - Latch fault stops ngspice or leaves a working arbiter
+     - The cut latch input has no DC path in the sky130 models, so the
+       operating point is singular, and with a shunt the cell becomes a
+       fixed-priority arbiter that the planned pattern passes.
+     - serious
+     - Every simulation sets ``rshunt = 1e15``, and the patterns add at every
+       level a request that arrives while the other input is acknowledged,
+       in both orders.
+     - The option ``rshunt = 1e15`` is set for every simulation in the
+       sign-off configuration. The pattern cases need the arbiter, which is
+       not built yet (pending).
+   * - 8
+     - Handshake runtime exceeds the CI budget
+     - The planned handshake netlist of about 1,650 devices needs 20 s to
+       200 s per run, up to 24,000 core-seconds for the row and the fault,
+       against 60 minutes of CI on 2 cores.
+     - serious
+     - The tile bench uses ``aer_edge4`` on both sides and fast-firing pixels,
+       the latch fault runs the three-run corner row, and the budget is kept
+       as measured seconds times runs with 30 % spare and a ``minutes`` limit
+       on every bench.
+     - The CI budget table holds measured seconds per run for the benches
+       built so far (``offset`` and ``gain``). The handshake bench is not
+       built yet.
+   * - 9
+     - Event node has no rest state
+     - After power-up or a clear the dynamic event node drifts to the rail of
+       the larger leakage, so at ff_hot every pixel could request at reset
+       release with addresses that no spike made.
+     - serious
+     - ``grst`` clears the node and its clear side outleaks its set side (or
+       a weak keeper holds it) at ff_hot, while the pattern starts with
+       ``grst`` high, sets no ``.ic`` and fails on any address before the
+       first spike.
+     - Not built yet (pixel). Will be covered by the write pattern, which
+       starts with ``grst`` high, puts no ``.ic`` on the event nodes and fails
+       on any address before the first spike (rows ``handshake`` and
+       ``handshake_corners``).
+   * - 10
+     - Request-to-acknowledge path at ss_cold has no margin
+     - Scaled thesis timing with the request taken through each latch and
+       filter gave about 8 ns at ss_cold, and the bench left out the 80 fF
+       load of the acknowledge line.
+     - serious
+     - The request climbs through one OR gate per level, the filter sits on
+       the grant path only, the acknowledge driver is sized for the array
+       line, and the bench loads all three lines from the extracted row.
+     - Not built yet (AER edge). Will be covered by the 4.7 ns stage budget
+       checked on the schematic before layout, and by row ``req_ack`` with
+       request, acknowledge and reset lines loaded from the extracted row at
+       every corner.
+   * - 11
+     - Integration capacitance three times the plan
+     - The input device in strong inversion and the photodiode junction bring
+       C_int to about 90 fF instead of 30 fF, so rates and bench times
+       derived from 30 fF were off by a factor of three.
+     - moderate
+     - C_int is budgeted part by part with the photodiode area fixed first,
+       and the spike bench stops at its third spike instead of at a derived
+       time.
+     - Not built yet (pixel). Will be covered by the spike bench stopping at
+       its third spike (rows ``spike_spread`` and ``linearity``), with C_int
+       filled in from the pixel layout and the dark rate reported at each
+       corner.
+
+
+2 Cases of the second review
+============================
+
+The five cases of the second review were found by reading the plan and the
+specification. No simulation of them has been run, because the parts they
+concern do not exist yet. Each case is listed in the table below with the
+design rule it adds to the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 32 18
+
+   * - No.
+     - Title
+     - Case
+     - Rule
+     - Status
+   * - 1
+     - Stale grant latched during a tree hand-over
+     - When row 0 is released and the root turns to row 8, the old grant
+       still reaches the leaf of rows 0 and 1 for about 1.6 ns, so a new
+       request from row 1 is granted and latched beside row 8. Both
+       acknowledges stay high, the encoder gives 9 and one reset clears
+       pixels in both rows (the plan, section 6.1).
+     - After the upward request of an arbiter falls, it is held low and the
+       child grants are blocked until the parent's grant has fallen. A sender
+       requests again only after its grant is low. The edge pattern bench
+       contains this case with swept timing.
+     - not built yet; rule recorded here and in the reason of pending row
+       ``octopus:spec:edge_pattern*``
+   * - 2
+     - Late event read with the next row's address
+     - A pixel of row 0 stores an event just as its row is released and pulls
+       its column low while ``ack_row[0]`` is still high for about 1 ns.
+       The column sender latches while row 1 is granted, so the receiver
+       reads (1,2) for an event of pixel (0,2) (the plan, section 6.2, steps
+       3, 4 and 9).
+     - The row edge has a column-busy input and acknowledges a new row only
+       when every column line and grant is idle. On release ``row_req``
+       falls before ``ack_row``. The handshake bench sweeps the arrival of an
+       event against the row release.
+     - not built yet; rule recorded here and in the reason of pending row
+       ``octopus:spec:handshake*``
+   * - 3
+     - Mismatch separates the spikes of the contention cases
+     - A 10 mV offset sigma moves a spike by about 16 ns at 0.6 V/us, so the
+       intended contention rarely happens in the 60-sample row and a ``win``
+       edge at a fixed time misses its spike. ``pattern_ok`` checks only
+       addresses and acknowledges, so a run without contention still passes
+       (the plan, sections 3 and 7).
+     - The ``win`` edge and the contention cases are timed from observed
+       spikes and acknowledges, and the receiver stalls until the wanted
+       requests are present. ``pattern_ok`` is 0 when the log lacks any
+       listed case.
+     - not built yet; rule recorded here and in the reason of pending row
+       ``octopus:spec:handshake*``
+   * - 4
+     - Leakage sets the event node without a bench seeing it
+     - An event node set by a PMOS and cleared by an NMOS, sized for ff_hot,
+       can drift to an event at sf and 85 °C. A net 10 pA on 10 fF moves it
+       0.8 V in 0.8 ms, about 1 kHz of false events, which neither the
+       100 us dark bench nor the write pattern lasts long enough to see (the
+       plan, sections 2, 4.3 and 7).
+     - The rest state of the event node must hold at every process crossing
+       at 85 °C. An own pixel check (dark, ``win`` high, ``grst`` low)
+       requires the DC solution of the event node to be no event from both
+       starting states.
+     - not built yet; rule recorded here and in the reason of pending row
+       ``octopus:spec:dark_current*``
+   * - 5
+     - Request vanishes before ``bus_ack``
+     - With ``row_req`` and ``col_req`` high and the receiver not yet
+       answering, ``grst`` or event aging idles both lines while ``bus_ack``
+       is low. Releasing then changes the addresses under the receiver, and
+       waiting for a ``bus_ack`` pulse that never comes locks out every other
+       pixel, with no reset port on the edges to recover (the plan, sections
+       4.3, 6.1 and 6.2, steps 5 to 8).
+     - Once ``col_req`` is high, both requests are held until ``bus_ack``
+       rises, and both grants and addresses until it falls, whatever the
+       lines do. The edges get a power-up reset, and the pattern contains a
+       ``grst`` case in the middle of a read.
+     - not built yet; rule recorded here and in the reason of pending row
+       ``octopus:spec:edge_pattern*``

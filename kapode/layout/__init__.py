@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# __init__.py : sky130 layout primitives
+# ----------------------------------------------------------------------------
+
+from kapode.layout.draw import Box, LayoutError, new_layout
+from kapode.layout.mos import Device, finger_row, matched_pair, mirror, mos
+from kapode.layout.ring import guard_ring
+from kapode.layout.via import pin, via_stack
