@@ -8,14 +8,16 @@ SIGNOFF ?= signoff
 CELLS      = octopus_comparator octopus_bias
 SCHEMATICS = $(CELLS:%=build/schematics/%.spice)
 LAYOUTS    = $(CELLS:%=build/gds/%.gds)
+LEFS       = $(CELLS:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
+MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES_octopus_comparator = sizes/comparator.toml
 SIZES_octopus_bias       = sizes/bias.toml
 
-.PHONY: all schematics layout check-guard unit signoff test clean
+.PHONY: all schematics layout lef views check-guard unit signoff test clean
 
-all: schematics layout
+all: schematics layout lef
 
 # ============================================================================
 # Views
@@ -33,6 +35,18 @@ layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml)
 	$(PYTHON) -m kapode.build build/gds $(CELLS)
+
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds kapode/views/lef.tcl
+	@mkdir -p build/lef
+	LEF_CELL=$* LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  kapode/views/lef.tcl > build/lef/$*.magic.log 2>&1 || { cat build/lef/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# committed copies of the abstract views
+views: $(LEFS)
+	mkdir -p lef && cp $(LEFS) lef/
 
 # ============================================================================
 # Checks

@@ -23,8 +23,6 @@ let mag = db(v(out))
 meas ac dc_db find mag at=1
 let target = dc_db - 3
 meas ac pole_hz when mag=target fall=1
-echo "dc_db = $&dc_db"
-echo "pole_hz = $&pole_hz"
 .endc
 
 .end

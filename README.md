@@ -1,0 +1,50 @@
+# kapode
+
+kapode is a Python library of SKY130 layout primitives and the blocks of an
+event-based imager tile built from them: the octopus pixel (integrate-and-fire
+front end, two-stage NMOS-input comparator, in-pixel AER handshake with the
+window gate), a 4x4 tile that abuts without gaps, and a greedy-arbiter AER
+edge for 16 rows. Every block uses sky130_fd_pr 1.8 V devices at a 1.62 V
+supply, is drawn by the library with `klayout.db` (gdstk is not used), has a
+SPICE schematic written apart from its layout, and is signed off on its
+extracted netlist over corners and mismatch.
+
+## 1 Commands
+
+Two commands are used from the root of a clone.
+
+| command     | what it does |
+|-------------|--------------|
+| `make`      | builds every schematic (`build/schematics/`) and layout (`build/gds/`) from source |
+| `make test` | runs the unit tests, the own guard-ring check, then `signoff run signoff/octopus.toml` whole |
+
+`.ci/run` makes a virtual environment inside the clone, installs the package
+with its test extra, calls `make test` and prints `signoff/pending`.
+
+## 2 Tools
+
+The project needs these tools on `PATH`, with the sky130A kit under
+`$PDK_ROOT`.
+
+| tool      | use |
+|-----------|-----|
+| `signoff` | the sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the faults |
+| ngspice   | benches, driven by `signoff` |
+| Magic, netgen, KLayout | DRC, extraction and LVS, driven by `signoff` |
+| Python 3.11 | generators and own checks, with klayout and numpy |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+in `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, each with
+its reason.
+
+## 3 Layout
+
+| path | content |
+|------|---------|
+| `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), own checks (`checks/`) |
+| `schematics/` | SPICE templates, one per cell, filled from `sizes/` |
+| `sizes/` | device sizes tables |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, copy of the locked limits, pending list |
+| `doc/` | design review, CI budget |
+| `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
