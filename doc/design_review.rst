@@ -63,8 +63,10 @@ Severity is given as in the review.
      - A binding row ``offset_systematic`` holds the offset without mismatch
        within ±10 mV at every corner, and the fault names that row.
      - Row ``offset_systematic`` at every corner on the extracted netlist,
-       and the fault ``narrow_input_device`` in ``signoff run``.
-       run: signoff run signoff/octopus.toml, fault narrow_input_device
+       and the fault ``narrow_input_device``. In ``signoff run
+       signoff/octopus.toml`` at commit 17c8cda the fault gave -23.8 mV to
+       -31.8 mV over the three corners and was caught, against -0.05 mV to
+       -0.08 mV without it.
    * - 4
      - Tile bench exercises 3 of the 15 arbiters of the 16-row edge
      - With the tile on rows 0 to 3 of ``aer_edge16``, only three arbiters

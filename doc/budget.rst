@@ -1,0 +1,98 @@
+==========
+CI budget
+==========
+
+CI must finish within 60 minutes on a 2-core machine, which is 7,200
+core-seconds. The budget below is kept as measured seconds per run times the
+runs of each row and fault, with 30 % spare. Each bench also carries a
+``minutes`` limit in the sign-off configuration, so a slow run fails instead
+of stalling CI.
+
+1 Seconds per run
+=================
+
+The seconds per run were measured on the extracted netlists that
+``signoff run signoff/octopus.toml`` left at commit 17c8cda. Each deck was run
+three times with ``ngspice -b run.sp`` in its run folder, on one thread, and
+the mean is given. Most of the time is spent reading the kit's models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run folder
+     - Seconds per run
+     - ``minutes`` limit
+   * - offset
+     - ``spec/offset/tt`` (typical, no mismatch)
+     - 0.54
+     - 2
+   * - offset
+     - ``spec/offset/tt_sample_7`` (typical, mismatch)
+     - 0.58
+     - 2
+   * - offset
+     - ``spec/offset/ff_hot``
+     - 0.46
+     - 2
+   * - gain
+     - ``spec/gain/tt``
+     - 0.57
+     - 2
+   * - gain
+     - ``spec/gain/ff_hot``
+     - 0.50
+     - 2
+
+2 Runs per row and fault
+========================
+
+The rows of the release run the counts below, and the core-seconds are the
+runs times the seconds per run of section 1. The offset rows
+``offset_sigma`` and ``offset_band`` share the same 60 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Runs
+     - Core-seconds
+   * - ``offset_sigma``, ``offset_band`` (60 samples at tt)
+     - 60
+     - 35
+   * - ``offset_systematic`` (three corners)
+     - 3
+     - 1.6
+   * - ``gain`` (three corners, stretch)
+     - 3
+     - 1.7
+
+The other checks were timed as wall seconds in the report of the same run
+(``build/signoff/octopus/report.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Wall seconds
+   * - ``drc`` (KLayout deck and Magic, two cells)
+     - 8.5
+   * - ``lvs`` and ``pex`` (two cells)
+     - 2.4
+   * - ``faults``: ``narrow_input_device`` (rebuild, extraction, three
+       offset runs) and ``guard_ring_removed`` (rebuild, own check)
+     - 5.1
+   * - ``spec`` (the 69 runs above, spread over the cores)
+     - 6.5
+
+3 Whole sign-off run
+====================
+
+``signoff run signoff/octopus.toml`` at commit 17c8cda took 15.2 s of wall
+time on an 8-core machine, with 55 core-seconds of user and system time. On
+2 cores this is about 30 s. A clean-clone run of ``.ci/run``, which also builds
+the virtual environment and the views and runs the unit tests, took 46 s of
+wall time on the same machine (commit 6f06b97).
+
+The handshake bench is not built yet. Its first run on an extracted netlist
+will be timed before the write pattern is extended, and added to this table.
