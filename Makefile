@@ -58,7 +58,7 @@ check-guard: $(GUARDED)
 	done; exit $$status
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
 	$(SIGNOFF) run signoff/octopus.toml

@@ -186,6 +186,36 @@ def test_uncontacted_ring_fails(tmp_path, options, fault):
     assert fault in lines[0]
 
 
+@pytest.mark.xfail(reason="listed miss: the centre line follows the narrowest side, so "
+                          "licons near the outer edge of a wider side are not counted")
+def test_wide_side_contacted_off_centre_passes(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    origin = (5000, 5000)
+    top.insert(kdb.CellInstArray(primitive(layout, "matched_pair_test").cell_index(),
+                                 kdb.Trans(kdb.Vector(*origin))))
+    ring(layout, top, origin)
+
+    # move the left side's licons out to the edge of a side widened by 1 um
+    centre_x = origin[0] - INSET
+    licon_layer = layout.layer(*LAYERS["licon"])
+    for found in list(top.shapes(licon_layer).each()):
+        if found.box.center().x == centre_x:
+            top.shapes(licon_layer).erase(found)
+    bottom, height = origin[1] - INSET, SIDE[1]
+    outer = centre_x - HALF - 1000
+    for name in ("tap", "li", "met1"):
+        shape(layout, top, name, kdb.Box(outer, bottom - HALF, centre_x, bottom + height + HALF))
+    for lower in licon_row(bottom, bottom + height)[1:-1]:
+        shape(layout, top, "licon", kdb.Box(outer + 100, lower, outer + 100 + LICON, lower + LICON))
+    path = tmp_path / "wide.gds"
+    layout.write(str(path))
+
+    ok, lines = check(path)
+    assert ok, lines
+
+
 @pytest.mark.parametrize("ringed_first", [True, False])
 def test_one_of_two_primitives_unringed(tmp_path, ringed_first):
     ringed = ("matched_pair_test", (0, 0), True)
