@@ -36,6 +36,17 @@ def grid_down(value_um):
     return round(value_um / tech.DBU) // step * step * tech.DBU
 
 
+def centres(start, stop, size, space, margin):
+    """Centres of as many cuts of a size and spacing as fit between two edges."""
+    room = stop - start - 2 * margin
+    count = int((room + space) // (size + space) + 1e-9)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = start + margin + grid_down((room - used) / 2) + size / 2
+    return [round(first + index * (size + space), 3) for index in range(count)]
+
+
 def check_size(name, value_um, minimum):
     """A drawn size must sit on the grid and meet its minimum."""
     if value_um < minimum - 1e-9:

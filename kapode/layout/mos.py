@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from kapode import tech
-from kapode.layout.draw import Box, LayoutError, check_size, grid_down, rect
+from kapode.layout.draw import Box, LayoutError, centres, check_size, grid_down, rect
 from kapode.layout.via import cut, pad
 
 R = tech.RULES
@@ -164,22 +164,11 @@ def finger_row(layout, name, kind, w, l, devices, pattern, body,
     return Row(cell, kind, body, tracks, (0.0, right), side, fingers)
 
 
-def _column(start, stop, size, space, margin):
-    """Centres of as many cuts as fit between start and stop."""
-    room = stop - start - 2 * margin
-    count = int((room + space) // (size + space) + 1e-9)
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    first = start + margin + grid_down((room - used) / 2) + size / 2
-    return [round(first + index * (size + space), 3) for index in range(count)]
-
-
 def _draw_contacts(cell, regions, tracks, w):
     licon = R["licon.1"]
     for left, net, _ in regions:
         x = left + REGION / 2
-        rows = _column(0.0, w, licon, R["licon.2"], R["licon.5c"])
+        rows = centres(0.0, w, licon, R["licon.2"], R["licon.5c"])
         if not rows:
             raise LayoutError(f"finger width {w} um holds no contact")
         for y in rows:
@@ -187,7 +176,7 @@ def _draw_contacts(cell, regions, tracks, w):
         li_bottom = rows[0] - licon / 2 - R["li.5"]
         li_top = rows[-1] + licon / 2 + R["li.5"]
         rect(cell, "li", x - licon / 2, li_bottom, x + licon / 2, li_top)
-        mcons = _column(li_bottom, li_top, R["ct.1"], R["ct.2"], 0.0)
+        mcons = centres(li_bottom, li_top, R["ct.1"], R["ct.2"], 0.0)
         for y in mcons:
             cut(cell, "mcon", x, y)
 
@@ -220,7 +209,7 @@ def _draw_gates(cell, gates, devices, side, tracks, w, l, bar_top, bar_bottom):
         rect(cell, "poly", left, bottom, left + l, top)
 
         y = bar_top if where == "top" else bar_bottom
-        heads = _column(left, left + l, licon, R["licon.2"], R["licon.8a"])
+        heads = centres(left, left + l, licon, R["licon.2"], R["licon.8a"])
         for x in heads:
             cut(cell, "licon", x, y)
         span = (heads[0] - licon / 2, heads[-1] + licon / 2)

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from kapode import tech
-from kapode.layout.draw import Box, LayoutError, check_size, grid_down, rect
+from kapode.layout.draw import Box, LayoutError, centres, check_size, rect
 from kapode.layout.via import cut
 
 R = tech.RULES
@@ -39,16 +39,6 @@ def _sides(outer, width):
     ]
 
 
-def _along(start, stop, size, space, margin):
-    room = stop - start - 2 * margin
-    count = int((room + space) // (size + space) + 1e-9)
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    first = start + margin + grid_down((room - used) / 2) + size / 2
-    return [round(first + index * (size + space), 3) for index in range(count)]
-
-
 def guard_ring(layout, name, inner, kind):
     """Tap ring around a region, p+ in the substrate or n+ in an nwell.
 
@@ -80,10 +70,10 @@ def guard_ring(layout, name, inner, kind):
     licon, mcon = R["licon.1"], R["ct.1"]
     keep = TAP_WIDTH + R["licon.7"]
     for cut_name, size, space in (("licon", licon, R["licon.2"]), ("mcon", mcon, R["ct.2"])):
-        for x in _along(outer.left + keep, outer.right - keep, size, space, 0.0):
+        for x in centres(outer.left + keep, outer.right - keep, size, space, 0.0):
             cut(cell, cut_name, x, centre.bottom)
             cut(cell, cut_name, x, centre.top)
-        for y in _along(outer.bottom + keep, outer.top - keep, size, space, 0.0):
+        for y in centres(outer.bottom + keep, outer.top - keep, size, space, 0.0):
             cut(cell, cut_name, centre.left, y)
             cut(cell, cut_name, centre.right, y)
 
