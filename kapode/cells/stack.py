@@ -2,7 +2,6 @@
 # stack.py : ringed finger rows stacked with a met3 channel
 # ----------------------------------------------------------------------------
 
-from kapode import tech
 from kapode.layout.draw import Box, LayoutError, place, rect
 from kapode.layout.ring import TAP_WIDTH, guard_ring
 from kapode.layout.mos import TRACK

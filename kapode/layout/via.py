@@ -5,7 +5,7 @@
 import klayout.db as kdb
 
 from kapode import tech
-from kapode.layout.draw import LayoutError, dbu, layer, rect
+from kapode.layout.draw import LayoutError, layer, rect
 
 # cut size and the square pad that meets every enclosure rule on all sides
 CUT = {
