@@ -2,6 +2,7 @@
 # stack.py : ringed finger rows stacked with a met3 channel
 # ----------------------------------------------------------------------------
 
+from kapode import tech
 from kapode.layout.draw import Box, LayoutError, place, rect
 from kapode.layout.ring import TAP_WIDTH, guard_ring
 from kapode.layout.mos import TRACK
@@ -10,9 +11,9 @@ from kapode.layout.via import cut, pin
 CLEAR       = 0.30   # row edge to the ring's inner tap edge
 GROUP_GAP   = 0.50   # between an nwell group and a substrate group
 CHANNEL_GAP = 0.60   # ring to the first channel column
-COLUMN      = 0.37   # met3 column, via2 with via2.5 on both sides
-COLUMN_PITCH = 0.70
-VIA2_REACH  = 0.20   # met2 past the via2 centre (via2.5)
+COLUMN      = round(tech.RULES["via2.1a"] + 2 * tech.RULES["via2.5"], 3)   # 0.37, met3
+COLUMN_PITCH = 0.70                                                         # above m3.2
+VIA2_REACH  = 0.20                                                          # met2 past via2 centre
 
 
 def stack(layout, top, groups, columns, ports):

@@ -14,13 +14,15 @@ R = tech.RULES
 # Row geometry (um)
 # ============================================================================
 
-REGION     = 0.36   # source or drain region between gates, one contact column
-ISLAND_GAP = 0.40   # diffusion break between islands
-HEAD_GAP   = 0.27   # diffusion edge to the gate contact (licon.14 plus margin)
-STRIP      = 0.26   # met1 strip over a source or drain column
-TRACK      = 0.28   # met2 track, wide enough for via2 (via2.4)
-TRACK_PITCH = 0.42
-MIN_EXIT_L = 0.50   # gate contact pad fits between the strips
+REGION      = round(R["licon.1"] + 2 * R["licon.11"] + 0.08, 3)   # 0.36, one contact column
+ISLAND_GAP  = 0.40                                                 # above difftap.3
+HEAD_GAP    = round(R["licon.14"] + 0.08, 3)                       # 0.27, diff to gate contact
+STRIP       = round(R["via.1a"] + 2 * R["via.4a"], 3)              # 0.26, met1 over a column
+TRACK       = round(R["via2.1a"] + 2 * R["via2.4"], 3)             # 0.28, met2 track
+TRACK_PITCH = round(TRACK + R["m2.2"], 3)                          # 0.42
+
+# the gate contact pad must clear both strips beside it (m1.2)
+MIN_EXIT_L = 0.50
 
 
 @dataclass

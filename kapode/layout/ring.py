@@ -10,8 +10,8 @@ from kapode.layout.via import cut
 
 R = tech.RULES
 
-TAP_WIDTH  = 0.34   # licon with licon.5a on both sides and margin
-MET1_WIDTH = 0.26   # mcon enclosure and a via1 where a track crosses
+TAP_WIDTH  = round(R["licon.1"] + 2 * R["licon.5a"] + 0.09, 3)   # 0.34
+MET1_WIDTH = round(R["via.1a"] + 2 * R["via.4a"], 3)             # 0.26, a via1 where a track crosses
 
 
 @dataclass

@@ -8,20 +8,22 @@ from kapode import tech
 from kapode.layout.draw import LayoutError, layer, rect
 
 # cut size and the square pad that meets every enclosure rule on all sides
+R = tech.RULES
+
 CUT = {
-    "licon": 0.17,
-    "mcon": 0.17,
-    "via":  0.15,
-    "via2": 0.20,
-    "via3": 0.20,
+    "licon": R["licon.1"],
+    "mcon":  R["ct.1"],
+    "via":   R["via.1a"],
+    "via2":  R["via2.1a"],
+    "via3":  R["via3.1"],
 }
 
 PAD = {
-    "li":   0.33,   # li.6 area with a square pad
-    "met1": 0.32,   # via.5a on all sides
-    "met2": 0.37,   # via2.5 on all sides
-    "met3": 0.49,   # m3.6 area
-    "met4": 0.49,   # m4.4a area
+    "li":   0.33,                                     # li.6 area, square
+    "met1": round(R["via.1a"] + 2 * R["via.5a"], 3),   # 0.32
+    "met2": round(R["via2.1a"] + 2 * R["via2.5"], 3),  # 0.37
+    "met3": 0.49,                                     # m3.6 area, square
+    "met4": 0.49,                                     # m4.4a area, square
 }
 
 
