@@ -44,6 +44,14 @@ def test_smallest_sizes_are_drawn():
     assert shapes(row.cell, "poly").area() > 0
 
 
+def test_hvt_is_a_pmos_flavour():
+    layout = new_layout()
+    row = mos(layout, "reset", "p", 0.42, 4.0, 1, "pd", "g", "vdd", "vdd", vt="hvt")
+    assert not shapes(row.cell, "hvtp").is_empty()
+    with pytest.raises(LayoutError, match="flavour"):
+        mos(layout, "bad", "n", 0.42, 4.0, 1, "d", "g", "s", "b", vt="hvt")
+
+
 def test_grid_conversion():
     assert tech.to_dbu(0.125) == 125
     with pytest.raises(ValueError):

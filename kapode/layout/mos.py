@@ -82,6 +82,8 @@ def finger_row(layout, name, kind, w, l, devices, pattern, body,
     """
     if kind not in ("n", "p"):
         raise LayoutError(f"device kind {kind!r} is neither n nor p")
+    if vt not in ("svt", "hvt") or (vt == "hvt" and kind == "n"):
+        raise LayoutError(f"{name}: no {vt} flavour of the {kind} device is drawn")
     model = tech.NFET if kind == "n" else (tech.PFET_HVT if vt == "hvt" else tech.PFET)
     check_size(f"{name} finger width", w, tech.MIN_W[model])
     check_size(f"{name} gate length", l, tech.MIN_L[model])
