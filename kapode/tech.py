@@ -2,8 +2,6 @@
 # tech.py : sky130 layer map and layout rules
 # ----------------------------------------------------------------------------
 
-import math
-
 # ============================================================================
 # Grid
 # ============================================================================
@@ -167,8 +165,3 @@ def to_dbu(value_um):
         raise ValueError(f"{value_um} um is off the {GRID * DBU * 1000:.0f} nm grid")
     return units
 
-
-def snap(value_um):
-    """Round up to the next grid point, in um."""
-    step = GRID * DBU
-    return round(math.ceil(value_um / step - 1e-6) * step, 6)

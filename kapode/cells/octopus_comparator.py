@@ -17,7 +17,10 @@ def _same_finger(sizes, *names):
     return shapes.pop()
 
 
-def _centroid(fingers):
+def _centroid(sizes, first, second):
+    fingers = sizes[first]["fingers"]
+    if sizes[second]["fingers"] != fingers:
+        raise LayoutError(f"{first} and {second} need equal finger counts")
     if fingers % 2:
         raise LayoutError(f"{fingers} fingers cannot be placed about a common centre")
     return "ABBA" * (fingers // 2)
@@ -29,21 +32,17 @@ def build(layout, sizes_path="sizes/comparator.toml"):
 
     # input pair
     w, l = _same_finger(sizes, "m1", "m2")
-    if sizes["m1"]["fingers"] != sizes["m2"]["fingers"]:
-        raise LayoutError("m1 and m2 need equal finger counts")
     pair = matched_pair(layout, "m1_m2", "n", w, l,
                         Device("m1", "mir", "vbot", "tail"),
                         Device("m2", "out1", "pd", "tail"),
-                        body="vss", pattern=_centroid(sizes["m1"]["fingers"]))
+                        body="vss", pattern=_centroid(sizes, "m1", "m2"))
 
     # mirror load
     w, l = _same_finger(sizes, "m3", "m4")
-    if sizes["m3"]["fingers"] != sizes["m4"]["fingers"]:
-        raise LayoutError("m3 and m4 need equal finger counts")
     load = mirror(layout, "m3_m4", "p", w, l,
                   Device("m3", "mir", "mir", "vdd"),
                   [Device("m4", "out1", "mir", "vdd")],
-                  body="vdd", pattern=_centroid(sizes["m3"]["fingers"]))
+                  body="vdd", pattern=_centroid(sizes, "m3", "m4"))
 
     # tail and output sink share a row and a source
     w, l = _same_finger(sizes, "m5", "m7")

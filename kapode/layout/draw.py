@@ -76,9 +76,6 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
 
-    def moved(self, dx, dy):
-        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
-
     def united(self, other):
         if other is None:
             return self
@@ -96,26 +93,6 @@ def rect(cell, name, left, bottom, right, top):
     box = kdb.Box(dbu(left), dbu(bottom), dbu(right), dbu(top))
     cell.shapes(layer(cell.layout(), name)).insert(box)
     return Box(left, bottom, right, top)
-
-
-def draw(cell, name, box):
-    return rect(cell, name, box.left, box.bottom, box.right, box.top)
-
-
-def bbox(cell, names=None):
-    """Bounding box in um of a cell, or of some of its layers."""
-    layout = cell.layout()
-    if names is None:
-        found = cell.dbbox()
-        if found.empty():
-            return None
-        return Box(found.left, found.bottom, found.right, found.top)
-    result = None
-    for name in names:
-        found = cell.dbbox_per_layer(layer(layout, name))
-        if not found.empty():
-            result = Box(found.left, found.bottom, found.right, found.top).united(result)
-    return result
 
 
 def place(parent, child, x, y, mirror_x=False):

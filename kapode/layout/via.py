@@ -7,9 +7,9 @@ import klayout.db as kdb
 from kapode import tech
 from kapode.layout.draw import LayoutError, layer, rect
 
-# cut size and the square pad that meets every enclosure rule on all sides
 R = tech.RULES
 
+# cut size and the square pad that meets every enclosure rule on all sides
 CUT = {
     "licon": R["licon.1"],
     "mcon":  R["ct.1"],
@@ -56,9 +56,5 @@ def pin(cell, metal, box, net):
     """Pin shape and text label of a port on a metal layer."""
     rect(cell, f"{metal}_pin", box.left, box.bottom, box.right, box.top)
     x, y = box.center
-    text = kdb.Text(net, kdb.Trans(dbu_round(x), dbu_round(y)))
+    text = kdb.DText(net, kdb.DTrans(x, y))
     cell.shapes(layer(cell.layout(), f"{metal}_label")).insert(text)
-
-
-def dbu_round(value_um):
-    return round(value_um / tech.DBU)
