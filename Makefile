@@ -15,7 +15,14 @@ MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES_octopus_comparator = sizes/comparator.toml
 SIZES_octopus_bias       = sizes/bias.toml
 
-.PHONY: all schematics layout lef views check-guard unit signoff test clean
+# comparator sizing study
+SIZE_SEED    = 1
+SIZE_TRIALS  = 240
+SIZE_WORKERS ?= $(shell nproc)
+SIZE_CHECK   = build/size-check
+SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORKERS)
+
+.PHONY: all schematics layout lef views size check-size check-handcalc check-guard unit signoff test clean
 
 all: schematics layout lef
 
@@ -49,8 +56,33 @@ views: $(LEFS)
 	mkdir -p lef && cp $(LEFS) lef/
 
 # ============================================================================
+# Sizing
+# ============================================================================
+
+size:
+	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs build/sizing \
+	  --sizes sizes/comparator.toml --bias sizes/bias.toml --report doc/sizing.rst
+
+# the study again from its seed, which must give the committed files exactly
+check-size:
+	@rm -rf $(SIZE_CHECK) && mkdir -p $(SIZE_CHECK)
+	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs $(SIZE_CHECK)/runs \
+	  --sizes $(SIZE_CHECK)/comparator.toml --bias $(SIZE_CHECK)/bias.toml \
+	  --report $(SIZE_CHECK)/sizing.rst
+	@status=0; \
+	for pair in sizes/comparator.toml:comparator.toml sizes/bias.toml:bias.toml \
+	            doc/sizing.rst:sizing.rst; do \
+	  committed=$${pair%%:*}; again=$(SIZE_CHECK)/$${pair##*:}; \
+	  cmp -s $$committed $$again || { echo "$$committed differs from the study's rerun"; \
+	    diff $$committed $$again | head -20; status=1; }; \
+	done; exit $$status
+
+# ============================================================================
 # Checks
 # ============================================================================
+
+check-handcalc:
+	$(PYTHON) -m kapode.sizing.handcalc --run build/handcalc
 
 check-guard: $(GUARDED)
 	@status=0; for gds in $(GUARDED); do \
@@ -67,7 +99,9 @@ test: all
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
+	$(MAKE) --no-print-directory check-handcalc || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check-size || status=1; \
 	exit $$status
 
 clean:

@@ -11,12 +11,16 @@ extracted netlist over corners and mismatch.
 
 ## 1 Commands
 
-Two commands are used from the root of a clone.
+These commands are used from the root of a clone.
 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every schematic (`build/schematics/`) and layout (`build/gds/`) from source |
-| `make test` | runs the unit tests, the own guard-ring check, then `signoff run signoff/octopus.toml` whole |
+| `make test` | runs the unit tests, the own guard-ring and hand-equation checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
+| `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
+
+The sizing study is seeded and runs a fixed number of trials, so `make size`
+gives the committed files exactly, and `make test` fails when it does not.
 
 `.ci/run` makes a virtual environment inside the clone, installs the package
 with its test extra, calls `make test` and prints `signoff/pending`.
@@ -31,7 +35,7 @@ The project needs these tools on `PATH`, with the sky130A kit under
 | `signoff` | the sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the faults |
 | ngspice   | benches, driven by `signoff` |
 | Magic, netgen, KLayout | DRC, extraction and LVS, driven by `signoff` |
-| Python 3.11 | generators and own checks, with klayout and numpy |
+| Python 3.11 | generators, own checks and the sizing study, with klayout, numpy and Optuna |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 in `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, each with
@@ -41,10 +45,10 @@ its reason.
 
 | path | content |
 |------|---------|
-| `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), own checks (`checks/`) |
+| `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), comparator sizing (`sizing/`), own checks (`checks/`) |
 | `schematics/` | SPICE templates, one per cell, filled from `sizes/` |
 | `sizes/` | device sizes tables |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
-| `doc/` | design review, CI budget |
+| `doc/` | comparator datasheet and sizing report, design review, CI budget |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
