@@ -7,7 +7,8 @@ from kapode.layout import Device, LayoutError, finger_row, matched_pair, mirror,
 from kapode.schematic import load_sizes
 
 PORTS = ["vdd", "vss", "vbn", "vbot", "pd", "out"]
-COLUMNS = ["vdd", "mir", "out1", "out", "tail", "vss", "vbn", "vbot", "pd"]
+# vss runs between out1 and out, because the second stage multiplies their coupling
+COLUMNS = ["vdd", "mir", "out1", "vss", "out", "tail", "vbn", "vbot", "pd"]
 
 
 def _same_finger(sizes, *names):
