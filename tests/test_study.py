@@ -189,3 +189,21 @@ def test_mismatch_deck_needs_two_samples():
 def test_study_without_a_feasible_trial(tmp_path):
     with pytest.raises(SpiceError, match="no trial met"):
         study.study(seed=5, trials=1, runs=tmp_path / "runs", workers=4, samples=3)
+
+
+def test_failed_trial_is_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "SIGMA_MAX_MV", 100.0)
+    monkeypatch.setattr(study, "WIDTH_MAX_UM", 100.0)
+    measure = study.measure
+
+    def second_fails(comparator, bias, folder, *args):
+        if folder.name == "trial_0001":
+            raise SpiceError(f"{folder}: ngspice exited with 1")
+        return measure(comparator, bias, folder, *args)
+
+    monkeypatch.setattr(study, "measure", second_fails)
+    outcome = study.study(seed=5, trials=2, runs=tmp_path / "runs", workers=4, samples=3)
+    assert outcome.failed == [(1, "simulation: trial_0001: ngspice exited with 1")]
+    assert outcome.records[1][2] is None and outcome.chosen[0] == 0
+    text = study.report(outcome, "command", list(CORNERS))
+    assert "5 Trials not measured" in text and "trial_0001: ngspice exited with 1" in text

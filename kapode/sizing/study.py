@@ -262,19 +262,14 @@ def study(seed, trials, runs, workers=1, samples=MISMATCH_SAMPLES, limits="signo
         comparator, bias = sizes(steps)
         try:
             result = measure(comparator, bias, runs / f"trial_{trial.number:04d}", table, workers, samples)
-        except LayoutError as error:
-            failed.append((trial.number, f"layout: {error}"))
-            records.append((trial.number, steps, None))
-            for name in CONSTRAINTS:
-                trial.set_constraint(name, math.inf)
-            raise optuna.TrialPruned(str(error)) from None
-        except SpiceError as error:
+        except (LayoutError, SpiceError) as error:
+            kind = "layout" if isinstance(error, LayoutError) else "simulation"
             reason = str(error).splitlines()[0].replace(f"{runs}/", "")
-            failed.append((trial.number, f"simulation: {reason}"))
+            failed.append((trial.number, f"{kind}: {reason}"))
             records.append((trial.number, steps, None))
             for name in CONSTRAINTS:
                 trial.set_constraint(name, math.inf)
-            raise optuna.TrialPruned(str(error)) from None
+            raise optuna.TrialPruned(reason) from None
         records.append((trial.number, steps, result))
         for name, value in zip(CONSTRAINTS, result.violations):
             trial.set_constraint(name, value)
