@@ -85,14 +85,32 @@ The other checks were timed as wall seconds in the report of the same run
    * - ``spec`` (the 69 runs above, spread over the cores)
      - 6.5
 
-3 Whole sign-off run
+3 Sizing study check
 ====================
 
-``signoff run signoff/octopus.toml`` at commit 17c8cda took 15.2 s of wall
-time on an 8-core machine, with 55 core-seconds of user and system time. On
-2 cores this is about 30 s. A clean-clone run of ``.ci/run``, which also builds
-the virtual environment and the views and runs the unit tests, took 46 s of
-wall time on the same machine (commit 6f06b97).
+``make check-size`` runs the sizing study again from its seed (240 trials)
+and compares its three files with the committed ones. Each trial draws the
+comparator and runs five ngspice decks in parallel: one at each corner
+(about 0.4 s each) and two mismatch decks of 32 buffers (about 2.8 s each,
+most of it spent reading the kit's models for each of the 480 instances).
+These run times were taken with ``ngspice -b`` in the run folders of one
+trial. A trial costs about 7 core-seconds.
+
+Run under ``taskset -c 0,1`` on this 8-core machine, so on 2 cores, at
+commit 5134d22, ``make check-size`` took 845 s of wall time (14 min 5 s)
+and found the committed files equal. This is the largest share of CI.
+
+4 Whole sign-off run
+====================
+
+``signoff run signoff/octopus.toml`` at commit 5134d22 took 23.2 s of wall
+time on 6 cores of this machine, with 67 core-seconds of user and system
+time, which is about 35 s on 2 cores. At commit 17c8cda it took 15.2 s of
+wall time on 8 cores, with 55 core-seconds.
+
+With the sizing check, CI on 2 cores needs about 14 min for the study,
+under a minute for sign-off, and about a minute for the virtual
+environment, the views and the unit tests, so about 17 min against 60.
 
 The handshake bench is not built yet. Its first run on an extracted netlist
 will be timed before the write pattern is extended, and added to this table.

@@ -43,9 +43,10 @@ the top edge of each cell.
 2 Devices
 =========
 
-The sizes come from ``sizes/comparator.toml`` and are the starting sizes of
-the plan (section 4.2). Each finger is 1 um wide. M6 is four fingers of the
-mirror unit, so W6/L6 = 2 W4/L4.
+The sizes come from ``sizes/comparator.toml``, which the sizing study writes
+(``doc/sizing.rst``). M1 and M2 share one finger size, as do M3 and M4, and
+M5, M7 and the bias unit are one device size. M6 is four fingers of the M4
+finger scaled by 1.75 in width and length, so W6/L6 = 2 W4/L4.
 
 .. list-table::
    :header-rows: 1
@@ -56,39 +57,44 @@ mirror unit, so W6/L6 = 2 W4/L4.
      - Drawn as
    * - M1, M2
      - nfet_01v8
-     - 2 x 1.0 / 2.0
+     - 2 x 1.5 / 0.5
      - matched pair ABBA, shared source, end dummies, p+ ring
    * - M3, M4
      - pfet_01v8
-     - 2 x 1.0 / 4.0
+     - 2 x 1.7 / 1.4
      - mirror ABBA, M3 diode, end dummies, n+ ring in nwell
    * - M5, M7
      - nfet_01v8
-     - 1 x 1.0 / 2.0 each
+     - 1 x 4.0 / 3.4 each
      - one row with shared source, p+ ring
    * - M6
      - pfet_01v8
-     - 4 x 1.0 / 4.0
+     - 4 x 2.975 / 2.45
      - one row, n+ ring in nwell
    * - MB (bias)
      - nfet_01v8
-     - 1 x 1.0 / 2.0
+     - 1 x 4.0 / 3.4
      - one finger, p+ ring
 
 Every row lies in its own closed tap ring, which is also the body tie of its
 devices. The rows of one well share the ring side between them. Sources and
 drains are strapped on met1 to met2 tracks along each row, and the tracks
-reach a met3 channel on the right of the cell. The cell measures
-36.3 um x 13.6 um (492 um2), and the bias master 6.1 um x 4.1 um.
+reach a met3 channel on the right of the cell. In the channel the ``vss``
+column runs between ``out1`` and ``out``, because the second stage multiplies
+the coupling of those two nets into the first-stage load. The cell measures
+20.7 um x 19.3 um (401 um2), inside the 26 um width that the pixel allows,
+and the bias master 7.5 um x 7.1 um.
 
 3 Measured figures
 ==================
 
 The figures below come from ``signoff run signoff/octopus.toml`` at commit
-17c8cda, on the netlists that Magic extracted from the layouts (parasitic
+5134d22, on the netlists that Magic extracted from the layouts (parasitic
 capacitance only). The offset bench closes the comparator as a unity-gain
 buffer with ``pd`` at 1.00 V and reports ``vout - vin``. The gain bench
-opens the loop above a fraction of a nHz with a 1 G / 1 F feedback.
+opens the loop above a fraction of a nHz with a 1 G / 1 F feedback. The
+last column gives the plan's starting sizes, from the same command at commit
+17c8cda.
 
 .. list-table::
    :header-rows: 1
@@ -97,26 +103,44 @@ opens the loop above a fraction of a nHz with a 1 G / 1 F feedback.
      - Where
      - Value
      - Limit
+     - Starting sizes
    * - offset sigma
      - tt, 60 samples
-     - 4.12 mV
+     - 6.19 mV
      - at most 10 mV
+     - 4.12 mV
    * - offset mean -/+ 3 sigma
      - tt, 60 samples
-     - -11.5 mV to 13.2 mV
+     - -19.6 mV to 17.5 mV
      - within -30 mV to 30 mV
+     - -11.5 mV to 13.2 mV
    * - offset without mismatch
      - tt, ss_cold, ff_hot
-     - -0.065, -0.083, -0.052 mV
+     - -0.372, -0.365, -0.402 mV
      - within -10 mV to 10 mV
+     - -0.065, -0.083, -0.052 mV
    * - open-loop DC gain
      - tt, ss_cold, ff_hot
-     - 77.5, 76.9, 77.9 dB
+     - 79.0, 78.7, 79.5 dB
      - at least 60 dB (stretch)
+     - 77.5, 76.9, 77.9 dB
    * - first pole
      - tt, ss_cold, ff_hot
-     - 3.01, 3.61, 2.59 kHz
+     - 2.82, 3.47, 2.37 kHz
      - none
+     - 3.01, 3.61, 2.59 kHz
+   * - gate capacitance of M2
+     - tt, schematic
+     - 5.83 fF
+     - none
+     - 15.25 fF
+
+The gate capacitance comes from the sizing study (``doc/sizing.rst``), on the
+schematic. The sizing trades offset for a smaller input device, whose gate
+capacitance adds to the integration node. The pole after extraction lies
+well below the 5.3 kHz of the schematic at tt, because the wiring between
+``out1`` and ``out`` (1.28 fF in the extraction) adds to the Miller
+capacitance of M6.
 
 4 Check of the offset bench
 ===========================
@@ -128,8 +152,9 @@ offset moves by n UT ln 2 with ``vout`` below ``vin``. The bench
 as n = Id / (gm UT) and prints the shift that it predicts. It probes device
 names of the schematic, so it runs with
 ``signoff sim signoff/octopus.toml slope --schematic`` and is not part of a
-sign-off row. The table compares its prediction with the offset that the
-sign-off run at commit 17c8cda measured with the fault planted.
+sign-off row. The table compares its prediction, on the sizes of commit
+5134d22, with the offset that the sign-off run at commit 5134d22 measured
+with the fault planted.
 
 .. list-table::
    :header-rows: 1
@@ -139,17 +164,17 @@ sign-off run at commit 17c8cda measured with the fault planted.
      - n UT ln 2
      - Offset with the fault
    * - tt
-     - 1.51
-     - 27.2 mV
-     - -27.7 mV
+     - 1.47
+     - 26.4 mV
+     - -27.1 mV
    * - ss_cold
-     - 1.66
-     - 23.1 mV
-     - -23.8 mV
+     - 1.54
+     - 21.5 mV
+     - -22.2 mV
    * - ff_hot
-     - 1.46
-     - 31.3 mV
-     - -31.8 mV
+     - 1.45
+     - 31.0 mV
+     - -31.7 mV
 
-The two agree within 3 % with the expected sign, so the bench has the right
+The two agree within 4 % with the expected sign, so the bench has the right
 sense and scale, and the fault fails ``offset_systematic`` at every corner.

@@ -64,9 +64,9 @@ Severity is given as in the review.
        within ±10 mV at every corner, and the fault names that row.
      - Row ``offset_systematic`` at every corner on the extracted netlist,
        and the fault ``narrow_input_device``. In ``signoff run
-       signoff/octopus.toml`` at commit 17c8cda the fault gave -23.8 mV to
-       -31.8 mV over the three corners and was caught, against -0.05 mV to
-       -0.08 mV without it.
+       signoff/octopus.toml`` at commit 5134d22, on the sizes of the sizing
+       study, the fault gave -22.2 mV to -31.7 mV over the three corners and
+       was caught, against -0.37 mV to -0.40 mV without it.
    * - 4
      - Tile bench exercises 3 of the 15 arbiters of the 16-row edge
      - With the tile on rows 0 to 3 of ``aer_edge16``, only three arbiters
