@@ -63,7 +63,7 @@ def kit_root():
 
 
 def header(corner, mismatch=False, seed=None):
-    """Title, models, temperature and supply of one corner.
+    """Models, temperature and supply of one corner, after a comment line.
 
     Only the FET parameters and models are read, which is all that the
     comparator decks use and several times faster to load than the whole
@@ -91,7 +91,7 @@ def header(corner, mismatch=False, seed=None):
         f".include {kit}/continuous/parameters_cap_{cap}.spice",
         f".include {kit}/continuous/models_global.spice",
         f".include {kit}/continuous/models_fet.spice",
-        f".option rshunt=1e15" + (f" seed={seed}" if seed is not None else ""),
+        ".option rshunt=1e15" + (f" seed={seed}" if seed is not None else ""),
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
