@@ -110,7 +110,10 @@ wall time on 8 cores, with 55 core-seconds.
 
 With the sizing check, CI on 2 cores needs about 14 min for the study,
 under a minute for sign-off, and about a minute for the virtual
-environment, the views and the unit tests, so about 17 min against 60.
+environment, the views and the unit tests. A clean-clone run of
+``.ci/run`` at commit 1cf40e3, with an empty ``HOME`` and under
+``taskset -c 0,1``, took 16 min 22 s of wall time and passed, against the
+60 minutes allowed.
 
 The handshake bench is not built yet. Its first run on an extracted netlist
 will be timed before the write pattern is extended, and added to this table.
