@@ -288,7 +288,8 @@ def study(seed, trials, runs, workers=1, samples=MISMATCH_SAMPLES, limits="signo
     chosen = choose(front)
     spreads = {}
     for record in (records[0], chosen):
-        spreads[record[0]] = spread(record[1], runs / f"check_{record[0]:04d}", table, workers, samples)
+        if record[0] not in spreads:
+            spreads[record[0]] = spread(record[1], runs / f"check_{record[0]:04d}", table, workers, samples)
     return Outcome(seed, trials, records, front, chosen, failed, spreads)
 
 
