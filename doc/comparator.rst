@@ -138,9 +138,9 @@ last column gives the plan's starting sizes, from the same command at commit
 The gate capacitance comes from the sizing study (``doc/sizing.rst``), on the
 schematic. The sizing trades offset for a smaller input device, whose gate
 capacitance adds to the integration node. The pole after extraction lies
-well below the 5.3 kHz of the schematic at tt, because the wiring between
-``out1`` and ``out`` (1.28 fF in the extraction) adds to the Miller
-capacitance of M6.
+well below the 5.3 kHz that the sizing study gives on the schematic at tt,
+because the wiring between ``out1`` and ``out`` (1.28 fF in the extraction
+of the same sign-off run) adds to the Miller capacitance of M6.
 
 4 Check of the offset bench
 ===========================
