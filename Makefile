@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS      = octopus_comparator octopus_bias
-SCHEMATICS = $(CELLS:%=build/schematics/%.spice)
+SCHEMATICS = $(CELLS:%=build/schematics/%.spice) build/schematics/octopus_pixel.spice
 LAYOUTS    = $(CELLS:%=build/gds/%.gds)
 LEFS       = $(CELLS:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
@@ -14,6 +14,7 @@ MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES_octopus_comparator = sizes/comparator.toml
 SIZES_octopus_bias       = sizes/bias.toml
+SIZES_octopus_pixel      = sizes/pixel.toml
 
 # comparator sizing study
 SIZE_SEED    = 1
@@ -22,7 +23,8 @@ SIZE_WORKERS ?= $(shell nproc)
 SIZE_CHECK   = build/size-check
 SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORKERS)
 
-.PHONY: all schematics layout lef views size check-size check-handcalc check-guard unit signoff test clean
+.PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-cases cint \
+        check-cint unit signoff test clean
 
 all: schematics layout lef
 
@@ -37,6 +39,7 @@ build/schematics/%.spice: schematics/%.spice kapode/schematic.py
 
 build/schematics/octopus_comparator.spice: sizes/comparator.toml
 build/schematics/octopus_bias.spice: sizes/bias.toml
+build/schematics/octopus_pixel.spice: sizes/pixel.toml
 
 layout: $(LAYOUTS)
 
@@ -84,6 +87,28 @@ check-size:
 check-handcalc:
 	$(PYTHON) -m kapode.sizing.handcalc --run build/handcalc
 
+# pixel event node at rest over the five processes at 85 C
+.PHONY: check-rest
+REST_WORKERS ?= $(shell nproc)
+check-rest:
+	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest --workers $(REST_WORKERS)
+
+# pixel grst, clear and read cases at every corner
+check-cases: schematics
+	$(PYTHON) -m kapode.checks.cases --runs build/cases --workers $(REST_WORKERS)
+
+# integration capacitance table, which must follow the sizes
+cint:
+	$(PYTHON) -m kapode.sizing.cint --runs build/cint --report doc/cint.rst --workers $(REST_WORKERS)
+
+check-cint:
+	@rm -rf build/cint-check && mkdir -p build/cint-check
+	$(PYTHON) -m kapode.sizing.cint --runs build/cint-check/runs --report build/cint-check/cint.rst \
+	  --workers $(REST_WORKERS)
+	@cmp -s doc/cint.rst build/cint-check/cint.rst || { \
+	  echo "doc/cint.rst differs from the sizes, run make cint"; \
+	  diff doc/cint.rst build/cint-check/cint.rst | head -20; exit 1; }
+
 check-guard: $(GUARDED)
 	@status=0; for gds in $(GUARDED); do \
 	  $(PYTHON) -m kapode.checks.guard $$gds $$(basename $$gds .gds) || status=1; \
@@ -100,6 +125,9 @@ test: all
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
 	$(MAKE) --no-print-directory check-handcalc || status=1; \
+	$(MAKE) --no-print-directory check-rest || status=1; \
+	$(MAKE) --no-print-directory check-cases || status=1; \
+	$(MAKE) --no-print-directory check-cint || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory check-size || status=1; \
 	exit $$status

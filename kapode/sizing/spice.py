@@ -62,12 +62,13 @@ def kit_root():
     return path
 
 
-def header(corner, mismatch=False, seed=None):
+def header(corner, mismatch=False, seed=None, passives=False):
     """Models, temperature and supply of one corner, after a comment line.
 
     Only the FET parameters and models are read, which is all that the
     comparator decks use and several times faster to load than the whole
-    library.
+    library. With passives, the junction diode and MIM capacitor models of
+    the pixel are read as well.
     """
     kit = kit_root()
     process = corner["process"]
@@ -91,6 +92,8 @@ def header(corner, mismatch=False, seed=None):
         f".include {kit}/continuous/parameters_cap_{cap}.spice",
         f".include {kit}/continuous/models_global.spice",
         f".include {kit}/continuous/models_fet.spice",
+        *([f".include {kit}/continuous/models_diodes.spice",
+           f".include {kit}/continuous/models_capacitors.spice"] if passives else []),
         ".option rshunt=1e15" + (f" seed={seed}" if seed is not None else ""),
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# rest.py : pixel event node rests at 'no event'
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from kapode.schematic import fill, load_sizes
+from kapode.sizing.spice import SpiceError, expand_fingers, header, require, run_all
+
+ROOT       = Path(__file__).resolve().parents[2]
+PIXEL      = ROOT / "schematics" / "octopus_pixel.spice"
+COMPARATOR = ROOT / "schematics" / "octopus_comparator.spice"
+BIAS       = ROOT / "schematics" / "octopus_bias.spice"
+
+COMPARATOR_SIZES = ROOT / "sizes" / "comparator.toml"
+BIAS_SIZES       = ROOT / "sizes" / "bias.toml"
+
+# ============================================================================
+# Conditions and limit
+# ============================================================================
+
+PROCESSES   = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURE = 85          # C
+VDD         = 1.62        # V
+VBOT        = 1.00        # V
+IBIAS       = "40n"       # A, reference into the bias master
+INSTANCE    = "xpix"
+STARTS      = {"high": VDD, "low": 0.0}
+
+# event node at or below this is 'no event'
+REST_LIMIT = 0.162        # V, 10 % of vdd
+
+# The operating-point fallbacks of ngspice do not keep the nodeset (with the
+# planted sizes at fs, gmin stepping lost a held event), so a run that needed
+# one fails instead of being judged.
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+
+def corner(process):
+    return {"name": f"{process}_hot", "process": process, "vdd": VDD, "temp": TEMPERATURE}
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def cells(pixel, comparator, bias):
+    """Bias master, comparator and pixel filled from their sizes, one instance a finger."""
+    text = (fill(BIAS.read_text(), bias) + fill(COMPARATOR.read_text(), comparator)
+            + fill(PIXEL.read_text(), pixel))
+    return expand_fingers(text)
+
+
+def bench(process, netlist):
+    """Idle pixel with pd pinned at vdd, as lines after the title."""
+    return [
+        header(corner(process), passives=True),
+        netlist,
+        "* supplies and bias",
+        "Vdd  vdd 0 {vdd}",
+        "Vref ref 0 {vdd}",
+        f"Iref ref vbn {IBIAS}",
+        "xbias 0 vbn octopus_bias",
+        "",
+        "* idle inputs and handshake",
+        "Vwin  win       0 {vdd}",
+        "Vgrst grst      0 0",
+        "Vpd   pd        0 {vdd}",
+        f"Vbot  vbot      0 {VBOT}",
+        "Vack  ack_row   0 0",
+        "Vrstr rst_row   0 0",
+        "Vrstc rst_col   0 0",
+        "Vreqr req_row_n 0 {vdd}",
+        "Vreqc req_col_n 0 {vdd}",
+        f"{INSTANCE} vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col"
+        " octopus_pixel",
+        "",
+        # The default gmin of 1e-12 S puts about 1.6 pA across each junction,
+        # more than the sub-picoampere leakages that settle the event node.
+        # The iteration limit is raised so that the plain Newton solve converges
+        # on this nearly floating node without a fallback.
+        ".option gmin=1e-15 itl1=1000",
+    ]
+
+
+def rest_deck(process, start, netlist):
+    lines = [
+        f"* pixel event node at rest, {process}, {TEMPERATURE} C, starting {start}",
+        *bench(process, netlist),
+        f".nodeset v({INSTANCE}.event)={STARTS[start]}",
+        "",
+        ".control",
+        "op",
+        f"let event_v = v({INSTANCE}.event)",
+        'echo "event_v = $&event_v"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decks(pixel, comparator, bias):
+    """One operating point for every process and starting state, by run name."""
+    netlist = cells(pixel, comparator, bias)
+    return {f"{process}_{start}": rest_deck(process, start, netlist)
+            for process in PROCESSES for start in STARTS}
+
+
+# ============================================================================
+# Judging
+# ============================================================================
+
+def rests(event_v):
+    """True when the event node sits at 'no event'."""
+    return event_v <= REST_LIMIT
+
+
+def worst(results):
+    """Name and voltage of the run whose event node sits highest."""
+    if not results:
+        raise ValueError("no runs to judge")
+    name = max(results, key=results.get)
+    return name, results[name]
+
+
+def direct(folder):
+    """Refuse a run whose operating point came from a fallback."""
+    for line in (Path(folder) / "run.log").read_text().splitlines():
+        if FALLBACK.search(line):
+            raise SpiceError(f"{folder}: operating point by fallback, start lost: {line.strip()}")
+
+
+def check(sizes_path, runs, workers=1, program=None):
+    """Event node voltage of every run, by run name."""
+    named = decks(load_sizes(sizes_path), load_sizes(COMPARATOR_SIZES), load_sizes(BIAS_SIZES))
+    outcome = run_all(named, runs, workers, program)
+    results = {}
+    for name in named:
+        direct(Path(runs) / name)
+        results[name] = require(outcome[name], ["event_v"], name)[0]
+    return results
+
+
+def report(results):
+    lines = [f"{'process':8s} {'start':6s} {'event_v (V)':>12s}  verdict"]
+    for name, value in results.items():
+        process, start = name.split("_")
+        verdict = "no event" if rests(value) else "EVENT"
+        lines.append(f"{process:8s} {start:6s} {value:12.4e}  {verdict}")
+    name, value = worst(results)
+    lines.append(f"worst {name} at {value:.4e} V, limit {REST_LIMIT} V")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kapode.checks.rest")
+    parser.add_argument("--sizes", default="sizes/pixel.toml")
+    parser.add_argument("--runs", default="build/rest")
+    parser.add_argument("--workers", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        results = check(args.sizes, Path(args.runs), args.workers)
+    except (SpiceError, KeyError, ValueError, OSError) as error:
+        print(f"rest: {error}", file=sys.stderr)
+        return 1
+    print(report(results))
+    if not all(rests(value) for value in results.values()):
+        print("rest: the event node holds a stored event", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
