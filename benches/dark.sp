@@ -33,6 +33,12 @@ tran 100n 102u
 meas tran idd avg i(Vdd) from=2u to=102u
 let idd_na = -idd * 1e9
 echo "idd_na = $&idd_na"
+
+* fall of pd over the window, from the leakage of its junctions
+meas tran pd_start find v(pd) at=2u
+meas tran pd_end   find v(pd) at=102u
+let droop_mv = (pd_start - pd_end) * 1000
+echo "droop_mv = $&droop_mv"
 .endc
 
 .end

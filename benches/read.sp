@@ -42,6 +42,7 @@ xpix vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col octo
 
 .control
 tran 1n 9u 0 0.2n
+meas tran crossed     when v(pd)=1.00 fall=1
 meas tran spike_on    when v(xpix.spike)=0.81 rise=1
 meas tran stored      when v(xpix.event)=0.81 rise=1
 meas tran row_low     when v(req_row_n)=0.81  fall=1
@@ -59,6 +60,8 @@ let t_rst_ns         = (rst_high - spike_on) * 1e9
 let t_clear_ns       = (cleared - spike_on) * 1e9
 let t_row_release_ns = (row_release - spike_on) * 1e9
 let t_col_release_ns = (col_release - spike_on) * 1e9
+let lag_ns = (spike_on - crossed) * 1e9
+echo "lag_ns = $&lag_ns"
 echo "t_event_ns = $&t_event_ns"
 echo "t_row_ns = $&t_row_ns"
 echo "t_ack_ns = $&t_ack_ns"
