@@ -93,7 +93,7 @@ REST_WORKERS ?= $(shell nproc)
 check-rest:
 	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest --workers $(REST_WORKERS)
 
-# pixel grst, clear and read cases at every corner
+# pixel grst, clear, read and window cases at every corner
 check-cases: schematics
 	$(PYTHON) -m kapode.checks.cases --runs build/cases --workers $(REST_WORKERS)
 

@@ -5,3 +5,6 @@
 # pixel pitch (um)
 PITCH_X = 30.0
 PITCH_Y = 30.0
+
+# comparator slot inside the pixel (um)
+COMPARATOR_WIDTH = 26.0

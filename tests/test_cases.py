@@ -9,7 +9,7 @@ import stat
 import pytest
 
 from kapode.checks import cases
-from kapode.checks.cases import CaseFailure, judge_clear, judge_grst, judge_read
+from kapode.checks.cases import CaseFailure, judge_clear, judge_grst, judge_read, judge_window
 from kapode.checks.rest import REST_LIMIT
 from kapode.sizing.spice import SpiceError, corners, run
 
@@ -19,6 +19,7 @@ READ = {"t_event_ns": 0.31, "t_row_ns": 0.70, "t_ack_ns": 7.64, "t_col_ns": 9.37
         "t_rst_ns": 16.30, "t_clear_ns": 18.24, "t_row_release_ns": 20.23,
         "t_col_release_ns": 20.23, "reads": 1}
 CLEAR = {"clear_lead_ns": 661.8, "event_after_v": 1e-4, "row_after_v": 1.608, "reads": 1}
+WINDOW = {"masked_event_v": 2.8e-4, "win_late_ns": 0.98, "set_after_win_ns": 0.49}
 
 
 # ============================================================================
@@ -103,6 +104,36 @@ def test_read_missing_step_fails():
     del partial["t_ack_ns"]
     with pytest.raises(SpiceError):
         judge_read(partial)
+
+
+# ============================================================================
+# window
+# ============================================================================
+
+def test_window_met():
+    assert "late win" in judge_window(WINDOW)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("masked_event_v", REST_LIMIT + 0.001),
+    ("win_late_ns", 0.0),
+    ("win_late_ns", 2.01),
+    ("set_after_win_ns", -0.01),
+])
+def test_window_misses(name, value):
+    with pytest.raises(CaseFailure):
+        judge_window(dict(WINDOW, **{name: value}))
+
+
+def test_window_just_inside():
+    assert judge_window(dict(WINDOW, masked_event_v=REST_LIMIT - 0.001, win_late_ns=1.99))
+
+
+def test_window_missing_figure_fails():
+    partial = dict(WINDOW)
+    del partial["win_late_ns"]
+    with pytest.raises(SpiceError):
+        judge_window(partial)
 
 
 # ============================================================================

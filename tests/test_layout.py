@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from kapode import tech
+from kapode.floorplan import COMPARATOR_WIDTH
 from kapode.cells import octopus_bias, octopus_comparator
 from kapode.layout import Box, Device, LayoutError, guard_ring, matched_pair, mirror, mos, new_layout, via_stack
 from kapode.layout.mos import _islands
@@ -171,6 +172,12 @@ def test_comparator_ports_and_fingers():
     assert labels(top) == set(octopus_comparator.PORTS)
     names = {layout.cell(index).name for index in top.each_child_cell()}
     assert "matched_pair_m1_m2" in names and "mirror_m3_m4" in names
+
+
+def test_comparator_fits_its_slot_in_the_pixel():
+    layout = new_layout()
+    box = octopus_comparator.build(layout).dbbox()
+    assert box.width() <= COMPARATOR_WIDTH
 
 
 def test_bias_ports():

@@ -26,6 +26,11 @@ RELEASED     = 0.9        # line released above this share of vdd
 READ_STEPS = ["t_event_ns", "t_row_ns", "t_ack_ns", "t_col_ns", "t_rst_ns", "t_clear_ns"]
 RELEASES   = ["t_row_release_ns", "t_col_release_ns"]
 CLEAR_FIGURES = ["clear_lead_ns", "event_after_v", "row_after_v", "reads"]
+WINDOW_FIGURES = ["masked_event_v", "win_late_ns", "set_after_win_ns"]
+LATE_WINDOW_NS = 2.0      # win may rise at most this far into the spike
+
+
+CASES = ("grst", "clear", "read", "window")
 
 
 class CaseFailure(RuntimeError):
@@ -71,6 +76,17 @@ def judge_read(found):
     return f"lines released {max(releases):.2f} ns after the spike"
 
 
+def judge_window(found):
+    masked, late, after = require(found, WINDOW_FIGURES, "window")
+    if masked > REST_LIMIT:
+        raise CaseFailure(f"a spike with win low raised the event node to {masked:.3f} V")
+    if not 0 < late <= LATE_WINDOW_NS:
+        raise CaseFailure(f"win rose {late:.2f} ns into the spike, not within {LATE_WINDOW_NS} ns")
+    if after <= 0:
+        raise CaseFailure(f"the event was stored {-after:.2f} ns before win rose")
+    return f"none stored with win low, stored {after:.2f} ns after a late win"
+
+
 # ============================================================================
 # Runs
 # ============================================================================
@@ -93,7 +109,7 @@ def main(argv=None):
     table = corners(LIMITS)
     decks = {}
     for name, corner in table.items():
-        for case in ("grst", "clear", "read"):
+        for case in CASES:
             decks[f"{case}_{name}"] = deck(ROOT / "benches" / f"{case}.sp", corner, netlist)
 
     try:
@@ -105,9 +121,10 @@ def main(argv=None):
     failed = 0
     print(f"{'case':<8} {'corner':<10} result")
     for name, corner in table.items():
-        judges = {"grst":  lambda figures: judge_grst(figures),
-                  "clear": lambda figures: judge_clear(figures, corner["vdd"]),
-                  "read":  lambda figures: judge_read(figures)}
+        judges = {"grst":   lambda figures: judge_grst(figures),
+                  "clear":  lambda figures: judge_clear(figures, corner["vdd"]),
+                  "read":   lambda figures: judge_read(figures),
+                  "window": lambda figures: judge_window(figures)}
         for case, judge in judges.items():
             try:
                 verdict = "met, " + judge(found[f"{case}_{name}"])

@@ -13,6 +13,7 @@ from pathlib import Path
 import optuna
 
 from kapode.cells import octopus_comparator
+from kapode.floorplan import COMPARATOR_WIDTH
 from kapode.layout import LayoutError, new_layout
 from kapode.sizing import decks, handcalc
 from kapode.sizing.spice import SpiceError, corners, ngspice, require, run_all
@@ -43,7 +44,7 @@ START = {"pair_w": 10, "pair_l": 20, "load_w": 10, "load_l": 40,
 SIGMA_MAX_MV      = 6.0
 GAIN_MIN_DB       = 60.0
 SYSTEMATIC_MAX_MV = 2.0
-WIDTH_MAX_UM      = 26.0      # comparator width inside the pixel
+WIDTH_MAX_UM      = COMPARATOR_WIDTH
 AREA_BUDGET_UM2   = 500.0     # comparator share of the pixel
 MISMATCH_SEEDS    = (1, 2)
 MISMATCH_SAMPLES  = 32        # per seed
