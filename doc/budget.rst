@@ -100,7 +100,69 @@ Run under ``taskset -c 0,1`` on this 8-core machine, so on 2 cores, at
 commit 5134d22, ``make check-size`` took 845 s of wall time (14 min 5 s)
 and found the committed files equal. This is the largest share of CI.
 
-4 Whole sign-off run
+4 Pixel benches and checks
+==========================
+
+The pixel benches run on the schematic until the layout exists. Their
+seconds per run were measured at commit d987a91 with ``ngspice -b run.sp``
+once in each run folder, on one thread, while a clean-clone CI run shared
+the machine, so they are on the high side. The ``dark`` and ``spike`` folders
+are those of ``signoff sim signoff/octopus.toml BENCH --schematic``, the
+others those of ``make check-cases`` and ``make check-rest``. The window
+testbench was added at commit ec2b19e and timed there on an idle machine,
+where the read, clear, spike and dark runs took within 5 % of the times
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or check
+     - Run folder
+     - Seconds per run
+     - Runs in CI
+     - Core-seconds
+   * - dark (row ``dark_current``)
+     - ``dark/tt``, ``dark/ff_hot``
+     - 1.25
+     - 3
+     - 3.8
+   * - spike (rows ``spike_spread`` and ``linearity``)
+     - ``spike/tt_sample_7``, ``spike/ss_cold``
+     - 4.5
+     - 33
+     - 149
+   * - grst (``make check-cases``)
+     - ``grst_tt``
+     - 1.4
+     - 3
+     - 4.3
+   * - clear (``make check-cases``)
+     - ``clear_tt``, ``clear_ss_cold``
+     - 24
+     - 3
+     - 72
+   * - read (``make check-cases``, and once in the unit tests)
+     - ``read_tt``, ``read_ss_cold``
+     - 24
+     - 4
+     - 96
+   * - window (``make check-cases``), two pixels
+     - ``window_tt``
+     - 44
+     - 3
+     - 132
+   * - event-node rest (``make check-rest``)
+     - ``fs_high``
+     - 0.25
+     - 10
+     - 2.5
+
+The clear and read testbenches take most of this, because they hold the time
+step at 0.2 ns for 9 us so that the set and clear of the event node are
+resolved. The window testbench holds two pixels. The pixel adds about
+460 core-seconds, about 4 minutes on 2 cores.
+
+5 Whole sign-off run
 ====================
 
 ``signoff run signoff/octopus.toml`` at commit 5134d22 took 23.2 s of wall

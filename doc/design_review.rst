@@ -7,7 +7,8 @@ tile and AER edge, with the fix taken into the plan and the part, bench or
 sign-off run that covers it. The first delivery contains the skeleton, the
 layout primitives, the comparator ``octopus_comparator`` and the bias master
 ``octopus_bias``, with the ``offset`` and ``gain`` benches, the own guard-ring
-check and the faults ``narrow_input_device`` and ``guard_ring_removed``. A
+check and the faults ``narrow_input_device`` and ``guard_ring_removed``. The
+pixel ``octopus_pixel`` has since been added on the schematic. A
 finding against a part that is not built yet names the test that will cover
 it, and its entry is updated when the part lands.
 
@@ -37,9 +38,10 @@ Severity is given as in the review.
      - serious
      - The active-high spike and ``grst`` drive the reset PMOS gate through
        one NOR, and ``grst`` clears the event through its own NMOS.
-     - Not built yet (pixel). Will be covered by the pixel case that holds
-       ``grst`` high with 1 nA injected and requires ``pd`` within 10 mV of
-       ``vdd``.
+     - The pixel case ``benches/grst.sp``, which holds ``grst`` high with
+       1 nA injected for 200 us, judged by ``make check-cases`` at every
+       corner on the schematic (``pd`` at most 10 mV below ``vdd``). The
+       datasheet *Octopus pixel* gives the figures.
    * - 2
      - Greedy hand-over resets the next line while ``bus_ack`` is high
      - In a full-row burst the leaf arbiter handed the grant to column 1
@@ -101,9 +103,19 @@ Severity is given as in the review.
      - serious
      - The event is set on the leading edge of the spike and re-arms only
        after the spike has ended, so a clear always wins.
-     - Not built yet (pixel). Will be covered by the write pattern cases with
-       a zero-delay receiver at ff_hot and a ``win`` edge 1 ns into a spike
-       (rows ``handshake`` and ``handshake_corners``).
+     - The set is ended by an arm latch that falls once the event is stored
+       and rises only when the spike has ended, so the set window is not a
+       fixed delay. The pixel case ``benches/clear.sp`` reads the event with
+       a receiver that answers in 0.1 ns, so the clear comes about 2 ns into
+       the spike, and ``make check-cases`` requires one read and a cleared
+       node until 400 ns after the spike at every corner on the schematic.
+       A first drawing with a 5 ns leading-edge pulse failed this case (two
+       reads at tt) and was replaced. The pixel case ``benches/window.sp``
+       raises ``win`` about 1 ns into a spike and requires the event stored
+       after that edge, and none stored by a spike with ``win`` low. The
+       write pattern cases with a zero-delay receiver at ff_hot and a ``win``
+       edge 1 ns into a spike (rows ``handshake`` and ``handshake_corners``)
+       are not built yet.
    * - 7
      - Latch fault stops ngspice or leaves a working arbiter
      - The cut latch input has no DC path in the sky130 models, so the
@@ -139,10 +151,13 @@ Severity is given as in the review.
        a weak keeper holds it) at ff_hot, while the pattern starts with
        ``grst`` high, sets no ``.ic`` and fails on any address before the
        first spike.
-     - Not built yet (pixel). Will be covered by the write pattern, which
-       starts with ``grst`` high, puts no ``.ic`` on the event nodes and fails
-       on any address before the first spike (rows ``handshake`` and
-       ``handshake_corners``).
+     - The event node has a keeper that holds "no event" only, and its clear
+       side outleaks its hvt set device. ``make check-rest`` solves the node
+       in DC from both starting states at tt, ss, ff, sf and fs at 85 °C and
+       requires "no event". The write pattern, which starts with ``grst``
+       high, puts no ``.ic`` on the event nodes and fails on any address
+       before the first spike (rows ``handshake`` and ``handshake_corners``),
+       is not built yet.
    * - 10
      - Request-to-acknowledge path at ss_cold has no margin
      - Scaled thesis timing with the request taken through each latch and
@@ -165,10 +180,12 @@ Severity is given as in the review.
      - C_int is budgeted part by part with the photodiode area fixed first,
        and the spike bench stops at its third spike instead of at a derived
        time.
-     - Not built yet (pixel). Will be covered by the spike bench stopping at
-       its third spike (rows ``spike_spread`` and ``linearity``), with C_int
-       filled in from the pixel layout and the dark rate reported at each
-       corner.
+     - The spike bench stops at its third spike (rows ``spike_spread`` and
+       ``linearity``, held on the schematic). C_int is computed part by part
+       from the sizes by ``python -m kapode.sizing.cint`` and compared with
+       the rate of the spike bench in the datasheet *Octopus pixel*. The
+       refill from the layout and the dark rate at each corner come with the
+       pixel layout.
 
 
 2 Cases of the second review
@@ -238,8 +255,10 @@ design rule it adds to the part.
        at 85 °C. An own pixel check (dark, ``win`` high, ``grst`` low)
        requires the DC solution of the event node to be no event from both
        starting states.
-     - not built yet; rule recorded here and in the reason of pending row
-       ``octopus:spec:dark_current*``
+     - ``make check-rest``, on the schematic: the event node solved in DC
+       with ``win`` high, ``grst`` low and ``pd`` pinned at ``vdd``, from
+       both starting states, at tt, ss, ff, sf and fs at 85 °C. Its tests
+       hold a planted sizes table that rests at "event" and fails.
    * - 5
      - Request vanishes before ``bus_ack``
      - With ``row_req`` and ``col_req`` high and the receiver not yet
@@ -254,3 +273,68 @@ design rule it adds to the part.
        ``grst`` case in the middle of a read.
      - not built yet; rule recorded here and in the reason of pending row
        ``octopus:spec:edge_pattern*``
+
+
+3 Findings of the third review
+==============================
+
+The third review, findings 17 to 26, is summarised in the table below.
+Findings 17 to 24 concern the AER edges, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 40 38
+
+   * - No.
+     - Title
+     - Fix
+     - Covered by
+   * - 17
+     - The hold of interlock 4 hangs the bus when a granted row loses its
+       only event
+     - The hold starts only once both chip requests are high.
+     - not built yet (AER edge), row ``edge_pattern``
+   * - 18
+     - The row tree hands over while the old ``ack_row`` is still high
+     - A sender keeps its leaf request until its own line acknowledge has
+       fallen (interlock 2).
+     - not built yet (AER edge), row ``edge_pattern``
+   * - 19
+     - A column request left from the released row is latched under the
+       next row's address
+     - A new row latches only while the column tree's request is low.
+     - not built yet (AER edge and tile), row ``handshake``
+   * - 20
+     - The hold of interlock 4 can hide the cut arbiter latch
+     - ``pattern_ok`` is 0 when two grants of one arbiter are high together
+       or a hand-over is out of greedy order.
+     - not built yet (AER edge), fault ``latch_open``
+   * - 21
+     - Steps 8 and 9 of the sequence contradicted the interlocks
+     - The sequence was rewritten from the interlocks.
+     - not built yet (AER edge)
+   * - 22
+     - The cell table and the delay budget predated the gating
+     - The arbiter row names the gated request, and the budget is 5.4 ns at
+       ss_cold.
+     - not built yet (AER edge), row ``req_ack``
+   * - 23
+     - An arbiter used alone as the mutex never grants again
+     - Its parent grant is tied to its own request.
+     - not built yet (AER edge)
+   * - 24
+     - The ports between the two edges were not listed
+     - The linking ports and their tie-offs are listed in the plan.
+     - not built yet (AER edge)
+   * - 25
+     - Without ``pd`` pinned, the rest check judges the self-reset loop
+     - The rest check pins ``pd`` at ``vdd``.
+     - ``make check-rest`` pins ``pd`` with a source in every run.
+   * - 26
+     - The comparator area budget was below the first drawing
+     - The budget is about 500 um² at 26 x 19 um.
+     - The comparator drawn on the sizes of the sizing study measures
+       20.7 x 19.3 um (400.8 um², sign-off figure
+       ``octopus_comparator.area_um2``), and its three offset rows and both
+       faults hold on that drawing (``signoff run signoff/octopus.toml`` at commit
+       d987a91).

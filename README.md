@@ -16,8 +16,20 @@ These commands are used from the root of a clone.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every schematic (`build/schematics/`) and layout (`build/gds/`) from source |
-| `make test` | runs the unit tests, the own guard-ring and hand-equation checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
+| `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
+| `make cint` | computes the pixel's integration capacitance from the sizes and rewrites `doc/cint.rst` |
+
+The own checks are these, each also run by `make test`.
+
+| command              | what it checks |
+|----------------------|----------------|
+| `make check-guard`   | every matched primitive of the comparator sits in a closed, contacted guard ring |
+| `make check-handcalc`| the comparator's hand equations against its AC bench at tt |
+| `make check-rest`    | the pixel's event node rests at "no event" in DC at tt, ss, ff, sf and fs at 85 C |
+| `make check-cases`   | the pixel's `grst`, clear and read cases at every corner, on the schematic |
+| `make check-cint`    | `doc/cint.rst` follows the sizes |
+| `make check-size`    | the sizing study gives the committed files again |
 
 The sizing study is seeded and runs a fixed number of trials, so `make size`
 gives the committed files exactly, and `make test` fails when it does not.
@@ -50,5 +62,5 @@ its reason.
 | `sizes/` | device sizes tables |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
-| `doc/` | comparator datasheet and sizing report, design review, CI budget |
+| `doc/` | pixel and comparator datasheets, sizing report, design review, CI budget |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
