@@ -170,12 +170,14 @@ time on 6 cores of this machine, with 67 core-seconds of user and system
 time, which is about 35 s on 2 cores. At commit 17c8cda it took 15.2 s of
 wall time on 8 cores, with 55 core-seconds.
 
-With the sizing check, CI on 2 cores needs about 14 min for the study,
-under a minute for sign-off, and about a minute for the virtual
-environment, the views and the unit tests. A clean-clone run of
-``.ci/run`` at commit 1cf40e3, with an empty ``HOME`` and under
-``taskset -c 0,1``, took 16 min 22 s of wall time and passed, against the
-60 minutes allowed.
+With the pixel on the schematic, a clean-clone run of ``.ci/run`` at
+commit bcbaf26, with an empty ``HOME`` and under ``taskset -c 0,1``, took
+1198.5 s of wall time (19 min 59 s) and passed, against the 60 minutes
+allowed. By the times of its build folders, the sizing check took about
+14 min 30 s, sign-off about 1 min 40 s (its ``spec`` check 95.3 s by the
+report), the pixel checks about 2 min 20 s, and the virtual environment,
+the views and the unit tests the rest. The earlier run at commit 1cf40e3,
+before the pixel, took 16 min 22 s.
 
 The handshake bench is not built yet. Its first run on an extracted netlist
 will be timed before the write pattern is extended, and added to this table.
