@@ -8,12 +8,10 @@ import sys
 from pathlib import Path
 
 from kapode.schematic import fill, load_sizes
+from kapode.sizing import decks as sizing_decks
 from kapode.sizing.spice import SpiceError, expand_fingers, header, require, run_all
 
-ROOT       = Path(__file__).resolve().parents[2]
-PIXEL      = ROOT / "schematics" / "octopus_pixel.spice"
-COMPARATOR = ROOT / "schematics" / "octopus_comparator.spice"
-BIAS       = ROOT / "schematics" / "octopus_bias.spice"
+ROOT = sizing_decks.ROOT
 
 COMPARATOR_SIZES = ROOT / "sizes" / "comparator.toml"
 BIAS_SIZES       = ROOT / "sizes" / "bias.toml"
@@ -26,7 +24,7 @@ PROCESSES   = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURE = 85          # C
 VDD         = 1.62        # V
 VBOT        = 1.00        # V
-IBIAS       = "40n"       # A, reference into the bias master
+IBIAS       = sizing_decks.IBIAS
 INSTANCE    = "xpix"
 STARTS      = {"high": VDD, "low": 0.0}
 
@@ -49,9 +47,8 @@ def corner(process):
 
 def cells(pixel, comparator, bias):
     """Bias master, comparator and pixel filled from their sizes, one instance a finger."""
-    text = (fill(BIAS.read_text(), bias) + fill(COMPARATOR.read_text(), comparator)
-            + fill(PIXEL.read_text(), pixel))
-    return expand_fingers(text)
+    return (sizing_decks.cells(comparator, bias)
+            + expand_fingers(fill(sizing_decks.PIXEL.read_text(), pixel)))
 
 
 def bench(process, netlist):

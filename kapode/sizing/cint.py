@@ -12,8 +12,6 @@ from kapode.schematic import fill, load_sizes
 from kapode.sizing import decks
 from kapode.sizing.spice import SpiceError, corners, expand_fingers, header, require, run_all
 
-PIXEL = decks.ROOT / "schematics" / "octopus_pixel.spice"
-
 VBOT          = 1.00              # V, end of the swing, as in the spike bench
 PHOTOCURRENTS = (100e-12, 1e-9)   # A
 
@@ -62,7 +60,7 @@ def instance(netlist, name, nets):
 
 def bodies(pixel, comparator, bias):
     """Each part of pd alone, with its own terminal on net part."""
-    netlist = fill(PIXEL.read_text(), pixel)
+    netlist = fill(decks.PIXEL.read_text(), pixel)
     return {
         "photodiode": instance(netlist, "XD1", ["0", "part"]),
         "mim":        instance(netlist, "XC1", ["part", "0"]),

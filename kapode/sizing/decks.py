@@ -10,6 +10,7 @@ from kapode.sizing.spice import SpiceError, expand_fingers, header
 ROOT = Path(__file__).resolve().parents[2]
 COMPARATOR = ROOT / "schematics" / "octopus_comparator.spice"
 BIAS       = ROOT / "schematics" / "octopus_bias.spice"
+PIXEL      = ROOT / "schematics" / "octopus_pixel.spice"
 
 VIN_DC = 1.00     # V, pd and vbot
 IBIAS  = "40n"    # reference into the bias master
