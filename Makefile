@@ -23,8 +23,11 @@ SIZE_WORKERS ?= $(shell nproc)
 SIZE_CHECK   = build/size-check
 SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORKERS)
 
-.PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-cases cint \
-        check-cint unit signoff test clean
+# pixel checks
+REST_WORKERS ?= $(shell nproc)
+
+.PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
+        check-cases cint check-cint unit signoff test clean
 
 all: schematics layout lef
 
@@ -88,8 +91,6 @@ check-handcalc:
 	$(PYTHON) -m kapode.sizing.handcalc --run build/handcalc
 
 # pixel event node at rest over the five processes at 85 C
-.PHONY: check-rest
-REST_WORKERS ?= $(shell nproc)
 check-rest:
 	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest --workers $(REST_WORKERS)
 
