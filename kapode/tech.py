@@ -139,6 +139,15 @@ RULES = {
     "m4.2":        0.30,   # met4 spacing
     "m4.3":        0.065,  # met4 enclosure of via3
     "m4.4a":       0.24,   # met4 area, um2
+
+    # MIM capacitor
+    "capm.1":      1.00,   # capm width
+    "capm.2a":     0.84,   # capm spacing
+    "capm.3":      0.14,   # met3 enclosure of capm
+    "capm.4":      0.14,   # capm enclosure of via3
+    "capm.5":      0.14,   # capm to via3 outside it spacing
+    "capm.8":      0.10,   # capm to via2 spacing
+    "capm.11":     1.34,   # capm to unrelated met3 spacing (Magic deck, the kit table has 0.5)
 }
 
 # ============================================================================
