@@ -5,8 +5,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS      = octopus_comparator octopus_bias
-SCHEMATICS = $(CELLS:%=build/schematics/%.spice) build/schematics/octopus_pixel.spice
+CELLS      = octopus_comparator octopus_bias octopus_pixel
+SCHEMATICS = $(CELLS:%=build/schematics/%.spice)
 LAYOUTS    = $(CELLS:%=build/gds/%.gds)
 LEFS       = $(CELLS:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
@@ -98,16 +98,22 @@ check-rest:
 check-cases: schematics
 	$(PYTHON) -m kapode.checks.cases --runs build/cases --workers $(REST_WORKERS)
 
-# integration capacitance table, which must follow the sizes
-cint:
-	$(PYTHON) -m kapode.sizing.cint --runs build/cint --report doc/cint.rst --workers $(REST_WORKERS)
+build/extracted/octopus_pixel.spice: build/gds/octopus_pixel.gds build/schematics/octopus_pixel.spice
+	@rm -f $@
+	$(SIGNOFF) extract signoff/octopus.toml octopus_pixel
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-check-cint:
+# integration capacitance table, which must follow the sizes and the layout
+cint: build/extracted/octopus_pixel.spice
+	$(PYTHON) -m kapode.sizing.cint --extracted build/extracted/octopus_pixel.spice \
+	  --runs build/cint --report doc/cint.rst --workers $(REST_WORKERS)
+
+check-cint: build/extracted/octopus_pixel.spice
 	@rm -rf build/cint-check && mkdir -p build/cint-check
-	$(PYTHON) -m kapode.sizing.cint --runs build/cint-check/runs --report build/cint-check/cint.rst \
-	  --workers $(REST_WORKERS)
+	$(PYTHON) -m kapode.sizing.cint --extracted build/extracted/octopus_pixel.spice \
+	  --runs build/cint-check/runs --report build/cint-check/cint.rst --workers $(REST_WORKERS)
 	@cmp -s doc/cint.rst build/cint-check/cint.rst || { \
-	  echo "doc/cint.rst differs from the sizes, run make cint"; \
+	  echo "doc/cint.rst differs from the sizes or the layout, run make cint"; \
 	  diff doc/cint.rst build/cint-check/cint.rst | head -20; exit 1; }
 
 check-guard: $(GUARDED)

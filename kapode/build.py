@@ -5,12 +5,13 @@
 import sys
 from pathlib import Path
 
-from kapode.cells import octopus_bias, octopus_comparator
+from kapode.cells import octopus_bias, octopus_comparator, octopus_pixel
 from kapode.layout import new_layout
 
 GENERATORS = {
     "octopus_comparator": octopus_comparator.build,
     "octopus_bias":       octopus_bias.build,
+    "octopus_pixel":      octopus_pixel.build,
 }
 
 

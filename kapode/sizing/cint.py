@@ -5,12 +5,13 @@
 import argparse
 import sys
 import textwrap
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from itertools import takewhile
 from pathlib import Path
 
 from kapode.schematic import fill, load_sizes
 from kapode.sizing import decks
-from kapode.sizing.spice import SpiceError, corners, expand_fingers, header, require, run_all
+from kapode.sizing.spice import NUMBER, SpiceError, corners, header, require, run_all
 
 VBOT          = 1.00              # V, end of the swing, as in the spike bench
 PHOTOCURRENTS = (100e-12, 1e-9)   # A
@@ -21,8 +22,12 @@ RAMP_SECONDS = 1e-3
 RAMP_STEPS   = 1000
 SWEEP_STEPS  = 200
 
-# wiring on pd until the layout is extracted
-WIRING_FF = 3.0
+# extracted layout
+CELL   = "octopus_pixel"
+NODE   = "pd"
+DIODE  = "sky130_fd_pr__diode_pw2nd_05v5"
+MIM    = "sky130_fd_pr__cap_mim_m3_1"
+SWITCH = "sky130_fd_pr__pfet_01v8_hvt"
 
 # ============================================================================
 # Rule of thumb
@@ -44,6 +49,163 @@ class Part:
 
 
 # ============================================================================
+# Extracted netlist
+# ============================================================================
+
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+    parameters: list = field(default_factory=list)
+    values: dict = field(default_factory=dict)
+
+    def line(self, nets):
+        return " ".join([self.name, *nets, self.model, *self.parameters])
+
+
+@dataclass
+class Layout:
+    diode: Device
+    mim: Device
+    switch: Device
+    wiring_ff: float
+    couplings: int
+
+
+def _number(text, where):
+    if not NUMBER.match(text):
+        raise SpiceError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def _statements(text, path):
+    """Numbered lines of a netlist with continuations joined and comments dropped."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise SpiceError(f"{path}:{number}: continuation with no line before it")
+            statements[-1][1].extend(line[1:].split())
+            continue
+        statements.append((number, line.split()))
+    return statements
+
+
+def _device(words, where):
+    positional = list(takewhile(lambda word: "=" not in word, words))
+    if len(positional) < 3:
+        raise SpiceError(f"{where}: {words[0]} has no model")
+    device = Device(words[0], [net.lower() for net in positional[1:-1]], positional[-1].lower(),
+                    words[len(positional):])
+    for word in device.parameters:
+        key, equals, text = word.partition("=")
+        if not key or not equals:
+            raise SpiceError(f"{where}: {word!r} of {device.name} is not a parameter")
+        if key.lower() in device.values:
+            raise SpiceError(f"{where}: {key} of {device.name} is given twice")
+        device.values[key.lower()] = _number(text, f"{where}: {key} of {device.name}")
+    return device
+
+
+def _single(found, what, path):
+    if not found:
+        raise SpiceError(f"{path}: no {what}")
+    if len(found) > 1:
+        names = ", ".join(device.name for device in found)
+        raise SpiceError(f"{path}: {len(found)} candidates for {what} ({names})")
+    return found[0]
+
+
+def _positive(device, keys, path):
+    for key in keys:
+        if key not in device.values:
+            raise SpiceError(f"{path}: {device.name} has no {key}")
+        if device.values[key] <= 0:
+            raise SpiceError(f"{path}: {key} of {device.name} is not positive")
+
+
+def _junction(switch):
+    """Area and perimeter parameters of the switch terminal on pd."""
+    return ("ad", "pd") if switch.nets[0] == NODE else ("as", "ps")
+
+
+def extracted(path):
+    """Photodiode, MIM and reset switch on pd and the wiring of pd in a Magic netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no extracted netlist {path}")
+
+    # body of the cell
+    body, ports = [], None
+    inside = False
+    for number, words in _statements(path.read_text(), path):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == CELL
+            if inside:
+                if ports is not None:
+                    raise SpiceError(f"{path}: subcircuit {CELL} is defined twice")
+                ports = [port.lower() for port in words[2:]]
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append((f"{path}:{number}", words))
+    if ports is None:
+        raise SpiceError(f"{path}: no subcircuit {CELL}")
+    if NODE not in ports:
+        raise SpiceError(f"{path}: {NODE} is not a port of {CELL}")
+
+    devices, couplings = [], []
+    for where, words in body:
+        letter = words[0][0].lower()
+        if letter == "x":
+            devices.append(_device(words, where))
+        elif letter == "c":
+            if len(words) != 4:
+                raise SpiceError(f"{where}: {words[0]} is not of the form name net net value")
+            value = _number(words[3], f"{where}: {words[0]}")
+            if value <= 0:
+                raise SpiceError(f"{where}: {words[0]} is not positive")
+            couplings.append((words[1].lower(), words[2].lower(), value))
+
+    # photodiode, cathode on pd
+    diode = _single([device for device in devices
+                     if device.model == DIODE and NODE in device.nets],
+                    f"{DIODE} on {NODE}", path)
+    if len(diode.nets) != 2 or diode.nets[1] != NODE:
+        raise SpiceError(f"{path}: {diode.name} does not have its cathode alone on {NODE}")
+    _positive(diode, ["area", "perim"], path)
+
+    # MIM, top plate on pd
+    mim = _single([device for device in devices
+                   if device.model == MIM and device.nets[:1] == [NODE]],
+                  f"{MIM} with its first terminal on {NODE}", path)
+    if len(mim.nets) != 2:
+        raise SpiceError(f"{path}: {mim.name} does not have two terminals")
+    _positive(mim, ["w", "l"], path)
+
+    # reset switch, drain or source on pd
+    switch = _single([device for device in devices
+                      if device.model == SWITCH and NODE in (device.nets[:1] + device.nets[2:3])],
+                     f"{SWITCH} with its drain or source on {NODE}", path)
+    if len(switch.nets) != 4:
+        raise SpiceError(f"{path}: {switch.name} does not have four terminals")
+    _positive(switch, ["w", "l", *_junction(switch)], path)
+
+    # wiring
+    wiring = [value for first, second, value in couplings
+              if NODE in (first, second) and first != second]
+    if not wiring:
+        raise SpiceError(f"{path}: no parasitic capacitor on {NODE}")
+
+    return Layout(diode, mim, switch, sum(wiring) * 1e15, len(wiring))
+
+
+# ============================================================================
 # Netlists
 # ============================================================================
 
@@ -58,12 +220,13 @@ def instance(netlist, name, nets):
     raise SpiceError(f"no instance {name} in the pixel netlist")
 
 
-def bodies(pixel, comparator, bias):
+def bodies(layout, pixel, comparator, bias):
     """Each part of pd alone, with its own terminal on net part."""
     netlist = fill(decks.PIXEL.read_text(), pixel)
+    switch = layout.switch
     return {
-        "photodiode": instance(netlist, "XD1", ["0", "part"]),
-        "mim":        instance(netlist, "XC1", ["part", "0"]),
+        "photodiode": layout.diode.line(["0", "part"]),
+        "mim":        layout.mim.line(["part", "0"]),
         "comparator": "\n".join([
             decks.cells(comparator, bias),
             f"Ibias vdd vbn {decks.IBIAS}",
@@ -71,7 +234,7 @@ def bodies(pixel, comparator, bias):
             f"Vbot vbot 0 {VBOT}",
             instance(netlist, "Xcomp", ["vdd", "0", "vbn", "vbot", "part", "out"]),
         ]),
-        "reset": expand_fingers(instance(netlist, "XMR", ["part", "vdd", "vdd", "vdd"])).strip(),
+        "reset":      switch.line(["part" if net == NODE else "vdd" for net in switch.nets]),
     }
 
 
@@ -119,33 +282,38 @@ def _size(device):
     return f"{device['fingers']} x {device['w']:g} / {device['l']:g} um"
 
 
-def parts(pixel, comparator):
+def parts(layout, comparator):
     """The parts of pd with what sets them and their rule-of-thumb value."""
-    diode, mim, reset, m2 = pixel["d1"], pixel["c1"], pixel["mr"], comparator["m2"]
+    diode, mim, switch = layout.diode.values, layout.mim.values, layout.switch.values
+    m2 = comparator["m2"]
+    area, perimeter = (switch[key] for key in _junction(layout.switch))
     gate_um2 = m2["fingers"] * m2["w"] * m2["l"]
     return {
         "photodiode": Part("photodiode XD1",
-                           f"pw2nd junction, area {diode['area']:g} um2, perimeter {diode['perim']:g} um",
+                           f"pw2nd junction as drawn, area {diode['area']:g} um2,"
+                           f" perimeter {diode['perim']:g} um",
                            JUNCTION_FF_UM2 * diode["area"] + SIDEWALL_FF_UM * diode["perim"]),
         "mim":        Part("self-reset MIM XC1",
-                           f"mim_m3_1, plate {mim['w']:g} x {mim['l']:g} um",
+                           f"mim_m3_1 as drawn, plate {mim['w']:g} x {mim['l']:g} um",
                            MIM_FF_UM2 * mim["w"] * mim["l"]),
         "comparator": Part("comparator input M2",
-                           f"gate of {_size(m2)}, with overlaps and Miller share",
+                           f"gate of {_size(m2)} in the schematic comparator,"
+                           " with overlaps and Miller share",
                            GATE_FF_UM2 * gate_um2),
-        "reset":      Part("reset switch drain XMR",
-                           f"hvt PMOS of {_size(reset)}, gate at vdd",
+        "reset":      Part("reset switch XMR",
+                           f"hvt PMOS of {switch['w']:g} / {switch['l']:g} um as extracted,"
+                           f" junction of {area:g} um2 and {perimeter:g} um on pd, gate at vdd",
                            RESET_AND_WIRING_FF),
-        "wiring":     Part("wiring",
-                           "stated estimate until the layout is extracted",
-                           0.0, WIRING_FF),
+        "wiring":     Part("wiring, extracted by Magic (sum of pd's parasitic capacitors)",
+                           f"{layout.couplings} capacitors from pd to the other nets",
+                           0.0, layout.wiring_ff),
     }
 
 
-def measure(corner, pixel, comparator, bias, runs, workers=1, names=None, program=None):
-    """Parts of pd with their simulated capacitance, the wiring as stated."""
-    table = parts(pixel, comparator)
-    texts = bodies(pixel, comparator, bias)
+def measure(corner, layout, pixel, comparator, bias, runs, workers=1, names=None, program=None):
+    """Parts of pd with their simulated capacitance, the wiring as extracted."""
+    table = parts(layout, comparator)
+    texts = bodies(layout, pixel, comparator, bias)
     names = list(texts) if names is None else list(names)
     found = run_all({name: deck(corner, name, texts[name]) for name in names},
                     runs, workers, program)
@@ -201,7 +369,7 @@ def report(table, corner, command):
             rule = "in the row above"
         else:
             rule = f"{part.rule_ff:.2f}"
-        simulated = f"{part.simulated_ff:.2f}" + (" (estimate)" if name == "wiring" else "")
+        simulated = f"{part.simulated_ff:.2f}" + (" (extracted)" if name == "wiring" else "")
         rows.append([part.label, part.set_by, rule, simulated])
     rows.append(["C_int", "sum of the parts", f"{total(table, 'rule_ff'):.2f}", f"{cint:.2f}"])
 
@@ -215,17 +383,20 @@ def report(table, corner, command):
         _prose(f"At {corner['name']} ({corner['temp']} C, {corner['vdd']:g} V,"
                f" {corner.get('cap') or 'nominal'} passives) the parts of ``pd`` have the"
                f" charge-averaged capacitances below over the swing from {corner['vdd']:.2f} V"
-               f" to {VBOT:.2f} V, with a ramp of {RAMP_SECONDS * 1e3:g} ms. The rule of thumb"
-               " beside them is given for comparison."),
+               f" to {VBOT:.2f} V, with a ramp of {RAMP_SECONDS * 1e3:g} ms. The photodiode, the"
+               " MIM and the reset switch are simulated as Magic extracted them from the layout,"
+               " and the comparator input on the schematic comparator. The rule of thumb beside"
+               " them is given for comparison."),
         _table(["Part", "Set by", "Rule of thumb (fF)", "Simulated (fF)"], rows),
         _prose(f"The rule of thumb takes {JUNCTION_FF_UM2:g} fF/um2 of junction area plus"
                f" {SIDEWALL_FF_UM:g} fF/um of perimeter for the photodiode, Cox W L with"
                f" {GATE_FF_UM2:g} fF/um2 for M2, {MIM_FF_UM2:g} fF/um2 of drawn plate for the"
                f" MIM, and {RESET_AND_WIRING_FF:g} fF for the reset drain and the wiring"
-               f" together. The wiring in the sum is the stated estimate of {WIRING_FF:g} fF."),
+               " together. The wiring is linear, so its extracted capacitors are summed and not"
+               " simulated."),
         _prose(f"With C_int = {cint:.1f} fF and a swing of {swing:.2f} V, the spike rates"
                " below are expected."),
-        _table(["Photocurrent", "Expected rate", "Spike bench (tt, schematic)"], rates),
+        _table(["Photocurrent", "Expected rate", "Spike bench (tt, extracted)"], rates),
     ]
     return "\n".join(text)
 
@@ -236,12 +407,13 @@ def report(table, corner, command):
 
 DEFAULTS = {"pixel": "sizes/pixel.toml", "sizes": "sizes/comparator.toml",
             "bias": "sizes/bias.toml", "limits": "signoff/octopus.limits.toml",
+            "extracted": "build/extracted/octopus_pixel.spice",
             "runs": "build/cint", "report": "doc/cint.rst"}
 
 
 def command_line(args):
     words = ["python -m kapode.sizing.cint"]
-    for key in ("pixel", "sizes", "bias", "limits"):
+    for key in ("pixel", "sizes", "bias", "limits", "extracted"):
         if getattr(args, key) != DEFAULTS[key]:
             words.append(f"--{key} {getattr(args, key)}")
     return " ".join(words)
@@ -259,8 +431,9 @@ def main(argv=None):
         if "tt" not in found:
             raise SpiceError(f"{args.limits} has no tt corner")
         corner = found["tt"]
-        table = measure(corner, load_sizes(args.pixel), load_sizes(args.sizes), load_sizes(args.bias),
-                        args.runs, args.workers)
+        layout = extracted(args.extracted)
+        table = measure(corner, layout, load_sizes(args.pixel), load_sizes(args.sizes),
+                        load_sizes(args.bias), args.runs, args.workers)
     except (SpiceError, KeyError, ValueError, OSError) as error:
         print(f"cint: {error}", file=sys.stderr)
         return 1
@@ -268,7 +441,7 @@ def main(argv=None):
 
     swing = corner["vdd"] - VBOT
     for part in table.values():
-        print(f"cint: {part.label:<24} {part.rule_ff:8.2f} {part.simulated_ff:8.2f} fF")
+        print(f"cint: {part.label:<62} {part.rule_ff:8.2f} {part.simulated_ff:8.2f} fF")
     cint = total(table)
     print(f"cint: C_int {cint:.2f} fF, "
           + ", ".join(f"{_frequency(rate(current, cint, swing))} at {_current(current)}"
