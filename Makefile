@@ -94,13 +94,14 @@ check-handcalc:
 check-rest:
 	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest --workers $(REST_WORKERS)
 
-# pixel grst, clear, read and window cases at every corner
-check-cases: schematics
-	$(PYTHON) -m kapode.checks.cases --runs build/cases --workers $(REST_WORKERS)
+# pixel grst, clear, read and window cases at every corner, after extraction
+check-cases: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+	$(PYTHON) -m kapode.checks.cases --extracted build/extracted --runs build/cases \
+	  --workers $(REST_WORKERS)
 
-build/extracted/octopus_pixel.spice: build/gds/octopus_pixel.gds build/schematics/octopus_pixel.spice
+build/extracted/%.spice: build/gds/%.gds build/schematics/%.spice
 	@rm -f $@
-	$(SIGNOFF) extract signoff/octopus.toml octopus_pixel
+	$(SIGNOFF) extract signoff/octopus.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # integration capacitance table, which must follow the sizes and the layout

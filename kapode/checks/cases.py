@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cases.py : pixel grst, clear and read cases on the schematic
+# cases.py : pixel grst, clear, read and window cases
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -98,14 +98,35 @@ def deck(path, corner, netlist):
     return "\n".join([title, header(corner, passives=True), netlist, *body]) + "\n"
 
 
+def extracted(folder):
+    """The pixel and the bias master as sign-off extracted them."""
+    texts = []
+    for cell in ("octopus_pixel", "octopus_bias"):
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no extracted netlist at {path}")
+        text = path.read_text()
+        if f".subckt {cell} " not in text:
+            raise SpiceError(f"{path} holds no subcircuit {cell}")
+        texts.append(text)
+    return "\n".join(texts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kapode.checks.cases")
     parser.add_argument("--sizes", default=str(ROOT / "sizes" / "pixel.toml"))
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run on the extracted netlists in FOLDER instead of the schematic")
     parser.add_argument("--runs", default="build/cases")
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
 
-    netlist = cells(load_sizes(args.sizes), load_sizes(COMPARATOR_SIZES), load_sizes(BIAS_SIZES))
+    try:
+        netlist = extracted(args.extracted) if args.extracted else \
+            cells(load_sizes(args.sizes), load_sizes(COMPARATOR_SIZES), load_sizes(BIAS_SIZES))
+    except SpiceError as error:
+        print(f"cases: {error}", file=sys.stderr)
+        return 1
     table = corners(LIMITS)
     decks = {}
     for name, corner in table.items():

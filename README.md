@@ -18,7 +18,7 @@ These commands are used from the root of a clone.
 | `make`      | builds every schematic (`build/schematics/`) and layout (`build/gds/`) from source |
 | `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
-| `make cint` | computes the pixel's integration capacitance from the sizes and rewrites `doc/cint.rst` |
+| `make cint` | computes the pixel's integration capacitance from the sizes and the extracted layout, and rewrites `doc/cint.rst` |
 
 The own checks are these, each also run by `make test`.
 
@@ -27,8 +27,8 @@ The own checks are these, each also run by `make test`.
 | `make check-guard`   | every matched primitive of the comparator sits in a closed, contacted guard ring |
 | `make check-handcalc`| the comparator's hand equations against its AC bench at tt |
 | `make check-rest`    | the pixel's event node rests at "no event" in DC at tt, ss, ff, sf and fs at 85 C |
-| `make check-cases`   | the pixel's `grst`, clear and read cases at every corner, on the schematic |
-| `make check-cint`    | `doc/cint.rst` follows the sizes |
+| `make check-cases`   | the pixel's `grst`, clear, read and window cases at every corner, on the extracted netlist |
+| `make check-cint`    | `doc/cint.rst` follows the sizes and the extracted layout |
 | `make check-size`    | the sizing study gives the committed files again |
 
 The sizing study is seeded and runs a fixed number of trials, so `make size`
