@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
+
+from magic import prepare
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 DECK     = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
@@ -20,18 +21,7 @@ def drc(gds_path, cell, folder):
     """Every marker of the deck as (rule, count), on one thread."""
     import klayout.rdb as rdb
 
-    gds = Path(gds_path).resolve()
-    if not gds.is_file():
-        raise DeckError(f"no GDS file at {gds}")
-    if not DECK.is_file():
-        raise DeckError(f"no DRC deck at {DECK}")
-    program = shutil.which("klayout")
-    if program is None:
-        raise DeckError("klayout is not on the PATH")
-    folder = Path(folder)
-    if folder.exists() and any(folder.iterdir()):
-        raise DeckError(f"{folder} is not empty")
-    folder.mkdir(parents=True, exist_ok=True)
+    gds, program, folder = prepare(gds_path, folder, "klayout", DECK, DeckError)
 
     report = folder / "drc.lyrdb"
     command = [program, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",

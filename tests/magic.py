@@ -38,22 +38,29 @@ quit -noprompt
 """
 
 
-def _run(gds_path, cell, folder, body):
-    """Run one Magic batch script in a fresh folder and return its output."""
+def prepare(gds_path, folder, program, setup, error):
+    """GDS, setup file and program found, and a fresh run folder made.
+
+    A used folder is refused so that old results are never read back.
+    """
     gds = Path(gds_path).resolve()
     if not gds.is_file():
-        raise MagicError(f"no GDS file at {gds}")
-    if not RCFILE.is_file():
-        raise MagicError(f"no Magic rcfile at {RCFILE}")
-    program = shutil.which("magic")
-    if program is None:
-        raise MagicError("magic is not on the PATH")
-
-    # A used folder is refused so that old results are never read back.
+        raise error(f"no GDS file at {gds}")
+    if not setup.is_file():
+        raise error(f"no {setup.name} at {setup}")
+    found = shutil.which(program)
+    if found is None:
+        raise error(f"{program} is not on the PATH")
     folder = Path(folder)
     if folder.exists() and any(folder.iterdir()):
-        raise MagicError(f"{folder} is not empty")
+        raise error(f"{folder} is not empty")
     folder.mkdir(parents=True, exist_ok=True)
+    return gds, found, folder
+
+
+def _run(gds_path, cell, folder, body):
+    """Run one Magic batch script in a fresh folder and return its output."""
+    gds, program, folder = prepare(gds_path, folder, "magic", RCFILE, MagicError)
 
     script = folder / "script.tcl"
     script.write_text(OPENING.format(gds=gds, cell=cell) + body

@@ -13,19 +13,7 @@ from kapode.schematic import load_sizes
 
 import deck
 import magic
-
-
-def labels(cell, metals=("met1", "met2", "met3", "met4")):
-    found = set()
-    for metal in metals:
-        number, datatype = tech.LAYERS[f"{metal}_label"]
-        index = cell.layout().find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.add(shape.text_string)
-    return found
+from test_layout import labels
 
 
 @pytest.fixture(scope="module")

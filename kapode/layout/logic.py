@@ -470,7 +470,6 @@ def _gates(cell, slots, track_y, p_top):
             if gate is None or (shared and row == "p"):
                 continue
             centre = slot.centre
-            half = gate.l / 2
             y = track_y[gate.net]
             bottom = -ENDCAP if row == "n" else round(y - PAD_Y / 2, 3)
             top = round(y + PAD_Y / 2, 3) if row == "n" and not shared else round(p_top + ENDCAP, 3)
