@@ -27,7 +27,7 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint unit signoff test clean
+        check-cases cint check-cint unit signoff test clean character
 
 all: schematics layout lef
 
@@ -142,3 +142,15 @@ test: all
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Characterisation
+# ============================================================================
+
+# pixel rate, dark rate, event aging and crossings, outside make test
+CHARACTER_NETLIST ?= extracted
+CHARACTER_WORKERS ?= 4
+
+character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+	$(PYTHON) -m kapode.character --netlist $(CHARACTER_NETLIST) --runs build/character \
+	  --report doc/character.rst --plot doc/rate.svg --workers $(CHARACTER_WORKERS)

@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------------
+# test_character.py : pixel characterisation figures, bounds and plot
+# ----------------------------------------------------------------------------
+
+import re
+import stat
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+from kapode import character
+from kapode.checks.cases import deck
+from kapode.checks.rest import cells
+from kapode.schematic import load_sizes
+from kapode.sizing.spice import SpiceError, corners, figures, run
+
+VDD = 1.62
+
+RATE = {"cap_s": 11.19e-3, "rise2_s": 2.147551e-3, "rise3_s": 3.206548e-3}
+
+DARK = {"cap_s": 1.0, "end_s": 0.322429, "span_s": 0.322428, "spiked": 1.0,
+        "first_s": 0.322428, "window_s": 0.0322427, "droop_v_s": 2.05978}
+DARK_BOUND = {"cap_s": 10.0, "end_s": 10.0, "span_s": 9.99999899, "spiked": 0.0,
+              "window_s": 1.0, "droop_v_s": 0.016931}
+
+AGING = {"cap_s": 0.1, "fine_s": 8e-6, "end_s": 0.0707691, "spike_s": 3.648224e-6,
+         "spike_end_s": 4.3709e-6, "set_s": 3.648774e-6, "aged": 1.0, "fall_s": 0.07076897,
+         "event_before_v": 0.8311539, "event_start_v": 1.758944, "event_end_v": 1.584333,
+         "slope_end_s": 0.00708411}
+AGING_BOUND = dict(AGING, cap_s=10.0, end_s=10.0, aged=0.0, slope_end_s=1.0000072)
+del AGING_BOUND["fall_s"], AGING_BOUND["event_before_v"]
+
+CINT_TABLE = """\
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Set by
+     - Rule of thumb (fF)
+     - Simulated (fF)
+   * - wiring
+     - 23 capacitors from pd to the other nets
+     - in the row above
+     - 12.63 (extracted)
+   * - C_int
+     - sum of the parts
+     - 168.48
+     - 180.42
+"""
+
+
+def fake(tmp_path, body):
+    path = tmp_path / "fake_ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path)
+
+
+def echo(found):
+    return "; ".join(f'echo "{name} = {value!r}"' for name, value in found.items())
+
+
+# ============================================================================
+# Rate
+# ============================================================================
+
+def test_rate_from_the_second_and_third_rise():
+    rate = character.parse_rate(RATE)
+    assert rate.hertz == pytest.approx(1 / (3.206548e-3 - 2.147551e-3))
+    assert rate.cap_s == RATE["cap_s"]
+
+
+def test_rate_rises_out_of_order_fail():
+    swapped = dict(RATE, rise2_s=RATE["rise3_s"], rise3_s=RATE["rise2_s"])
+    with pytest.raises(SpiceError, match="not in order"):
+        character.parse_rate(swapped)
+
+
+def test_rate_past_the_cap_fails():
+    with pytest.raises(SpiceError, match="cap"):
+        character.parse_rate(dict(RATE, cap_s=3e-3))
+
+
+def test_expected_rate_at_100pA_by_hand(tmp_path):
+    table = tmp_path / "cint.rst"
+    table.write_text(CINT_TABLE)
+    cint_ff = character.cint_total(table)
+    assert cint_ff == 180.42
+
+    # 100 pA / (180.42 fF x 0.62 V) = 894.0 Hz
+    assert character.expected_rate(100e-12, cint_ff, VDD) == pytest.approx(894.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [CINT_TABLE.replace("180.42", "180.4.2"),
+                                  CINT_TABLE.replace("C_int", "total"),
+                                  CINT_TABLE + CINT_TABLE])
+def test_garbled_cint_table_fails(tmp_path, text):
+    table = tmp_path / "cint.rst"
+    table.write_text(text)
+    with pytest.raises(character.CharacterError):
+        character.cint_total(table)
+
+
+# ============================================================================
+# Dark rate
+# ============================================================================
+
+def test_dark_rate_from_the_first_spike():
+    dark = character.parse_dark(DARK)
+    assert not dark.bound
+    assert dark.hertz == pytest.approx(1 / 0.322428)
+
+
+def test_dark_rate_from_an_ngspice_log():
+    log = "\n".join([
+        "Note: Simulation executed from .control section",
+        "cap_s = 1",
+        "end_s = 0.322429",
+        "span_s = 0.322428",
+        "spiked = 1",
+        "spike_at            =  3.224293e-01",
+        "first_s = 0.322428",
+        "pd_start            =  1.627269e+00",
+        "pd_end              =  1.560856e+00",
+        "window_s = 0.0322427",
+        "droop_v_s = 2.05978",
+    ])
+    assert character.parse_dark(figures(log)).hertz == pytest.approx(3.1015, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, inside", [(0.322428 * (1 + 5e-7), True), (0.33, False)])
+def test_dark_spike_at_the_end_of_the_run(first, inside):
+    found = dict(DARK, first_s=first)
+    if inside:
+        assert character.parse_dark(found).hertz == pytest.approx(1 / first)
+    else:
+        with pytest.raises(SpiceError, match="outside the run"):
+            character.parse_dark(found)
+
+
+def test_no_dark_spike_is_a_bound():
+    dark = character.parse_dark(DARK_BOUND)
+    assert dark.bound
+    assert dark.hertz == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"end_s": 4.0}, "before its cap"),
+    ({"spiked": 0.5}, "not 0 or 1"),
+    ({"first_s": 0.3}, "printed for a run without one"),
+])
+def test_dark_bound_misread_fails(change, words):
+    with pytest.raises(SpiceError, match=words):
+        character.parse_dark(dict(DARK_BOUND, **change))
+
+
+@pytest.mark.parametrize("missing", ["first_s", "spiked", "droop_v_s"])
+def test_dark_missing_figure_fails(missing):
+    partial = dict(DARK)
+    del partial[missing]
+    with pytest.raises(SpiceError, match=f"printed no {missing}"):
+        character.parse_dark(partial)
+
+
+# ============================================================================
+# Aging
+# ============================================================================
+
+def test_aging_from_set_to_fall_with_its_hand_estimate():
+    aging = character.parse_aging(AGING, VDD)
+    assert not aging.bound
+    assert aging.seconds == pytest.approx(0.07076897 - 3.648774e-6)
+
+    slope = (1.758944 - 1.584333) / (0.00708411 - 8e-6)
+    assert aging.slope_v_s == pytest.approx(slope)
+    assert aging.hand_s == pytest.approx(8e-6 - 3.648774e-6 + (1.758944 - VDD / 2) / slope)
+
+
+def test_no_fall_before_the_cap_is_a_bound():
+    aging = character.parse_aging(AGING_BOUND, VDD)
+    assert aging.bound
+    assert aging.seconds == pytest.approx(10.0 - 3.648774e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"fall_s": 3.0e-6}, "outside the run"),
+    ({"fall_s": 0.0708}, "outside the run"),
+    ({"set_s": 3.6e-6}, "not in order"),
+    ({"spike_end_s": 9e-6}, "not in order"),
+    ({"aged": 2.0}, "not 0 or 1"),
+])
+def test_aging_misread_fails(change, words):
+    with pytest.raises(SpiceError, match=words):
+        character.parse_aging(dict(AGING, **change), VDD)
+
+
+@pytest.mark.parametrize("before, falls", [(0.83, True), (1.14, False)])
+def test_aging_fall_in_one_step_fails(before, falls):
+    found = dict(AGING, event_before_v=before)
+    if falls:
+        assert not character.parse_aging(found, VDD).bound
+    else:
+        with pytest.raises(SpiceError, match="one step"):
+            character.parse_aging(found, VDD)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"end_s": 2.0}, "before its cap"),
+    ({"fall_s": 5.0}, "without a fall"),
+])
+def test_aging_bound_misread_fails(change, words):
+    with pytest.raises(SpiceError, match=words):
+        character.parse_aging(dict(AGING_BOUND, **change), VDD)
+
+
+@pytest.mark.parametrize("bench, read", [
+    ("aging.sp", character.AGING_FIGURES + ["aged", "fall_s", "event_before_v"]),
+    ("darkrate.sp", character.DARK_FIGURES + ["end_s", "spiked", "first_s"]),
+])
+def test_benches_print_what_the_parsers_read(bench, read):
+    text = (character.BENCHES / bench).read_text()
+    printed = set(re.findall(r'^\s*echo "(\w+) = ', text, re.M))
+    printed |= set(re.findall(r"^\s*print (\w+)\s*$", text, re.M))
+    assert set(read) - printed == set()
+
+
+# ============================================================================
+# Crossings
+# ============================================================================
+
+def crossing(name, idd):
+    result = character.Crossing(name, {"process": "tt", "temp": 27})
+    result.idd_na = idd
+    return result
+
+
+@pytest.mark.parametrize("order", [["sf_hot", "fs_hot"], ["fs_hot", "sf_hot"]])
+def test_worst_dark_in_either_order(order):
+    supply = {"sf_hot": 87.2, "fs_hot": 113.5}
+    assert character.worst_dark([crossing(name, supply[name]) for name in order]).name == "fs_hot"
+
+
+def test_dark_limit_both_ways():
+    assert crossing("fs_hot", 150.0).meets(150.0)
+    assert not crossing("fs_hot", 150.01).meets(150.0)
+
+
+def test_bench_caps_from_the_sign_off_benches():
+    assert character.bench_caps(character.BENCHES / "dark.sp") == pytest.approx([102e-6])
+    assert character.bench_caps(character.BENCHES / "spike.sp") == pytest.approx([40e-3, 4e-3])
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+@pytest.mark.parametrize("body, words", [
+    ('echo "cap_s = 0.01"; echo "rise2_s = 2.1e-3"', "printed no rise3_s"),
+    ('echo "cap_s = 0.01"; echo "rise2_s = 2.1e-3"; echo "rise3_s = 3.2.1e-3"', "not a number"),
+    ("echo 'Note: nothing'", "no figure"),
+    ('echo "rise2_s = 1"; echo "Error: measure rise3_s out of interval"', "reported"),
+])
+def test_missing_or_garbled_output_fails(tmp_path, body, words):
+    outcome = character.run_timed({"rate": "* deck\n.end\n"}, tmp_path / "runs",
+                                  program=fake(tmp_path, body))
+    assert outcome["rate"].seconds > 0
+    with pytest.raises(SpiceError, match=words):
+        character.parse_rate(character.figures_of(outcome["rate"], "rate"))
+
+
+def test_missing_extracted_netlist_fails(tmp_path, capsys):
+    with pytest.raises(SpiceError, match="signoff extract"):
+        character.netlist("extracted", {}, {}, {}, tmp_path)
+    assert character.main(["--netlist", "extracted", "--extracted", str(tmp_path),
+                           "--runs", str(tmp_path / "runs"),
+                           "--report", str(tmp_path / "character.rst"),
+                           "--plot", str(tmp_path / "rate.svg")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    assert not (tmp_path / "character.rst").exists()
+
+
+def test_extracted_ports_out_of_order_fail(tmp_path):
+    (tmp_path / "octopus_bias.spice").write_text(".subckt octopus_bias vss vbn\n.ends\n")
+    ports = character.PIXEL_PORTS.split()
+    ports[0], ports[1] = ports[1], ports[0]
+    pixel = f".subckt octopus_pixel {' '.join(ports)}\n.ends\n"
+    (tmp_path / "octopus_pixel.spice").write_text(pixel)
+    with pytest.raises(SpiceError, match="ports of octopus_pixel"):
+        character.extracted_netlist(tmp_path)
+
+
+FAKE_RUNS = """\
+case "$(head -n 1 run.sp)" in
+  *aging.sp*)    {aging} ;;
+  *darkrate.sp*) {dark} ;;
+  *spike.sp*)    if grep -q '^\\* fs_cold:' run.sp; then echo "Error: measure slow3 failed"; \
+                 else echo "f_hz = 953.9"; echo "linearity = 0.951"; fi ;;
+  *dark.sp*)     if grep -q '^\\* fs_hot:' run.sp; then echo "idd_na = 151.2"; \
+                 else echo "idd_na = 86.1"; fi; echo "droop_mv = 1.2" ;;
+  *"spike rate"*) {rate} ;;
+esac
+"""
+
+
+def test_whole_run_reports_the_crossings_that_miss(tmp_path, capsys):
+    table = tmp_path / "cint.rst"
+    table.write_text(CINT_TABLE)
+    program = fake(tmp_path, FAKE_RUNS.format(aging=echo(AGING), dark=echo(DARK_BOUND),
+                                              rate=echo(RATE)))
+    status = character.main(["--cint", str(table), "--runs", str(tmp_path / "runs"),
+                             "--report", str(tmp_path / "character.rst"),
+                             "--plot", str(tmp_path / "rate.svg"), "--workers", "4"], program)
+    assert status == 1
+    errors = capsys.readouterr().err
+    assert "fs_hot draws 151.2 nA" in errors and "fs_cold does not spike" in errors
+
+    report = (tmp_path / "character.rst").read_text()
+    assert report.startswith(".. Generated by ``make character`` from the schematic netlist"
+                             " at commit")
+    assert report.count("MISSED") == 1
+    assert report.count("     - NO\n") == 1 and "fs_cold: ``spike fs_cold:" in report
+    assert report.count("below 0.1 Hz") == 3
+    assert len(ElementTree.parse(tmp_path / "rate.svg").getroot()
+               .findall("{http://www.w3.org/2000/svg}circle[@class='simulated']")) == 10
+
+
+# ============================================================================
+# Plot
+# ============================================================================
+
+def test_plot_is_valid_svg_with_every_point():
+    points = [(current, 1.1 * character.expected_rate(current, 180.42, VDD))
+              for current in character.PHOTOCURRENTS]
+    text = character.svg_plot(points, 180.42, VDD, "Generated by make character -- test")
+    assert text.startswith("<!-- Generated by make character")
+
+    root = ElementTree.fromstring(text)
+    namespace = "{http://www.w3.org/2000/svg}"
+    assert root.tag == f"{namespace}svg"
+    assert len(root.findall(f"{namespace}circle[@class='simulated']")) == len(points)
+    line = root.find(f"{namespace}polyline[@class='expected']")
+    assert len(line.get("points").split()) == len(points)
+
+
+def test_plot_without_points_fails():
+    with pytest.raises(character.CharacterError):
+        character.svg_plot([], 180.42, VDD, "empty")
+
+
+# ============================================================================
+# Against ngspice
+# ============================================================================
+
+def test_dark_rate_against_the_droop_at_ff_hot(tmp_path):
+    # ff_hot spikes in the dark within a millisecond, the quickest of the corners
+    netlist = cells(load_sizes("sizes/pixel.toml"), load_sizes("sizes/comparator.toml"),
+                    load_sizes("sizes/bias.toml"))
+    corner = corners("signoff/octopus.limits.toml")["ff_hot"]
+    found = run(deck(character.BENCHES / "darkrate.sp", corner, netlist), tmp_path / "dark")
+    dark = character.parse_dark(found)
+    assert not dark.bound
+    assert dark.hertz == pytest.approx(dark.droop_v_s / (VDD - character.VBOT), rel=0.2)
