@@ -90,9 +90,12 @@ check-size:
 check-handcalc:
 	$(PYTHON) -m kapode.sizing.handcalc --run build/handcalc
 
-# pixel event node at rest over the five processes at 85 C
-check-rest:
-	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest --workers $(REST_WORKERS)
+# pixel event node at rest over the five processes at 85 C, schematic and extracted
+check-rest: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest/schematic \
+	  --workers $(REST_WORKERS)
+	$(PYTHON) -m kapode.checks.rest --extracted build/extracted --runs build/rest/extracted \
+	  --workers $(REST_WORKERS)
 
 # pixel grst, clear, read and window cases at every corner, after extraction
 check-cases: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice

@@ -136,3 +136,27 @@ def test_decay_agrees_with_the_operating_point(tmp_path):
     assert transient["fall_s"] < 20e-3
     assert rest.rests(transient["final_v"]) and rest.rests(operating["event_v"])
     assert transient["final_v"] == pytest.approx(operating["event_v"], abs=1e-3)
+
+
+# ============================================================================
+# Extracted netlists
+# ============================================================================
+
+def test_missing_extracted_netlist_fails(tmp_path, capsys):
+    status = rest.main(["--extracted", str(tmp_path), "--runs", str(tmp_path / "runs")])
+    assert status == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_extracted_netlist_of_another_cell_fails(tmp_path):
+    (tmp_path / "octopus_pixel.spice").write_text(".subckt other a b\n.ends\n")
+    (tmp_path / "octopus_bias.spice").write_text(".subckt octopus_bias vss vbn\n.ends\n")
+    with pytest.raises(rest.SpiceError, match="no subcircuit octopus_pixel"):
+        rest.extracted(tmp_path)
+
+
+def test_extracted_netlists_are_joined(tmp_path):
+    (tmp_path / "octopus_pixel.spice").write_text(".subckt octopus_pixel vdd vss\n.ends\n")
+    (tmp_path / "octopus_bias.spice").write_text(".subckt octopus_bias vss vbn\n.ends\n")
+    text = rest.extracted(tmp_path)
+    assert ".subckt octopus_pixel " in text and ".subckt octopus_bias " in text

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kapode.checks.rest import REST_LIMIT, cells
+from kapode.checks.rest import REST_LIMIT, cells, extracted
 from kapode.schematic import load_sizes
 from kapode.sizing.spice import SpiceError, corners, header, require, run_all
 
@@ -96,20 +96,6 @@ def deck(path, corner, netlist):
     lines = Path(path).read_text().splitlines()
     title, body = lines[0], lines[1:]
     return "\n".join([title, header(corner, passives=True), netlist, *body]) + "\n"
-
-
-def extracted(folder):
-    """The pixel and the bias master as sign-off extracted them."""
-    texts = []
-    for cell in ("octopus_pixel", "octopus_bias"):
-        path = Path(folder) / f"{cell}.spice"
-        if not path.is_file():
-            raise SpiceError(f"no extracted netlist at {path}")
-        text = path.read_text()
-        if f".subckt {cell} " not in text:
-            raise SpiceError(f"{path} holds no subcircuit {cell}")
-        texts.append(text)
-    return "\n".join(texts)
 
 
 def main(argv=None):

@@ -99,9 +99,22 @@ def rest_deck(process, start, netlist):
     return "\n".join(lines) + "\n"
 
 
-def decks(pixel, comparator, bias):
+def extracted(folder):
+    """The pixel and the bias master as sign-off extracted them."""
+    texts = []
+    for cell in ("octopus_pixel", "octopus_bias"):
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no extracted netlist at {path}")
+        text = path.read_text()
+        if f".subckt {cell} " not in text:
+            raise SpiceError(f"{path} holds no subcircuit {cell}")
+        texts.append(text)
+    return "\n".join(texts)
+
+
+def decks(netlist):
     """One operating point for every process and starting state, by run name."""
-    netlist = cells(pixel, comparator, bias)
     return {f"{process}_{start}": rest_deck(process, start, netlist)
             for process in PROCESSES for start in STARTS}
 
@@ -130,9 +143,17 @@ def direct(folder):
             raise SpiceError(f"{folder}: operating point by fallback, start lost: {line.strip()}")
 
 
-def check(sizes_path, runs, workers=1, program=None):
-    """Event node voltage of every run, by run name."""
-    named = decks(load_sizes(sizes_path), load_sizes(COMPARATOR_SIZES), load_sizes(BIAS_SIZES))
+def check(sizes_path, runs, workers=1, program=None, folder=None):
+    """Event node voltage of every run, by run name.
+
+    With a folder, the extracted netlists in it stand in for the schematic.
+    """
+    if folder:
+        netlist = extracted(folder)
+    else:
+        netlist = cells(load_sizes(sizes_path), load_sizes(COMPARATOR_SIZES),
+                        load_sizes(BIAS_SIZES))
+    named = decks(netlist)
     outcome = run_all(named, runs, workers, program)
     results = {}
     for name in named:
@@ -155,11 +176,13 @@ def report(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kapode.checks.rest")
     parser.add_argument("--sizes", default="sizes/pixel.toml")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="run on the extracted netlists in FOLDER instead of the schematic")
     parser.add_argument("--runs", default="build/rest")
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        results = check(args.sizes, Path(args.runs), args.workers)
+        results = check(args.sizes, Path(args.runs), args.workers, folder=args.extracted)
     except (SpiceError, KeyError, ValueError, OSError) as error:
         print(f"rest: {error}", file=sys.stderr)
         return 1

@@ -26,7 +26,7 @@ The own checks are these, each also run by `make test`.
 |----------------------|----------------|
 | `make check-guard`   | every matched primitive of the comparator sits in a closed, contacted guard ring |
 | `make check-handcalc`| the comparator's hand equations against its AC bench at tt |
-| `make check-rest`    | the pixel's event node rests at "no event" in DC at tt, ss, ff, sf and fs at 85 C |
+| `make check-rest`    | the pixel's event node rests at "no event" in DC at tt, ss, ff, sf and fs at 85 C, on the schematic and extracted |
 | `make check-cases`   | the pixel's `grst`, clear, read and window cases at every corner, on the extracted netlist |
 | `make check-cint`    | `doc/cint.rst` follows the sizes and the extracted layout |
 | `make check-size`    | the sizing study gives the committed files again |
