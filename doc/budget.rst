@@ -103,15 +103,14 @@ and found the committed files equal. This is the largest share of CI.
 4 Pixel benches and checks
 ==========================
 
-The pixel benches run on the schematic until the layout exists. Their
-seconds per run were measured at commit d987a91 with ``ngspice -b run.sp``
-once in each run folder, on one thread, while a clean-clone CI run shared
-the machine, so they are on the high side. The ``dark`` and ``spike`` folders
-are those of ``signoff sim signoff/octopus.toml BENCH --schematic``, the
-others those of ``make check-cases`` and ``make check-rest``. The window
-testbench was added at commit ec2b19e and timed there on an idle machine,
-where the read, clear, spike and dark runs took within 5 % of the times
-below.
+The pixel benches run on the extracted netlists of the pixel and the bias
+master. Their seconds per run were measured with ``ngspice -b run.sp`` once
+in a copy of each run folder, on one thread, on this 8-core machine while
+other simulations may have shared it. The ``dark``
+and ``spike`` folders are those of ``signoff run signoff/octopus.toml`` on
+the tree of commit 204b03d, the others those of ``make check-cases`` at
+commit 1a6f207. The read testbench also runs once on the schematic in the
+unit tests, at the 24 s per run measured before the layout.
 
 .. list-table::
    :header-rows: 1
@@ -123,44 +122,53 @@ below.
      - Core-seconds
    * - dark (row ``dark_current``)
      - ``dark/tt``, ``dark/ff_hot``
-     - 1.25
+     - 1.65
      - 3
-     - 3.8
+     - 5.0
    * - spike (rows ``spike_spread`` and ``linearity``)
      - ``spike/tt_sample_7``, ``spike/ss_cold``
-     - 4.5
+     - 6.8
      - 33
-     - 149
+     - 223
    * - grst (``make check-cases``)
      - ``grst_tt``
-     - 1.4
+     - 1.6
      - 3
-     - 4.3
+     - 4.9
    * - clear (``make check-cases``)
-     - ``clear_tt``, ``clear_ss_cold``
-     - 24
+     - ``clear_tt``
+     - 32.8
      - 3
-     - 72
+     - 98
    * - read (``make check-cases``, and once in the unit tests)
-     - ``read_tt``, ``read_ss_cold``
-     - 24
-     - 4
-     - 96
+     - ``read_tt``
+     - 28.2
+     - 3 and 1
+     - 109
    * - window (``make check-cases``), two pixels
      - ``window_tt``
-     - 44
+     - 76.9
      - 3
-     - 132
-   * - event-node rest (``make check-rest``)
+     - 231
+   * - event-node rest (``make check-rest``, schematic)
      - ``fs_high``
      - 0.25
      - 10
      - 2.5
 
-The clear and read testbenches take most of this, because they hold the time
-step at 0.2 ns for 9 us so that the set and clear of the event node are
-resolved. The window testbench holds two pixels. The pixel adds about
-460 core-seconds, about 4 minutes on 2 cores.
+The clear and read testbenches hold the time step at 0.2 ns for 9 us so
+that the set and clear of the event node are resolved, and the window
+testbench holds two pixels, so the extraction's parasitic capacitors make
+them about 35 to 75 % slower than on the schematic. The pixel adds about
+670 core-seconds, about 5.6 minutes on 2 cores. ``make check-cases`` took
+164 s of wall time with 4 workers.
+
+The layout adds the unit tests that run Magic and the kit's KLayout deck on
+the passive primitives and on the mirrored 2 x 2 cluster of pixels (about
+45 s on one core), and sign-off's DRC, LVS and extraction of the pixel.
+``signoff run signoff/octopus.toml`` on the tree of commit 204b03d took
+85.9 s of wall time on 8 cores, with 336 core-seconds of user and system
+time, of which its ``drc`` check took 18 s.
 
 5 Whole sign-off run
 ====================

@@ -86,36 +86,35 @@ where C_int is the charge that ``pd`` gives up over that swing divided by the
 swing. The junction and the input device are nonlinear, so C_int is their
 charge-averaged capacitance and not their capacitance at one bias.
 
-C_int is computed part by part with ``python -m kapode.sizing.cint`` on the
-committed sizes at the typical corner. Each part is placed alone on a node
+C_int is computed part by part with ``python -m kapode.sizing.cint`` at the
+typical corner, from the pixel's extracted netlist (``signoff extract
+signoff/octopus.toml octopus_pixel``). Each part is placed alone on a node
 that a voltage source ramps from ``vdd`` down to ``vbot``, and its charge is
 the integral of the source current over the ramp. A DC sweep of the same
 node over the swing gives the part's own current (junction leakage and the
 leakage of the off switch), and the charge that this current carries during
 the ramp is taken out. The parts are set up as follows:
 
-* Photodiode: XD1 with the area and perimeter of ``sizes/pixel.toml``.
-* MIM: XC1 with the plate of the same table.
+* Photodiode: XD1 as extracted, with the drawn junction of section 5.
+* MIM: XC1 as extracted.
 * Comparator input: the whole comparator, with its bias master fed by the
   reference current and ``vbot`` applied, so the charge into its ``pd`` pin
   holds the gate of M2 with its overlaps and the Miller share of the
   first-stage output. The ramp lasts about as long as the swing at the lower
   photocurrent, so the first stage follows ``pd`` as it does in the pixel.
-* Reset switch drain: XMR alone with its gate at ``vdd``. The schematic gives
-  XMR no drain area or perimeter, so this part holds the overlap and the
-  junction along the gate edge only. The rest of the drain junction will come
-  with the extraction.
-* Wiring: a stated estimate, to be replaced by the extracted capacitance of
-  ``pd`` when the pixel layout exists.
+* Reset switch drain: XMR as extracted, with its drain junction on ``pd``,
+  alone with its gate at ``vdd``.
+* Wiring: the sum of the parasitic capacitors on ``pd`` in the extracted
+  netlist.
 
 .. include:: cint.rst
 
 The spike bench (``benches/spike.sp``) drives the pixel with a constant
 photocurrent and stops at its third spike, so it assumes no rate. Its rates
-on the schematic at tt, from ``signoff run signoff/octopus.toml`` at commit
-d987a91, stand in the last column of the table above.
-The rate at 1 nA is the printed linearity times ten times the rate at
-100 pA. Both lie within 4 % of the expected rates, inside the 20 % that the
+on the extracted netlist at tt, from ``signoff run signoff/octopus.toml`` at
+commit 204b03d, stand in the last column of the table above. The rate at
+1 nA is the printed linearity times ten times the rate at 100 pA. They lie
+1.2 % above and 4.7 % below the expected rates, inside the 20 % that the
 budget allows.
 
 3 Handshake and rest state
@@ -129,31 +128,33 @@ clear side leaks more than the set side at every process at 85 °C, because
 the set device is an hvt PMOS and the keeper, grst and row-column clear
 devices are standard NMOS. The own check ``make check-rest`` solves the node
 in DC with ``win`` high, ``grst`` low and ``pd`` pinned at ``vdd``, from both
-starting states, at tt, ss, ff, sf and fs at 85 °C. It requires the node at
-or below 0.162 V (10 % of ``vdd``). The table below gives its result at
-commit d987a91.
+starting states, at tt, ss, ff, sf and fs at 85 °C, on the schematic and on
+the extracted netlists of the pixel and the bias master. It requires the node
+at or below 0.162 V (10 % of ``vdd``). The table below gives its result on
+the tree of commit fc3ffd1. Both starting states
+settle at the same voltage in every run.
 
 .. list-table::
    :header-rows: 1
 
    * - Process (85 °C)
-     - Event node from "event" (V)
-     - Event node from "no event" (V)
+     - Event node, schematic (V)
+     - Event node, extracted (V)
    * - tt
      - 2.11e-9
-     - 2.11e-9
+     - 3.62e-8
    * - ss
      - 2.61e-9
-     - 2.61e-9
+     - 4.21e-8
    * - ff
      - 1.93e-9
-     - 1.93e-9
+     - 3.17e-8
    * - sf
      - 1.91e-9
-     - 1.91e-9
+     - 3.44e-8
    * - fs
      - 3.00e-9
-     - 3.00e-9
+     - 3.87e-8
 
 The check runs with gmin lowered to 1e-15 S, because the default of
 1e-12 S puts about 1.6 pA across each junction, more than the leakages that
@@ -169,9 +170,11 @@ limit within 20 ms and settles at the DC value (a unit test of the check).
 
 Four testbenches hold the pixel to the cases of the design review. They
 have no row in the specification, so the own check ``make check-cases``
-runs them on the schematic at the three corners of the specification and
-judges them. The table below gives their figures at commit ec2b19e, where
-the grst, clear and read figures equal those at commit d987a91.
+runs them on the extracted netlists of the pixel and the bias master at the
+three corners of the specification and judges them. The table below gives
+their figures from ``make check-cases`` on the tree of commit 1a6f207. On
+the schematic (``python -m kapode.checks.cases`` without ``--extracted``)
+the same twelve cases are met as well.
 
 .. list-table::
    :header-rows: 1
@@ -188,31 +191,32 @@ the grst, clear and read figures equal those at commit d987a91.
      - 0.051 mV
    * - ``clear.sp``, receiver answering in 0.1 ns
      - one read, clear before the spike ends
-     - 1 read, 661.8 ns early
-     - 1 read, 707.3 ns early
-     - 1 read, 639.3 ns early
+     - 1 read, 1326.0 ns early
+     - 1 read, 1431.1 ns early
+     - 1 read, 1259.4 ns early
    * - ``clear.sp``, after the clear
      - event node at most 0.162 V, row line above 0.9 ``vdd``
-     - 0.15 mV, 1.607 V
-     - 0.09 mV, 1.607 V
-     - 0.23 mV, 1.609 V
+     - 3.1 mV, 1.581 V
+     - 4.0 mV, 1.575 V
+     - 2.2 mV, 1.585 V
    * - ``window.sp``, a pixel with ``win`` low
      - event node at most 0.162 V
-     - 0.28 mV
-     - 0.21 mV
-     - 0.34 mV
+     - 5.5 mV
+     - 5.1 mV
+     - 6.1 mV
    * - ``window.sp``, ``win`` rising 1 ns into the spike
      - event stored after ``win`` rises
-     - 0.49 ns after
-     - 0.83 ns after
-     - 0.39 ns after
+     - 1.10 ns after
+     - 1.67 ns after
+     - 0.86 ns after
 
 The read testbench ``read.sp`` plays both edges. It acknowledges the row and
 resets the pixel through 10 kOhm and 1 pF each, with lines loaded by
 50 kOhm to ``vdd`` and 40 fF, and prints each step in ns from the spike. The
 check requires the steps in this order, both releases after the clear, and
-one read. The acknowledge follows the row request by 6.94 ns at tt, against
-RC ln 2 = 6.93 ns for the testbench's delay (a unit test compares the two).
+one read. The acknowledge follows the row request by 6.98 ns at tt, against
+RC ln 2 = 6.93 ns for the testbench's delay (a unit test compares the two on
+the schematic, where it is 6.94 ns).
 
 .. list-table::
    :header-rows: 1
@@ -222,45 +226,126 @@ RC ln 2 = 6.93 ns for the testbench's delay (a unit test compares the two).
      - ss_cold
      - ff_hot
    * - event stored
-     - 0.32
-     - 0.54
-     - 0.23
+     - 0.74
+     - 1.20
+     - 0.56
    * - ``req_row_n`` low
-     - 0.70
-     - 1.11
-     - 0.52
+     - 1.62
+     - 2.58
+     - 1.21
    * - ``ack_row`` high (testbench)
-     - 7.64
-     - 8.05
-     - 7.46
+     - 8.60
+     - 9.55
+     - 8.18
    * - ``req_col_n`` low
-     - 9.37
-     - 10.84
-     - 8.44
+     - 10.52
+     - 12.54
+     - 9.33
    * - ``rst_row``, ``rst_col`` high (testbench)
-     - 16.30
-     - 17.77
-     - 15.37
+     - 17.52
+     - 19.54
+     - 16.34
    * - event cleared
-     - 18.25
-     - 21.57
-     - 16.00
+     - 20.79
+     - 24.72
+     - 18.23
    * - ``req_row_n`` released
-     - 20.23
-     - 23.92
-     - 17.77
+     - 23.77
+     - 28.29
+     - 20.78
    * - ``req_col_n`` released
-     - 20.23
-     - 23.93
-     - 17.76
+     - 23.76
+     - 28.29
+     - 20.76
 
-5 Figures on the schematic
-==========================
+5 Layout
+========
 
-The rows of the pixel are held on the schematic until the layout exists.
-The table below gives them from ``signoff run signoff/octopus.toml`` at
-commit d987a91, in which the pixel and its comparator instance are the
-schematic and the bias master is its extraction.
+The pixel is drawn by ``kapode/cells/octopus_pixel.py`` at a pitch of
+30.0 x 30.0 um. The comparator of the datasheet *Pixel comparator* is placed
+in the lower left corner, unchanged, with its met3 routing channel on its
+right. The handshake, window gate, reset NOR, spike trigger and the two hvt
+switches form one strip of 41 transistors across the upper band, NMOS under
+PMOS in shared gate columns, with one met1 channel between the rows. The
+photodiode fills the column to the right of the comparator, under the band,
+and the two MIM capacitors lie over the comparator on met3 and met4. The
+table below gives the placement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Place (um)
+     - Size (um)
+   * - comparator ``octopus_comparator``
+     - origin at (0.52, 0.48)
+     - 20.735 x 19.33
+   * - logic strip, NMOS diffusion bottom to PMOS diffusion top
+     - x from 1.0, y 19.27 to 29.21
+     - 28.17 long
+   * - photodiode XD1 (n+ junction and marker)
+     - (20.98, 0.32) to (29.68, 18.32)
+     - 8.7 x 18.0, area 156.6 um², perimeter 53.4 um
+   * - self-reset MIM XC1
+     - capm from (9.5, 14.0)
+     - 3 x 3
+   * - event MIM XC2
+     - capm from (5.0, 15.0)
+     - 2 x 2
+
+The fill factor, photodiode area over pitch area, is 156.6 / 900 = 17.4 %.
+Nothing but the contact strip along its top edge covers the photodiode, and
+the pd connection reaches it at the corner next to the comparator's pd
+column. The pixel has no supply strap across the photodiode.
+
+Every track that crosses the pixel boundary is defined in
+``kapode/floorplan.py`` and read from there by the pixel generator. The row
+and global lines that the logic reaches sit on channel tracks, so the
+generator's router pins those nets to them, and they reach their line by a
+via in place. The table below lists the boundary tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and direction
+     - Centre (um)
+   * - ``vbn``, ``vbot``
+     - met2, horizontal
+     - y = 19.45, 19.95
+   * - ``ack_row``, ``grst``, ``req_row_n``, ``rst_row``, ``win``
+     - met2, horizontal, on channel tracks 2, 4, 5, 6 and 7
+     - y = 21.47, 22.39, 22.85, 23.31, 23.77
+   * - ``rst_col``, ``req_col_n``
+     - met3, vertical, 0.4 um wide
+     - x = 0.90, 1.60
+   * - ``vss`` strap
+     - met4, horizontal
+     - y = 18.58 to 19.08
+   * - ``vdd`` strap
+     - met4, horizontal, shared with the pixel mirrored above
+     - y = 29.50 to 30.00
+
+The channel holds 17 tracks at a pitch of 0.46 um, of which the router used
+11 (tracks 0 to 10). The nwell of the PMOS row, the n+ tap row and the
+supply strap run to the top edge, and the p+ tap row's implant runs to the
+side edges, so a pixel mirrored about any edge shares them. The unit test
+``tests/test_pixel_layout.py`` builds the 2 x 2 cluster of pixels mirrored
+about their shared edges and runs Magic (``drc(full)``, flattened) and the
+kit's KLayout deck on it, and both report no error.
+
+The pixel is clean in both DRC decks and in LVS in
+``signoff run signoff/octopus.toml``, and its extracted netlist is the one
+that the rows of section 6 simulate. The extraction adds 12.6 fF of wiring
+capacitance on ``pd`` (section 2), 6.8 fF of it to ``vss``, and no coupling
+to a switching net of the strip above 0.6 fF (``out``).
+
+6 Figures on the extracted netlist
+==================================
+
+The rows of the pixel hold on its extracted netlist. The table below gives
+them from ``signoff run signoff/octopus.toml`` at commit 204b03d, with the
+bias master and the pixel extracted.
 
 .. list-table::
    :header-rows: 1
@@ -274,53 +359,84 @@ schematic and the bias master is its extraction.
      - at most 150 nA
      - 86.1 nA
      - 85.6 nA
-     - 113.1 nA
-   * - droop of ``pd`` in the dark (``dark.droop_mv``)
-     - none
-     - 1.2 mV
-     - 0.9 mV
-     - 64.6 mV
+     - 113.2 nA
    * - spike rate at 100 pA (``spike.f_hz``)
      - none
-     - 953.9 Hz
-     - 843.0 Hz
-     - 2091.1 Hz
+     - 905.0 Hz
+     - 807.1 Hz
+     - 1927.0 Hz
    * - linearity (``spike.linearity``), stretch
      - 0.9 to 1.1
+     - 0.942
      - 0.951
-     - 0.960
-     - 0.548
+     - 0.549
+   * - width and height (``pitch_x``, ``pitch_y``)
+     - at most 35 um
+     - 30.0 um
+     - 30.0 um
+     - 30.0 um
 
-Over 30 mismatch samples at tt the rate at 100 pA has a mean of 955.9 Hz and
-a sigma of 12.5 Hz, so sigma over mean is 0.0130 against the limit of 0.03.
+Over 30 mismatch samples at tt the rate at 100 pA has a sigma over mean of
+0.0072 against the limit of 0.03. On the schematic the same row gave
+0.0130, because there each comparator device with several fingers is one
+instance with ``m``, which draws one mismatch for all of its fingers, and
+the extraction draws one per finger.
 
 The supply current is the comparator's two 40 nA branches and the leakage of
-the logic, which brings it to 113 nA at ff_hot. In the same runs ``pd``
-falls by the droop below over the 100 us window with no photocurrent. At
-ff_hot the 64.6 mV droop on the C_int of section 2 is a dark current of
-about 110 pA, mostly the photodiode junction at 85 °C, which roughly doubles
-the rate at 100 pA. That dark current is also why the linearity misses at
-ff_hot. With a dark current I_d the ratio is (1 nA + I_d) / (10 (100 pA +
-I_d)), which stays inside 0.9 only for I_d under about 12.5 pA. The junction
-leakage scales with the photodiode area, and a photodiode of 50 um², the
-smallest that the plan allows, would still leak about a third of it, so the
-stretch row can't be met at ff_hot at any allowed area. The pixel is sized
-for fill factor instead.
+the logic, which brings it to 113 nA at ff_hot. At ff_hot ``pd`` also droops
+by 58.9 mV in the 100 us window of the dark testbench (``dark.droop_mv``),
+which on the C_int of section 2 is a dark current of about 106 pA, mostly the
+photodiode junction at 85 °C. That
+dark current is why the linearity misses at ff_hot. With a dark current I_d
+the ratio is (1 nA + I_d) / (10 (100 pA + I_d)), which stays inside 0.9 only
+for I_d under about 12.5 pA. The junction leakage scales with the photodiode
+area, and a photodiode of 50 um², the smallest that the plan allows, would
+still leak about a third of it, so the stretch row can't be met at ff_hot at
+any allowed area. The pixel is sized for fill factor instead.
 
-6 Open items
+7 Characterisation
+==================
+
+The figures of this section are made outside CI by ``make character``
+(``python -m kapode.character``) on the extracted netlists of the pixel and
+the bias master, and written to the included table below and to the plot.
+The rate follows I / (C_int (vdd - vbot)) within 5 % from 10 pA to 1 nA.
+Above that the comparator's lag on a fast ramp (``read.lag_ns``, about 3 us
+at 57 mV/us) adds to each period, so the rate is 0.72 of the expected one at
+10 nA, where the period is 11 us.
+
+.. image:: rate.svg
+   :alt: spike rate against photocurrent at tt, simulated and expected
+
+.. include:: character.rst
+
+All six crossings still spike, and their supply current in the dark stays
+below the 150 nA of the ``dark_current`` row, at most 113.5 nA at fs and
+85 °C. At the three crossings at 85 °C the linearity is about 0.55, for the
+dark current of section 6, as at ff_hot. No crossing breaks the pixel, so
+none is added as a row or listed in ``signoff/pending``.
+
+8 Open items
 ============
 
-The layout of the pixel is the next part of the design. Until it exists,
-the rows ``dark_current`` and ``spike_spread`` hold on the schematic only, the
-rows ``pitch_x`` and ``pitch_y`` are not measured, and the wiring of ``pd``
-is the estimate of section 2. The dark rate and the event aging time at each
-corner, the rate against photocurrent from 10 pA to 10 nA and the crossings
-of the plan come with the layout.
+The stretch row ``linearity`` misses at ff_hot (0.549) and at every crossing
+at 85 °C, because of the photodiode's dark current (section 6).
 
 The comparator is slow on a fast ramp. In the read testbench at tt, where
-``pd`` falls at about 57 mV/us, the spike comes 2215 ns after ``pd`` passes
-``vbot`` (``read.lag_ns`` at commit d987a91). The read and clear testbenches
-therefore bring ``pd`` near ``vbot`` at 100 nA and cross it at 10 nA.
+``pd`` falls at about 57 mV/us, the spike comes 3108 ns after ``pd`` passes
+``vbot`` on the extracted netlist (``read.lag_ns``, ``make check-cases`` on
+the tree of commit 1a6f207). The read and clear testbenches therefore bring
+``pd`` near ``vbot`` at 100 nA and cross it at 10 nA.
 
-.. |spike_100pA| replace:: 953.9 Hz
-.. |spike_1nA| replace:: 9.07 kHz
+The sign-off benches ``dark.sp`` and ``spike.sp`` keep ngspice's default
+gmin of 1e-12 S, which puts about 1.6 pA across each junction on ``pd``.
+Their ``droop_mv`` at tt and ss_cold is mostly that current, and the rate at
+100 pA reads about 1 % high against the runs of section 7, which lower gmin
+to 1e-15 S.
+
+Six of the 17 channel tracks of the logic strip are unused. The track of
+``rst_col`` runs the length of the strip, from the column line at the left
+edge to the clear devices at the right end.
+
+.. |spike_100pA| replace:: 905.0 Hz
+.. |spike_1nA| replace:: 8.52 kHz
