@@ -93,6 +93,19 @@ def netlist(kind, pixel, comparator, bias, extracted="build/extracted"):
     raise SpiceError(f"unknown netlist {kind!r}")
 
 
+PIXEL_LINE = re.compile(r"^\.subckt\s+octopus_pixel\s.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def with_event_port(text):
+    """The cells with the event node of octopus_pixel brought out as its last port."""
+    lines = PIXEL_LINE.findall(text)
+    if len(lines) != 1:
+        raise SpiceError(f"the netlist holds {len(lines)} octopus_pixel subcircuits, not one")
+    if "event" in lines[0].split()[2:]:
+        raise SpiceError("event is already a port of octopus_pixel")
+    return PIXEL_LINE.sub(lambda match: match.group(0).rstrip() + " event", text)
+
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -267,6 +280,9 @@ class Aging:
     slope_v_s: float
     hand_s: float
     cap_s: float
+    set_s: float
+    start_s: float          # end of the fine steps
+    start_v: float          # event node there
 
 
 # meas results carry seven digits, so an edge timed at the last step of a
@@ -340,12 +356,131 @@ def parse_aging(found, vdd, where="aging"):
         if before - vdd / 2 > STEP_FALL_SHARE * (start_v - vdd / 2):
             raise SpiceError(f"{where}: the event node stood at {before:.3f} V just before"
                              " stored fell, so it fell in one step and not by leakage")
-        return Aging(fall - stored, False, slope, hand, cap)
+        return Aging(fall - stored, False, slope, hand, cap, stored, fine, start_v)
     for name in ("fall_s", "event_before_v"):
         if name in found:
             raise SpiceError(f"{where}: {name} is printed for a run without a fall")
     reached_cap(found, where)
-    return Aging(end - stored, True, slope, hand, cap)
+    return Aging(end - stored, True, slope, hand, cap, stored, fine, start_v)
+
+
+# ============================================================================
+# Event leakage
+# ============================================================================
+
+LEAKAGE_COLUMNS = ("volt", "leak", "cap", "stored")
+LEAKAGE_ROW     = re.compile(r"^(volt|leak|cap|stored)_(\d+)$")
+
+# the leakage integral must come this close to the simulated aging time
+AGING_AGREEMENT = 0.15
+
+
+@dataclass
+class Leakage:
+    volts: list             # highest first
+    amperes: list           # drawn from the event node
+    farads: list
+    stored: list
+    ac_hz: float
+
+
+@dataclass
+class Estimate:
+    seconds: float
+    trip_v: float
+
+
+def parse_leakage(found, where="leakage"):
+    """Net leakage, capacitance and stored level of the forced event node."""
+    count, ac_hz = require(found, ["points", "ac_hz"], where)
+    if count != int(count) or count < 2:
+        raise SpiceError(f"{where}: {count:g} points make no table")
+    count = int(count)
+    extra = sorted(name for name in found
+                   if (match := LEAKAGE_ROW.match(name)) and int(match.group(2)) >= count)
+    if extra:
+        raise SpiceError(f"{where}: rows {', '.join(extra)} lie past the {count} points")
+
+    rows = [require(found, [f"{column}_{index}" for column in LEAKAGE_COLUMNS], where)
+            for index in range(count)]
+    rows.sort(key=lambda row: row[0], reverse=True)
+    for upper, lower in zip(rows, rows[1:]):
+        if upper[0] == lower[0]:
+            raise SpiceError(f"{where}: the event node is forced to {upper[0]:g} V twice")
+    for volt, current, capacitance, _ in rows:
+        if current <= 0:
+            raise SpiceError(f"{where}: the leakage at {volt:g} V is {current:g} A, not positive")
+        if capacitance <= 0:
+            raise SpiceError(f"{where}: the capacitance at {volt:g} V is {capacitance:g} F,"
+                             " not positive")
+    volts, amperes, farads, stored = (list(column) for column in zip(*rows))
+    return Leakage(volts, amperes, farads, stored, ac_hz)
+
+
+def trip_voltage(table, vdd, where="leakage"):
+    """Event voltage at which stored crosses vdd/2 in the sweep."""
+    half = vdd / 2
+    above = [level > half for level in table.stored]
+    changes = [index for index in range(len(above) - 1) if above[index] != above[index + 1]]
+    if len(changes) != 1 or not above[0]:
+        raise SpiceError(f"{where}: stored crosses vdd/2 {len(changes)} times, not once falling,"
+                         " as the event node is swept down")
+    index = changes[0]
+    upper, lower = table.volts[index], table.volts[index + 1]
+    high, low = table.stored[index], table.stored[index + 1]
+    return upper + (half - high) * (lower - upper) / (low - high)
+
+
+def integrand(table, volt):
+    """C / I at one voltage, with the leakage interpolated on a log scale."""
+    volts = table.volts
+    for index in range(len(volts) - 1):
+        upper, lower = volts[index], volts[index + 1]
+        if lower <= volt <= upper:
+            share = (upper - volt) / (upper - lower)
+            high, low = table.amperes[index], table.amperes[index + 1]
+            current = math.exp(math.log(high) + share * (math.log(low) - math.log(high)))
+            capacitance = table.farads[index] + share * (table.farads[index + 1]
+                                                         - table.farads[index])
+            return capacitance / current
+    raise SpiceError(f"{volt:g} V lies outside the sweep")
+
+
+def log_mean(first, second):
+    if abs(first - second) <= 1e-9 * max(first, second):
+        return (first + second) / 2
+    return (first - second) / math.log(first / second)
+
+
+def decay_time(table, start_v, end_v, where="leakage"):
+    """Integral of C(V) / I(V) dV as the event node falls from start_v to end_v."""
+    if not start_v > end_v:
+        raise SpiceError(f"{where}: a decay from {start_v:.4g} V to {end_v:.4g} V does not fall")
+    top, bottom = table.volts[0], table.volts[-1]
+    if start_v > top or end_v < bottom:
+        raise SpiceError(f"{where}: the decay from {start_v:.4g} V to {end_v:.4g} V leaves"
+                         f" the sweep from {top:.4g} V to {bottom:.4g} V")
+
+    # Each step takes the log mean of C / I at its ends, which is exact for a
+    # constant C and a leakage exponential in the voltage, as below threshold.
+    points = [start_v] + [volt for volt in table.volts if end_v < volt < start_v] + [end_v]
+    values = [integrand(table, volt) for volt in points]
+    return sum((upper - lower) * log_mean(high, low)
+               for upper, lower, high, low in zip(points, points[1:], values, values[1:]))
+
+
+def aging_estimate(aging, table, vdd, where="leakage"):
+    """Aging time from the leakage table, from the set to the trip of stored."""
+    trip = trip_voltage(table, vdd, where)
+    lead = aging.start_s - aging.set_s
+    return Estimate(lead + decay_time(table, aging.start_v, trip, where), trip)
+
+
+def agrees(aging, estimate):
+    ratio = estimate.seconds / aging.seconds
+    if aging.bound:
+        return ratio >= 1 - AGING_AGREEMENT
+    return abs(ratio - 1) <= AGING_AGREEMENT
 
 
 @dataclass
@@ -513,6 +648,16 @@ def _wall(seconds):
     return f"{seconds:.1f}"
 
 
+def _percent(share):
+    return f"{share * 100:g} %"
+
+
+def _names(names):
+    if len(names) == 1:
+        return names[0]
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def _temperature(corner):
     return f"{corner['temp']} C"
 
@@ -530,6 +675,8 @@ class Results:
     rates: dict
     darks: dict
     agings: dict
+    leakages: dict
+    estimates: dict
     crossings: list
     seconds: dict
     limit_na: float
@@ -595,34 +742,62 @@ def report(results, origin):
                " gives the simulated length of the last run of the ladder."),
         cint.list_table(["Corner", "Dark rate", "Droop of pd (V/s)", "Dark current (C_int x droop)",
                 "Hand estimate", "Cap (simulated)", "Wall (s)"], rows),
-        cint.prose("These runs, the rate runs and the aging runs lower gmin to 1e-15 S, because the"
-               " default of 1e-12 S puts about 1.6 pA across each junction. The shunt of"
+        cint.prose("These runs, the rate runs, the aging runs and the leakage runs lower gmin to"
+               " 1e-15 S, because the default of 1e-12 S puts about 1.6 pA across each"
+               " junction. The shunt of"
                " 1e15 Ohm on every node, from the kit header, still draws about 1.6 fA from"
                " ``pd``, which bounds the dark rates that can be resolved."),
     ]
 
     rows = []
     for name, aging in results.agings.items():
+        estimate = results.estimates[name]
         value = _duration(aging.seconds)
+        ratio = f"{estimate.seconds / aging.seconds:.3f}"
         if aging.bound:
             value = f"longer than {value}"
+            ratio = f"{ratio} of the bound"
         hand = _duration(aging.hand_s) if math.isfinite(aging.hand_s) else "none, no decay"
-        rows.append([name, value, f"{aging.slope_v_s:.4g}", hand, _duration(aging.cap_s),
-                     _wall(results.seconds[f"aging_{name}"])])
+        rows.append([name, value, hand, _duration(estimate.seconds), ratio,
+                     f"{estimate.trip_v:.3f}", _duration(aging.cap_s),
+                     _wall(results.seconds[f"aging_{name}"]),
+                     _wall(results.seconds[f"leakage_{name}"])])
+    sweep = next(iter(results.leakages.values()))
+    starts = sorted({_duration(aging.start_s) for aging in results.agings.values()})
     text += [
         cint.prose("One spike stores an event with ``win`` high and ``grst`` released, and nothing"
                " reads or clears it (``rst_row``, ``rst_col`` and ``ack_row`` low). The aging"
                " time below runs from the set of the event to the fall of ``stored`` below"
                " vdd/2 (``benches/aging.sp``), in the same ladder of runs up to 10 s. Dark"
                " spikes that come during the run do not set the event again, because the arm"
-               " latch is cleared at once while ``stored`` is high. The hand"
-               " estimate extends the slope of ``event`` over the first tenth of the decay"
-               " linearly to vdd/2, which takes the trip point of the event buffer at vdd/2."
-               " The leakage of the event node falls with its voltage, so the linear estimate"
-               " comes out shorter than the simulated time."),
-        cint.list_table(["Corner", "Aging time", "Early slope of event (V/s)", "Hand estimate",
-                "Cap (simulated)", "Wall (s)"], rows),
+               " latch is cleared at once while ``stored`` is high."),
+        cint.prose("The leakage integral is an estimate of the aging time from a separate DC run"
+               " (``benches/leakage.sp``). There a source forces ``event`` to"
+               f" {len(sweep.volts)} voltages from {sweep.volts[0]:.2f} V down to"
+               f" {sweep.volts[-1]:.2f} V, with ``win`` high, ``grst``, ``rst_row``, ``rst_col``"
+               " and ``ack_row`` low and ``pd`` held at vdd, as the pixel stands once the"
+               " spike has ended. At each voltage the"
+               " current of the source gives the net leakage I(V) of the node, and its AC"
+               f" current at {_frequency(sweep.ac_hz)} gives the capacitance C(V), which includes"
+               " the Miller share of the event buffer. The integral of C(V) / I(V) runs from"
+               f" the voltage of ``event`` in the aging run at {_names(starts)} down to"
+               " the trip voltage, at which ``stored`` crosses vdd/2 in the same sweep, and the"
+               " time from the set to the start of the integral is added. The ratio column"
+               " divides the integral by the simulated time, and a ratio more than"
+               f" {_percent(AGING_AGREEMENT)} from 1 fails the characterisation. The linear"
+               " estimate extends the slope of ``event`` over the first tenth of the decay to"
+               " vdd/2. Because the leakage of the event node falls with its voltage, it comes"
+               " out short of the simulated time and is given for comparison only."),
+        cint.list_table(["Corner", "Aging time", "Linear estimate", "Leakage integral",
+                "Ratio", "Trip of event (V)", "Cap (simulated)", "Wall, aging (s)",
+                "Wall, leakage (s)"], rows),
     ]
+    apart = [name for name, aging in results.agings.items()
+             if not agrees(aging, results.estimates[name])]
+    if apart:
+        text.append(cint.prose(f"At {_names(apart)} the leakage integral is more than"
+                               f" {_percent(AGING_AGREEMENT)} from the simulated aging time, so"
+                               " the aging time is not confirmed there."))
 
     rows = []
     for crossing in results.crossings:
@@ -706,6 +881,9 @@ def characterise(args, program=None):
         named[f"aging_{name}"] = bench_deck(BENCHES / "aging.sp", limits[name], text)
     for name in CORNERS:
         named[f"darkrate_{name}"] = bench_deck(BENCHES / "darkrate.sp", limits[name], text)
+    probed = with_event_port(text)
+    for name in CORNERS:
+        named[f"leakage_{name}"] = bench_deck(BENCHES / "leakage.sp", limits[name], probed)
     crossing_table = crossing_corners(limits)
     for name, corner in crossing_table.items():
         named[f"spike_{name}"] = bench_deck(BENCHES / "spike.sp", corner, text)
@@ -717,9 +895,9 @@ def characterise(args, program=None):
     outcome = run_timed(named, runs, args.workers, program)
     seconds = {name: result.seconds for name, result in outcome.items()}
 
-    # the rate, dark-rate and aging runs must all give figures
+    # the rate, dark-rate, aging and leakage runs must all give figures
     failures = []
-    rates, darks, agings = {}, {}, {}
+    rates, darks, agings, leakages, estimates = {}, {}, {}, {}, {}
     for current in PHOTOCURRENTS:
         name = f"rate_{current:g}"
         try:
@@ -737,13 +915,21 @@ def characterise(args, program=None):
                                        limits[name]["vdd"], f"aging {name}")
         except SpiceError as error:
             failures.append(str(error))
+        try:
+            where = f"leakage {name}"
+            leakages[name] = parse_leakage(figures_of(outcome[f"leakage_{name}"], where), where)
+            if name in agings:
+                estimates[name] = aging_estimate(agings[name], leakages[name],
+                                                 limits[name]["vdd"], where)
+        except SpiceError as error:
+            failures.append(str(error))
     if failures:
         raise SpiceError("\n".join(failures))
 
     crossings = [parse_crossing(name, corner, outcome[f"dark_{name}"], outcome[f"spike_{name}"])
                  for name, corner in crossing_table.items()]
-    return Results(args.netlist, limits, cint_ff, args.cint, rates, darks, agings, crossings,
-                   seconds, limit_na,
+    return Results(args.netlist, limits, cint_ff, args.cint, rates, darks, agings, leakages,
+                   estimates, crossings, seconds, limit_na,
                    bench_caps(BENCHES / "dark.sp"), bench_caps(BENCHES / "spike.sp"),
                    args.workers)
 
@@ -769,10 +955,14 @@ def summary(results):
         lines.append(f"character: dark rate {name:<8} {value}, droop {dark.droop_v_s:.4g} V/s,"
                      f" cap {_duration(dark.cap_s)} wall {wall:.1f} s")
     for name, aging in results.agings.items():
+        estimate = results.estimates[name]
         value = ("longer than " if aging.bound else "") + _duration(aging.seconds)
-        wall = seconds[f"aging_{name}"]
-        lines.append(f"character: aging {name:<8} {value}, hand {_duration(aging.hand_s)},"
-                     f" cap {_duration(aging.cap_s)} wall {wall:.1f} s")
+        walls = f"{seconds[f'aging_{name}']:.1f} s + {seconds[f'leakage_{name}']:.1f} s"
+        lines.append(f"character: aging {name:<8} {value}, linear {_duration(aging.hand_s)},"
+                     f" integral {_duration(estimate.seconds)}"
+                     f" ratio {estimate.seconds / aging.seconds:.3f},"
+                     f" trip {estimate.trip_v:.3f} V, cap {_duration(aging.cap_s)}"
+                     f" wall {walls}")
     for crossing in results.crossings:
         dark = (crossing.dark_error.splitlines()[0] if crossing.dark_error
                 else f"idd {crossing.idd_na:.1f} nA, droop {crossing.droop_mv:.1f} mV")
@@ -821,6 +1011,14 @@ def main(argv=None, program=None):
     print(summary(results))
     print(f"character: highest dark supply current {worst.idd_na:.1f} nA at {worst.name},"
           f" limit {limit:g} nA")
+    status = 0
+    for name, aging in results.agings.items():
+        estimate = results.estimates[name]
+        if not agrees(aging, estimate):
+            print(f"character: aging {name}: the leakage integral is"
+                  f" {estimate.seconds / aging.seconds:.3f} of the simulated time, more than"
+                  f" {_percent(AGING_AGREEMENT)} from it", file=sys.stderr)
+            status = 1
     if missed:
         for crossing in missed:
             reasons = []
@@ -831,8 +1029,8 @@ def main(argv=None, program=None):
             elif crossing.idd_na > limit:
                 reasons.append(f"draws {crossing.idd_na:.1f} nA in the dark")
             print(f"character: crossing {crossing.name} {' and '.join(reasons)}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

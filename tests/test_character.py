@@ -2,6 +2,7 @@
 # test_character.py : pixel characterisation figures, bounds and plot
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import stat
 import xml.etree.ElementTree as ElementTree
@@ -30,6 +31,11 @@ AGING = {"cap_s": 0.1, "fine_s": 8e-6, "end_s": 0.0707691, "spike_s": 3.648224e-
 AGING_BOUND = dict(AGING, cap_s=10.0, end_s=10.0, aged=0.0, slope_end_s=1.0000072)
 del AGING_BOUND["fall_s"], AGING_BOUND["event_before_v"]
 
+# leakage table as leakage.sp sweeps it, stored through vdd/2 at TRIP
+SWEEP = [round(1.92 - 0.01 * index, 2) for index in range(142)]
+TRIP  = 0.805
+CAP   = 25e-15
+
 CINT_TABLE = """\
 .. list-table::
    :header-rows: 1
@@ -47,6 +53,34 @@ CINT_TABLE = """\
      - 168.48
      - 180.42
 """
+
+
+def leakage(current, capacitance=lambda volt: CAP):
+    found = {"points": float(len(SWEEP)), "ac_hz": 1000.0}
+    for index, volt in enumerate(SWEEP):
+        found[f"volt_{index}"] = volt
+        found[f"leak_{index}"] = current(volt)
+        found[f"cap_{index}"] = capacitance(volt)
+        found[f"stored_{index}"] = min(max(VDD / 2 + 20 * (volt - TRIP), 0.0), VDD)
+    return found
+
+
+def reverse(found):
+    """The same table printed from the lowest voltage up."""
+    last = int(found["points"]) - 1
+    flipped = {}
+    for name, value in found.items():
+        match = re.match(r"^(\w+)_(\d+)$", name)
+        flipped[f"{match.group(1)}_{last - int(match.group(2))}" if match else name] = value
+    return flipped
+
+
+def proportional(ratio):
+    """Leakage k V that puts the integral at ratio times the aging time of AGING."""
+    simulated = AGING["fall_s"] - AGING["set_s"]
+    lead = AGING["fine_s"] - AGING["set_s"]
+    slope = CAP * math.log(AGING["event_start_v"] / TRIP) / (ratio * simulated - lead)
+    return leakage(lambda volt: slope * volt)
 
 
 def fake(tmp_path, body):
@@ -213,6 +247,121 @@ def test_aging_bound_misread_fails(change, words):
         character.parse_aging(dict(AGING_BOUND, **change), VDD)
 
 
+# ============================================================================
+# Leakage integral
+# ============================================================================
+
+@pytest.mark.parametrize("order", [lambda found: found, reverse])
+def test_integral_of_a_leakage_proportional_to_voltage(order):
+    slope, plate, swing = 1e-13, 20e-15, 4e-15
+    table = character.parse_leakage(order(leakage(lambda volt: slope * volt,
+                                                  lambda volt: plate + swing * volt)))
+    assert table.volts == SWEEP
+    assert character.trip_voltage(table, VDD) == pytest.approx(TRIP, abs=1e-12)
+
+    # C = a + b V and I = k V give (a ln(V0 / V1) + b (V0 - V1)) / k
+    closed = (plate * math.log(1.758944 / TRIP) + swing * (1.758944 - TRIP)) / slope
+    assert character.decay_time(table, 1.758944, TRIP) == pytest.approx(closed, rel=1e-4)
+
+
+def test_integral_of_an_exponential_leakage_is_exact():
+    floor, scale = 1e-13, 0.05
+    table = character.parse_leakage(leakage(lambda volt: floor * math.exp((volt - 0.8) / scale)))
+    closed = CAP * scale / floor * (math.exp(-(TRIP - 0.8) / scale)
+                                    - math.exp(-(1.758944 - 0.8) / scale))
+    assert character.decay_time(table, 1.758944, TRIP) == pytest.approx(closed, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, end, words", [
+    (TRIP, 1.758944, "does not fall"),
+    (1.7, 1.7, "does not fall"),
+    (1.95, TRIP, "leaves the sweep"),
+    (1.758944, 0.4, "leaves the sweep"),
+])
+def test_integral_runs_down_inside_the_sweep(start, end, words):
+    table = character.parse_leakage(leakage(lambda volt: 1e-13 * volt))
+    with pytest.raises(SpiceError, match=words):
+        character.decay_time(table, start, end)
+
+
+@pytest.mark.parametrize("stored", [
+    lambda volt: VDD - min(max(VDD / 2 + 20 * (volt - TRIP), 0.0), VDD),
+    lambda volt: VDD,
+    lambda volt: VDD if abs(volt - 1.2) > 0.1 else 0.0,
+])
+def test_trip_must_be_one_falling_crossing(stored):
+    found = leakage(lambda volt: 1e-13)
+    for index, volt in enumerate(SWEEP):
+        found[f"stored_{index}"] = stored(volt)
+    with pytest.raises(SpiceError, match="not once falling"):
+        character.trip_voltage(character.parse_leakage(found), VDD)
+
+
+def test_estimate_adds_the_time_to_the_start_of_the_integral():
+    aging = character.parse_aging(AGING, VDD)
+    estimate = character.aging_estimate(aging, character.parse_leakage(proportional(0.9)), VDD)
+    assert estimate.trip_v == pytest.approx(TRIP)
+    assert estimate.seconds / aging.seconds == pytest.approx(0.9, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"leak_7": None}, "printed no leak_7"),
+    ({"points": None}, "printed no points"),
+    ({"ac_hz": None}, "printed no ac_hz"),
+    ({"cap_142": 25e-15}, "past the 142 points"),
+    ({"points": 141.5}, "make no table"),
+    ({"volt_4": 1.89}, "1.89 V twice"),
+    ({"leak_30": 0.0}, "not positive"),
+    ({"leak_30": -2e-15}, "not positive"),
+    ({"leak_141": -1e-5}, "not positive"),
+    ({"cap_30": 0.0}, "not positive"),
+])
+def test_leakage_table_misread_fails(change, words):
+    found = leakage(lambda volt: 1e-13 * volt)
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    with pytest.raises(SpiceError, match=words):
+        character.parse_leakage(found)
+
+
+def test_garbled_leakage_output_fails(tmp_path):
+    body = echo(leakage(lambda volt: 1e-13 * volt)) + '; echo "leak_200 = 1.2.3e-13"'
+    outcome = character.run_timed({"leakage": "* deck\n.end\n"}, tmp_path / "runs",
+                                  program=fake(tmp_path, body))
+    with pytest.raises(SpiceError, match="not a number"):
+        character.parse_leakage(character.figures_of(outcome["leakage"], "leakage"))
+
+
+@pytest.mark.parametrize("ratio, bound, agrees", [
+    (1.14, False, True), (0.86, False, True), (1.16, False, False), (0.84, False, False),
+    (2.0, False, False), (0.5, False, False), (3.0, True, True), (0.5, True, False),
+])
+def test_agreement_of_the_integral(ratio, bound, agrees):
+    aging = character.parse_aging(AGING_BOUND if bound else AGING, VDD)
+    estimate = character.Estimate(ratio * aging.seconds, TRIP)
+    assert character.agrees(aging, estimate) == agrees
+
+
+def test_event_port_added_once():
+    text = ".subckt octopus_bias vss vbn\n.ends\n.subckt octopus_pixel vdd vss pd\nX1 a b\n.ends\n"
+    assert ".subckt octopus_pixel vdd vss pd event\n" in character.with_event_port(text)
+    with pytest.raises(SpiceError, match="already a port"):
+        character.with_event_port(character.with_event_port(text))
+    with pytest.raises(SpiceError, match="0 octopus_pixel"):
+        character.with_event_port(".subckt octopus_bias vss vbn\n.ends\n")
+
+
+def test_leakage_bench_prints_every_column():
+    text = (character.BENCHES / "leakage.sp").read_text()
+    for name in ("points", "ac_hz"):
+        assert f'echo "{name} = $&{name}"' in text
+    for column in character.LEAKAGE_COLUMNS:
+        assert re.search(rf'^\s*echo "{column}_\$&point = ', text, re.M)
+
+
 @pytest.mark.parametrize("bench, read", [
     ("aging.sp", character.AGING_FIGURES + ["aged", "fall_s", "event_before_v"]),
     ("darkrate.sp", character.DARK_FIGURES + ["end_s", "spiked", "first_s"]),
@@ -291,6 +440,7 @@ def test_extracted_ports_out_of_order_fail(tmp_path):
 
 FAKE_RUNS = """\
 case "$(head -n 1 run.sp)" in
+  *leakage.sp*)  {leakage} ;;
   *aging.sp*)    {aging} ;;
   *darkrate.sp*) {dark} ;;
   *spike.sp*)    if grep -q '^\\* fs_cold:' run.sp; then echo "Error: measure slow3 failed"; \
@@ -302,11 +452,12 @@ esac
 """
 
 
-def test_whole_run_reports_the_crossings_that_miss(tmp_path, capsys):
+@pytest.mark.parametrize("ratio", [0.9, 0.5])
+def test_whole_run_reports_the_crossings_that_miss(tmp_path, capsys, ratio):
     table = tmp_path / "cint.rst"
     table.write_text(CINT_TABLE)
     program = fake(tmp_path, FAKE_RUNS.format(aging=echo(AGING), dark=echo(DARK_BOUND),
-                                              rate=echo(RATE)))
+                                              rate=echo(RATE), leakage=echo(proportional(ratio))))
     status = character.main(["--cint", str(table), "--runs", str(tmp_path / "runs"),
                              "--report", str(tmp_path / "character.rst"),
                              "--plot", str(tmp_path / "rate.svg"), "--workers", "4"], program)
@@ -320,6 +471,14 @@ def test_whole_run_reports_the_crossings_that_miss(tmp_path, capsys):
     assert report.count("MISSED") == 1
     assert report.count("     - NO\n") == 1 and "fs_cold: ``spike fs_cold:" in report
     assert report.count("below 0.1 Hz") == 3
+    prose = " ".join(report.split())
+    assert report.count(f"     - {ratio:.3f}\n") == 3 and "142 voltages from 1.92 V" in prose
+    apart = "the leakage integral is more than 15 % from the simulated aging time"
+    if ratio == 0.5:
+        assert errors.count("of the simulated time, more than 15 % from it") == 3
+        assert f"At tt, ss_cold and ff_hot {apart}" in prose
+    else:
+        assert "leakage integral" not in errors and apart not in prose
     assert len(ElementTree.parse(tmp_path / "rate.svg").getroot()
                .findall("{http://www.w3.org/2000/svg}circle[@class='simulated']")) == 10
 
@@ -360,3 +519,19 @@ def test_dark_rate_against_the_droop_at_ff_hot(tmp_path):
     dark = character.parse_dark(found)
     assert not dark.bound
     assert dark.hertz == pytest.approx(dark.droop_v_s / (VDD - character.VBOT), rel=0.2)
+
+
+def test_aging_against_the_leakage_integral_at_ff_hot(tmp_path):
+    # ff_hot ages within a few milliseconds, the quickest of the corners
+    netlist = cells(load_sizes("sizes/pixel.toml"), load_sizes("sizes/comparator.toml"),
+                    load_sizes("sizes/bias.toml"))
+    corner = corners("signoff/octopus.limits.toml")["ff_hot"]
+    decks = {"aging": deck(character.BENCHES / "aging.sp", corner, netlist),
+             "leakage": deck(character.BENCHES / "leakage.sp", corner,
+                             character.with_event_port(netlist))}
+    outcome = character.run_timed(decks, tmp_path, workers=2)
+    aging = character.parse_aging(character.figures_of(outcome["aging"], "aging"), VDD)
+    table = character.parse_leakage(character.figures_of(outcome["leakage"], "leakage"))
+    assert not aging.bound
+    assert character.aging_estimate(aging, table, VDD).seconds == pytest.approx(aging.seconds,
+                                                                                rel=0.15)
