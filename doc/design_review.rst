@@ -181,11 +181,11 @@ Severity is given as in the review.
        and the spike bench stops at its third spike instead of at a derived
        time.
      - The spike bench stops at its third spike (rows ``spike_spread`` and
-       ``linearity``, held on the schematic). C_int is computed part by part
-       from the sizes by ``python -m kapode.sizing.cint`` and compared with
-       the rate of the spike bench in the datasheet *Octopus pixel*. The
-       refill from the layout and the dark rate at each corner come with the
-       pixel layout.
+       ``linearity``, on the extracted netlist). C_int is computed part by
+       part by ``python -m kapode.sizing.cint`` from the extracted photodiode,
+       MIM, reset switch and wiring of ``pd``, and compared with the rate of
+       the spike bench in the datasheet *Octopus pixel*. The dark rate at
+       each corner is given there by ``make character``.
 
 
 2 Cases of the second review
@@ -255,10 +255,12 @@ design rule it adds to the part.
        at 85 °C. An own pixel check (dark, ``win`` high, ``grst`` low)
        requires the DC solution of the event node to be no event from both
        starting states.
-     - ``make check-rest``, on the schematic: the event node solved in DC
-       with ``win`` high, ``grst`` low and ``pd`` pinned at ``vdd``, from
-       both starting states, at tt, ss, ff, sf and fs at 85 °C. Its tests
-       hold a planted sizes table that rests at "event" and fails.
+     - ``make check-rest``, on the schematic and on the extracted netlists:
+       the event node solved in DC with ``win`` high, ``grst`` low and ``pd``
+       pinned at ``vdd``, from both starting states, at tt, ss, ff, sf and fs
+       at 85 °C. Its tests hold a planted sizes table that rests at "event"
+       and fails. ``make character`` gives the event aging time at each
+       corner on the extracted netlist.
    * - 5
      - Request vanishes before ``bus_ack``
      - With ``row_req`` and ``col_req`` high and the receiver not yet

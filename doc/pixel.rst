@@ -327,9 +327,12 @@ via in place. The table below lists the boundary tracks.
      - y = 29.50 to 30.00
 
 The channel holds 17 tracks at a pitch of 0.46 um, of which the router used
-11 (tracks 0 to 10). The nwell of the PMOS row, the n+ tap row and the
-supply strap run to the top edge, and the p+ tap row's implant runs to the
-side edges, so a pixel mirrored about any edge shares them. The unit test
+11 (tracks 0 to 10). The nwell of the PMOS row, the implant of the n+ tap
+row and the supply strap run to the top edge, and the implants of both tap
+rows run to the side edges, so a pixel mirrored about any edge shares them.
+The tap rows themselves stop 0.18 um inside the edges, because a tap cut by
+the cell edge would fail DRC of the pixel on its own, so mirrored pixels
+have two tap rows 0.36 um apart where they meet. The unit test
 ``tests/test_pixel_layout.py`` builds the 2 x 2 cluster of pixels mirrored
 about their shared edges and runs Magic (``drc(full)``, flattened) and the
 kit's KLayout deck on it, and both report no error.
