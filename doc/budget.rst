@@ -187,5 +187,14 @@ report), the pixel checks about 2 min 20 s, and the virtual environment,
 the views and the unit tests the rest. The earlier run at commit 1cf40e3,
 before the pixel, took 16 min 22 s.
 
+With the pixel extracted, a clean-clone run of ``.ci/run`` at commit
+d41f177, with an empty ``HOME`` and under ``taskset -c 0,1``, took 1454.6 s
+of wall time (24 min 15 s) and passed. By the times of its build folders, the
+virtual environment and the views took about 35 s, the unit tests 90 s
+(88.0 s by pytest), the rest and cases checks about 3 min 20 s together,
+the C_int check 65 s, sign-off 2 min 36 s (its ``spec`` check 149 s by the report) and
+the sizing check 15 min 4 s. Other simulations shared the machine during part
+of that run, on other cores.
+
 The handshake bench is not built yet. Its first run on an extracted netlist
 will be timed before the write pattern is extended, and added to this table.
