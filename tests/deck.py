@@ -2,14 +2,12 @@
 # deck.py : the kit's KLayout DRC deck for unit tests
 # ----------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
 from magic import prepare
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-DECK     = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+DECK     = ("sky130A", "libs.tech", "klayout", "drc", "sky130A_mr.drc")
 TIMEOUT  = 600          # s
 
 
@@ -21,10 +19,10 @@ def drc(gds_path, cell, folder):
     """Every marker of the deck as (rule, count), on one thread."""
     import klayout.rdb as rdb
 
-    gds, program, folder = prepare(gds_path, folder, "klayout", DECK, DeckError)
+    gds, program, folder, deck = prepare(gds_path, folder, "klayout", DECK, DeckError)
 
     report = folder / "drc.lyrdb"
-    command = [program, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
+    command = [program, "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
                "-rd", f"topcell={cell}", "-rd", "thr=1", "-rd", "feol=1", "-rd", "beol=1",
                "-rd", "offgrid=1"]
     try:

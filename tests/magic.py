@@ -7,8 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-RCFILE   = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+RCFILE   = ("sky130A", "libs.tech", "magic", "sky130A.magicrc")
 FINISHED = "SCRIPT FINISHED"
 TIMEOUT  = 300          # s
 
@@ -38,11 +37,20 @@ quit -noprompt
 """
 
 
+def kit_file(parts, error):
+    """A file of the kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error("PDK_ROOT is not set")
+    return Path(root).joinpath(*parts)
+
+
 def prepare(gds_path, folder, program, setup, error):
     """GDS, setup file and program found, and a fresh run folder made.
 
     A used folder is refused so that old results are never read back.
     """
+    setup = kit_file(setup, error)
     gds = Path(gds_path).resolve()
     if not gds.is_file():
         raise error(f"no GDS file at {gds}")
@@ -55,19 +63,19 @@ def prepare(gds_path, folder, program, setup, error):
     if folder.exists() and any(folder.iterdir()):
         raise error(f"{folder} is not empty")
     folder.mkdir(parents=True, exist_ok=True)
-    return gds, found, folder
+    return gds, found, folder, setup
 
 
 def _run(gds_path, cell, folder, body):
     """Run one Magic batch script in a fresh folder and return its output."""
-    gds, program, folder = prepare(gds_path, folder, "magic", RCFILE, MagicError)
+    gds, program, folder, rcfile = prepare(gds_path, folder, "magic", RCFILE, MagicError)
 
     script = folder / "script.tcl"
     script.write_text(OPENING.format(gds=gds, cell=cell) + body
                       + CLOSING.format(finished=FINISHED))
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
+    environment = dict(os.environ)
     try:
-        done = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(RCFILE), script.name],
+        done = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
                               cwd=folder, env=environment, capture_output=True, text=True,
                               timeout=TIMEOUT)
     except subprocess.TimeoutExpired:

@@ -124,3 +124,15 @@ def test_deck_finds_a_planted_spacing(tmp_path):
     layout.write(str(path))
     found = dict(deck.drc(path, "planted", tmp_path / "deck"))
     assert found.get("m1.2") == 1
+
+
+def test_deck_fails_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(deck.DeckError, match="PDK_ROOT"):
+        deck.drc(tmp_path / "missing.gds", "top", tmp_path / "deck")
+
+
+def test_magic_fails_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(magic.MagicError, match="PDK_ROOT"):
+        magic.drc(tmp_path / "missing.gds", "top", tmp_path / "magic")
