@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kapode.checks.cases import deck as bench_deck
-from kapode.checks.rest import cells
+from kapode.checks.rest import cells, extracted as extracted_netlists
 from kapode.schematic import load_sizes
 from kapode.sizing import cint, decks
 from kapode.sizing.spice import NUMBER, SpiceError, corners, header, ngspice, require, run
@@ -31,8 +31,6 @@ PHOTOCURRENTS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 
 RATE_STEPS_PER_PERIOD = 1000
 RATE_CAP_PERIODS      = 10
 
-PIXEL_PORTS = "vdd vss vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col"
-BIAS_PORTS  = "vss vbn"
 
 # crossings of process, passives and temperature
 CROSSINGS = {
@@ -55,41 +53,11 @@ class CharacterError(RuntimeError):
 # Netlists
 # ============================================================================
 
-def subckt_ports(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return " ".join(words[2:])
-    return None
-
-
-def extracted_netlist(folder):
-    """Bias master and pixel as extracted, in the schematic's port order."""
-    folder = Path(folder)
-    paths = {"octopus_bias": folder / "octopus_bias.spice",
-             "octopus_pixel": folder / "octopus_pixel.spice"}
-    missing = [str(path) for path in paths.values() if not path.is_file()]
-    if missing:
-        raise SpiceError(f"no extracted netlist {', '.join(missing)}, which"
-                         " 'signoff extract signoff/octopus.toml octopus_pixel octopus_bias'"
-                         " writes from the layout")
-    texts = []
-    for (name, path), ports in zip(paths.items(), (BIAS_PORTS, PIXEL_PORTS)):
-        text = path.read_text()
-        found = subckt_ports(text, name)
-        if found is None:
-            raise SpiceError(f"{path} holds no subcircuit {name}")
-        if found.split() != ports.split():
-            raise SpiceError(f"{path}: ports of {name} are '{found}', not '{ports}'")
-        texts.append(text)
-    return "\n".join(texts)
-
-
 def netlist(kind, pixel, comparator, bias, extracted="build/extracted"):
     if kind == "schematic":
         return cells(pixel, comparator, bias)
     if kind == "extracted":
-        return extracted_netlist(extracted)
+        return extracted_netlists(extracted)
     raise SpiceError(f"unknown netlist {kind!r}")
 
 

@@ -10,6 +10,7 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 
 from kapode import character
+from kapode.checks import rest
 from kapode.checks.cases import deck
 from kapode.checks.rest import cells
 from kapode.schematic import load_sizes
@@ -430,12 +431,12 @@ def test_missing_extracted_netlist_fails(tmp_path, capsys):
 
 def test_extracted_ports_out_of_order_fail(tmp_path):
     (tmp_path / "octopus_bias.spice").write_text(".subckt octopus_bias vss vbn\n.ends\n")
-    ports = character.PIXEL_PORTS.split()
+    ports = rest.PORTS["octopus_pixel"].split()
     ports[0], ports[1] = ports[1], ports[0]
     pixel = f".subckt octopus_pixel {' '.join(ports)}\n.ends\n"
     (tmp_path / "octopus_pixel.spice").write_text(pixel)
     with pytest.raises(SpiceError, match="ports of octopus_pixel"):
-        character.extracted_netlist(tmp_path)
+        rest.extracted(tmp_path)
 
 
 FAKE_RUNS = """\

@@ -156,7 +156,7 @@ def test_extracted_netlist_of_another_cell_fails(tmp_path):
 
 
 def test_extracted_netlists_are_joined(tmp_path):
-    (tmp_path / "octopus_pixel.spice").write_text(".subckt octopus_pixel vdd vss\n.ends\n")
-    (tmp_path / "octopus_bias.spice").write_text(".subckt octopus_bias vss vbn\n.ends\n")
+    for cell, ports in rest.PORTS.items():
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
     text = rest.extracted(tmp_path)
     assert ".subckt octopus_pixel " in text and ".subckt octopus_bias " in text

@@ -99,16 +99,35 @@ def rest_deck(process, start, netlist):
     return "\n".join(lines) + "\n"
 
 
+PORTS = {
+    "octopus_pixel": "vdd vss vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col",
+    "octopus_bias":  "vss vbn",
+}
+
+
+def subckt_ports(text, name):
+    """Ports of a subcircuit of a netlist, or None where it is not defined."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    return None
+
+
 def extracted(folder):
-    """The pixel and the bias master as sign-off extracted them."""
+    """The pixel and the bias master as sign-off extracted them, in the schematic's port order."""
     texts = []
-    for cell in ("octopus_pixel", "octopus_bias"):
+    for cell, ports in PORTS.items():
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
-            raise SpiceError(f"no extracted netlist at {path}")
+            raise SpiceError(f"no extracted netlist at {path}, which 'signoff extract"
+                             f" signoff/octopus.toml {cell}' writes from the layout")
         text = path.read_text()
-        if f".subckt {cell} " not in text:
+        found = subckt_ports(text, cell)
+        if found is None:
             raise SpiceError(f"{path} holds no subcircuit {cell}")
+        if found != ports.split():
+            raise SpiceError(f"{path}: ports of {cell} are '{' '.join(found)}', not '{ports}'")
         texts.append(text)
     return "\n".join(texts)
 
