@@ -6,7 +6,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS      = octopus_comparator octopus_bias octopus_pixel
-SCHEMATICS = $(CELLS:%=build/schematics/%.spice)
+AER_CELLS  = aer_arbiter2 aer_sender aer_control
+AER_BUILT  = aer_tree16 aer_encoder16 aer_edge16 aer_tree4 aer_encoder4 aer_edge4
+SCHEMATICS = $(CELLS:%=build/schematics/%.spice) $(AER_CELLS:%=build/schematics/%.spice) \
+             $(AER_BUILT:%=build/schematics/%.spice)
 LAYOUTS    = $(CELLS:%=build/gds/%.gds)
 LEFS       = $(CELLS:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
@@ -15,6 +18,9 @@ MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES_octopus_comparator = sizes/comparator.toml
 SIZES_octopus_bias       = sizes/bias.toml
 SIZES_octopus_pixel      = sizes/pixel.toml
+SIZES_aer_arbiter2       = sizes/aer_arbiter2.toml
+SIZES_aer_sender         = sizes/aer_sender.toml
+SIZES_aer_control        = sizes/aer_control.toml
 
 # comparator sizing study
 SIZE_SEED    = 1
@@ -43,6 +49,19 @@ build/schematics/%.spice: schematics/%.spice kapode/schematic.py
 build/schematics/octopus_comparator.spice: sizes/comparator.toml
 build/schematics/octopus_bias.spice: sizes/bias.toml
 build/schematics/octopus_pixel.spice: sizes/pixel.toml
+build/schematics/aer_arbiter2.spice: sizes/aer_arbiter2.toml
+build/schematics/aer_sender.spice: sizes/aer_sender.toml
+build/schematics/aer_control.spice: sizes/aer_control.toml
+
+# the tree, encoder and edge of each size come from the edge generator
+build/schematics/aer_tree%.spice: kapode/aer.py
+	$(PYTHON) -m kapode.aer aer_tree$* $@
+
+build/schematics/aer_encoder%.spice: kapode/aer.py sizes/aer_encoder.toml
+	$(PYTHON) -m kapode.aer aer_encoder$* sizes/aer_encoder.toml $@
+
+build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml
+	$(PYTHON) -m kapode.aer aer_edge$* sizes/aer_edge.toml $@
 
 layout: $(LAYOUTS)
 
