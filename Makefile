@@ -139,6 +139,19 @@ check-cint: build/extracted/octopus_pixel.spice
 	  echo "doc/cint.rst differs from the sizes or the layout, run make cint"; \
 	  diff doc/cint.rst build/cint-check/cint.rst | head -20; exit 1; }
 
+# row line ladders of the AER edge benches, which must follow the layout
+lines: build/extracted/octopus_pixel.spice
+	$(PYTHON) -m kapode.rowline --extracted build/extracted/octopus_pixel.spice \
+	  --runs build/rowline --out benches/row_line.inc
+
+check-lines: build/extracted/octopus_pixel.spice
+	@rm -rf build/lines-check && mkdir -p build/lines-check
+	$(PYTHON) -m kapode.rowline --extracted build/extracted/octopus_pixel.spice \
+	  --runs build/lines-check/runs --out build/lines-check/row_line.inc
+	@cmp -s benches/row_line.inc build/lines-check/row_line.inc || { \
+	  echo "benches/row_line.inc differs from the layout, run make lines"; \
+	  diff benches/row_line.inc build/lines-check/row_line.inc | head -20; exit 1; }
+
 check-guard: $(GUARDED)
 	@status=0; for gds in $(GUARDED); do \
 	  $(PYTHON) -m kapode.checks.guard $$gds $$(basename $$gds .gds) || status=1; \
@@ -158,6 +171,7 @@ test: all
 	$(MAKE) --no-print-directory check-rest || status=1; \
 	$(MAKE) --no-print-directory check-cases || status=1; \
 	$(MAKE) --no-print-directory check-cint || status=1; \
+	$(MAKE) --no-print-directory check-lines || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory check-size || status=1; \
 	exit $$status

@@ -151,6 +151,15 @@ RULES = {
 }
 
 # ============================================================================
+# Wiring
+# ============================================================================
+
+# met2 sheet resistance (ohm/sq), typical. The kit's Magic tech file
+# (libs.tech/magic/sky130A.tech, extract section, variants (),(orig),(si))
+# gives 'resist (allm2)/metal2 125' in milliohm per square.
+MET2_SHEET_RESISTANCE = 0.125
+
+# ============================================================================
 # Devices
 # ============================================================================
 

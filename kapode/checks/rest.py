@@ -114,22 +114,25 @@ def subckt_ports(text, name):
     return None
 
 
+def extracted_cell(path, cell):
+    """One cell as sign-off extracted it, with its ports in the schematic's order."""
+    path = Path(path)
+    ports = PORTS[cell]
+    if not path.is_file():
+        raise SpiceError(f"no extracted netlist at {path}, which 'signoff extract"
+                         f" signoff/octopus.toml {cell}' writes from the layout")
+    text = path.read_text()
+    found = subckt_ports(text, cell)
+    if found is None:
+        raise SpiceError(f"{path} holds no subcircuit {cell}")
+    if found != ports.split():
+        raise SpiceError(f"{path}: ports of {cell} are '{' '.join(found)}', not '{ports}'")
+    return text
+
+
 def extracted(folder):
     """The pixel and the bias master as sign-off extracted them, in the schematic's port order."""
-    texts = []
-    for cell, ports in PORTS.items():
-        path = Path(folder) / f"{cell}.spice"
-        if not path.is_file():
-            raise SpiceError(f"no extracted netlist at {path}, which 'signoff extract"
-                             f" signoff/octopus.toml {cell}' writes from the layout")
-        text = path.read_text()
-        found = subckt_ports(text, cell)
-        if found is None:
-            raise SpiceError(f"{path} holds no subcircuit {cell}")
-        if found != ports.split():
-            raise SpiceError(f"{path}: ports of {cell} are '{' '.join(found)}', not '{ports}'")
-        texts.append(text)
-    return "\n".join(texts)
+    return "\n".join(extracted_cell(Path(folder) / f"{cell}.spice", cell) for cell in PORTS)
 
 
 def decks(netlist):

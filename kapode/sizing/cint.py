@@ -133,8 +133,8 @@ def _junction(switch):
     return ("ad", "pd") if switch.nets[0] == NODE else ("as", "ps")
 
 
-def extracted(path):
-    """Photodiode, MIM and reset switch on pd and the wiring of pd in a Magic netlist."""
+def subcircuit(path, cell=CELL):
+    """Ports, devices and parasitic capacitors (net, net, farads) of one cell of a Magic netlist."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no extracted netlist {path}")
@@ -145,19 +145,17 @@ def extracted(path):
     for number, words in _statements(path.read_text(), path):
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
+            inside = len(words) > 1 and words[1] == cell
             if inside:
                 if ports is not None:
-                    raise SpiceError(f"{path}: subcircuit {CELL} is defined twice")
+                    raise SpiceError(f"{path}: subcircuit {cell} is defined twice")
                 ports = [port.lower() for port in words[2:]]
         elif keyword == ".ends":
             inside = False
         elif inside:
             body.append((f"{path}:{number}", words))
     if ports is None:
-        raise SpiceError(f"{path}: no subcircuit {CELL}")
-    if NODE not in ports:
-        raise SpiceError(f"{path}: {NODE} is not a port of {CELL}")
+        raise SpiceError(f"{path}: no subcircuit {cell}")
 
     devices, couplings = [], []
     for where, words in body:
@@ -171,6 +169,14 @@ def extracted(path):
             if value <= 0:
                 raise SpiceError(f"{where}: {words[0]} is not positive")
             couplings.append((words[1].lower(), words[2].lower(), value))
+    return ports, devices, couplings
+
+
+def extracted(path):
+    """Photodiode, MIM and reset switch on pd and the wiring of pd in a Magic netlist."""
+    ports, devices, couplings = subcircuit(path)
+    if NODE not in ports:
+        raise SpiceError(f"{path}: {NODE} is not a port of {CELL}")
 
     # photodiode, cathode on pd
     diode = _single([device for device in devices
