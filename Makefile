@@ -33,7 +33,7 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint unit signoff test clean character
+        check-cases cint check-cint lines check-lines unit signoff test clean character edge
 
 all: schematics layout lef
 
@@ -190,3 +190,7 @@ CHARACTER_WORKERS ?= 4
 character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
 	$(PYTHON) -m kapode.character --netlist $(CHARACTER_NETLIST) --runs build/character \
 	  --report doc/character.rst --plot doc/rate.svg --workers $(CHARACTER_WORKERS)
+
+# AER edge benches on the schematic at the corners and crossings, outside make test
+edge: schematics
+	$(PYTHON) -m kapode.edge --runs build/edge --workers $(CHARACTER_WORKERS)

@@ -170,8 +170,11 @@ def ngspice():
     return path
 
 
-def run(deck, folder, program=None):
-    """Run one deck in batch in its own folder and return its figures."""
+def run(deck, folder, program=None, stall=STALL_SECONDS):
+    """Run one deck in batch in its own folder and return its figures.
+
+    A deck that bounds its own run in simulated time can pass stall=None.
+    """
     program = program or ngspice()
     folder = Path(folder)
     if folder.exists():
@@ -183,9 +186,9 @@ def run(deck, folder, program=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=STALL_SECONDS)
+                              capture_output=True, text=True, timeout=stall)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder}: ngspice stalled past {STALL_SECONDS} s") from None
+        raise SpiceError(f"{folder}: ngspice stalled past {stall} s") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# edge.py : AER edge benches at the corners and crossings
+# ----------------------------------------------------------------------------
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kapode.character import crossing_corners
+from kapode.sizing.spice import SpiceError, corners, figures, header, run
+
+ROOT    = Path(__file__).resolve().parents[1]
+CELLS   = ("aer_arbiter2", "aer_sender", "aer_control", "aer_tree16", "aer_encoder16", "aer_edge16")
+BENCHES = ("reqack", "edgepattern")
+POST    = {"edgepattern": "benches/edgepattern.py"}
+
+# figures of the table, by bench
+SHOWN = {
+    "reqack":      ("delay_ns", "stage_line_ns", "stage_sender_ns", "stage_up_ns", "stage_root_ns",
+                    "stage_down_ns", "stage_ack_ns"),
+    "edgepattern": ("pattern_ok", "ack_gap_ns", "grant_gap_ns", "latch_gap_ns", "reads",
+                    "sweep_sibling_ns", "sweep_other_ns"),
+}
+
+
+def cells_text(folder):
+    texts = []
+    for cell in CELLS:
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no schematic {path}, which make schematics writes")
+        texts.append(path.read_text())
+    return "\n".join(texts)
+
+
+def deck(bench, corner, cells):
+    """The bench deck with the corner's models and the edge's schematic cells."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([lines[0], header(corner), cells, *lines[1:]]) + "\n"
+
+
+def judged(bench, folder):
+    """The figures of one run, with those of its post script."""
+    found = figures((Path(folder) / "run.log").read_text())
+    if bench in POST:
+        done = subprocess.run([sys.executable, str(ROOT / POST[bench]), str(folder)],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SpiceError(f"{folder}: {POST[bench]} failed: {done.stderr.strip()}")
+        found |= figures(done.stdout)
+    return found
+
+
+def one(bench, name, corner, cells, root):
+    """One run, with no wall-time limit: each deck bounds its own waits in simulated time."""
+    folder = Path(root) / f"{bench}_{name}"
+    run(deck(bench, corner, cells), folder, stall=None)
+    return judged(bench, folder)
+
+
+def table(results):
+    lines = []
+    for bench in results:
+        names = SHOWN[bench]
+        lines.append(f"{bench:<12} {'point':<12} " + " ".join(f"{name:>16}" for name in names))
+        for point, found in results[bench].items():
+            values = [found.get(name) for name in names]
+            cells = [f"{value:>16.4g}" if value is not None else f"{'-':>16}" for value in values]
+            lines.append(f"{'':<12} {point:<12} " + " ".join(cells))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="AER edge benches at the corners and crossings")
+    parser.add_argument("--schematics", default="build/schematics")
+    parser.add_argument("--runs", default="build/edge")
+    parser.add_argument("--limits", default="signoff/octopus.limits.toml")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--benches", nargs="+", choices=BENCHES, default=list(BENCHES))
+    parser.add_argument("--points", nargs="+", help="corners and crossings to run, all by default")
+    args = parser.parse_args(argv)
+
+    named = corners(args.limits)
+    points = {**named, **crossing_corners(named)}
+    if args.points:
+        unknown = sorted(set(args.points) - set(points))
+        if unknown:
+            parser.error(f"no corner or crossing named {', '.join(unknown)}")
+        points = {name: points[name] for name in args.points}
+    cells = cells_text(args.schematics)
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        futures = {(bench, name): pool.submit(one, bench, name, corner, cells, args.runs)
+                   for bench in args.benches for name, corner in points.items()}
+    results = {bench: {} for bench in args.benches}
+    failed = []
+    for (bench, name), future in futures.items():
+        try:
+            results[bench][name] = future.result()
+        except SpiceError as error:
+            failed.append(f"{bench} at {name}: {error}")
+            results[bench][name] = {}
+    print(table(results))
+    for message in failed:
+        print(f"kapode.edge: {message}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
