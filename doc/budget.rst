@@ -2,7 +2,7 @@
 CI budget
 ==========
 
-CI must finish within 60 minutes on a 2-core machine, which is 7,200
+CI must finish within 90 minutes on a 2-core machine, which is 10,800
 core-seconds. The budget below is kept as measured seconds per run times the
 runs of each row and fault, with 30 % spare. Each bench also carries a
 ``minutes`` limit in the sign-off configuration, so a slow run fails instead
@@ -198,3 +198,50 @@ of that run, on other cores.
 
 The handshake bench is not built yet. Its first run on an extracted netlist
 will be timed before the write pattern is extended, and added to this table.
+
+6 AER edge benches
+==================
+
+The edge benches run on the schematic of ``aer_edge16`` (1,938 transistors)
+until its layout exists. The seconds per run below are wall times of the
+runs of ``signoff run signoff/octopus.toml --only spec`` on the tree of
+commit 463c653, from the times of their run folders, with three runs at a
+time on this 8-core machine and one thread each. Most of an edge pattern run
+is spent in 26 reads of about 1,400 Newton iterations each, at about 13 ms
+an iteration for the edge's devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Seconds per run
+     - Runs in CI
+     - ``minutes`` limit
+   * - reqack (row ``req_ack``)
+     - tt, ss_cold, ff_hot
+     - 25 to 27
+     - 3
+     - 3
+   * - edgepattern (row ``edge_pattern``)
+     - tt
+     - 493
+     - 1
+     - 20
+   * - edgepattern
+     - ss_cold
+     - 550
+     - 1
+     - 20
+   * - edgepattern
+     - ff_hot
+     - 460
+     - 1
+     - 20
+
+The three edge pattern runs take about 1,500 core-seconds. On 2 cores they
+take two rounds, the slower at ss_cold, so with 30 % spare they add about
+22 minutes of wall time to the sign-off run, and ``req_ack`` about one
+minute. The edge pattern's ``minutes`` limit is twice its ss_cold time, to
+leave room for a loaded CI machine and for the crossings, which ``make
+edge`` runs outside CI.

@@ -8,7 +8,8 @@ sign-off run that covers it. The first delivery contains the skeleton, the
 layout primitives, the comparator ``octopus_comparator`` and the bias master
 ``octopus_bias``, with the ``offset`` and ``gain`` benches, the own guard-ring
 check and the faults ``narrow_input_device`` and ``guard_ring_removed``. The
-pixel ``octopus_pixel`` has since been added on the schematic. A
+pixel ``octopus_pixel`` has since been added and laid out, and the AER edge
+``aer_edge16`` (with ``aer_edge4``) has been added on the schematic. A
 finding against a part that is not built yet names the test that will cover
 it, and its entry is updated when the part lands.
 
@@ -51,10 +52,13 @@ Severity is given as in the review.
      - A sender latches a grant only while ``bus_ack`` is low, holds it until
        its line is idle and ``bus_ack`` is low, and resets its line from a
        C-element of its grant and a ``bus_ack`` that rose after it.
-     - Not built yet (AER edge and tile). Will be covered by the handshake
-       and edge pattern benches with a receiver that answers at once and one
-       that lowers ``bus_ack`` 20 ns late (rows ``handshake``,
-       ``handshake_corners`` and ``edge_pattern``).
+     - ``aer_sender`` sets its latch only while ``bus_ack`` is low and takes
+       its line reset from the C-element of the latch and ``bus_ack``. Row
+       ``edge_pattern``, met on the schematic at every corner: its receiver
+       answers at once, and in case ``chain_1`` it lowers ``bus_ack`` 20 ns
+       late while line 11 requests in the same leaf. The judge fails any
+       acknowledge that rises while ``bus_ack`` is high and any request not
+       read exactly once. The handshake rows of the tile are not built yet.
    * - 3
      - Narrow-device fault escapes the offset rows
      - Halving one input device shifts the mean offset by about 22 mV at
@@ -78,10 +82,12 @@ Severity is given as in the review.
      - The tile is read through ``aer_edge4`` on both sides, and
        ``aer_edge16`` gets its own row ``edge_pattern`` with 16 bench
        requesters contending at every level.
-     - Not built yet (AER edge and tile). Will be covered by row
-       ``edge_pattern``, with contention at every level of ``aer_edge16``,
-       and by the handshake bench reading the tile through ``aer_edge4`` on
-       both sides.
+     - Row ``edge_pattern`` drives all 16 inputs of ``aer_edge16``, with
+       requests that meet at every level (case ``reset_meet``) and arrivals
+       onto an acknowledged input in both orders at every level (cases
+       ``chain_1`` to ``chain_4``). It is met on the schematic at every
+       corner. ``aer_edge4`` exists on the schematic, and the handshake bench
+       that reads the tile through it is not built yet.
    * - 5
      - Verilog comparison has no transistor-level log at unit-test time
      - ``make test`` ran the unit tests before ``signoff run``, so the
@@ -126,8 +132,12 @@ Severity is given as in the review.
        level a request that arrives while the other input is acknowledged,
        in both orders.
      - The option ``rshunt = 1e15`` is set for every simulation in the
-       sign-off configuration. The pattern cases need the arbiter, which is
-       not built yet (pending).
+       sign-off configuration. Cases ``chain_1`` to ``chain_4`` of row
+       ``edge_pattern`` bring a request onto an acknowledged input in both
+       orders at every level, and the judge requires the two grants and the
+       two latch outputs ahead of the filter of every arbiter never to be
+       high together. The fault ``latch_open`` cuts the layout, which is the
+       next step, so it stays pending.
    * - 8
      - Handshake runtime exceeds the CI budget
      - The planned handshake netlist of about 1,650 devices needs 20 s to
@@ -167,10 +177,12 @@ Severity is given as in the review.
      - The request climbs through one OR gate per level, the filter sits on
        the grant path only, the acknowledge driver is sized for the array
        line, and the bench loads all three lines from the extracted row.
-     - Not built yet (AER edge). Will be covered by the 4.7 ns stage budget
-       checked on the schematic before layout, and by row ``req_ack`` with
-       request, acknowledge and reset lines loaded from the extracted row at
-       every corner.
+     - Row ``req_ack`` loads the request, acknowledge and reset lines with a
+       16-pixel ladder from the extracted pixel (``make check-lines``). On
+       the schematic it gives 1.997, 2.483 and 1.662 ns at tt, ss_cold and
+       ff_hot against 8 ns, and the stage table of the datasheet *AER edge*
+       (section 6) gives 2.483 ns at ss_cold against the 5.4 ns budget.
+       The row on the extracted edge waits for the layout.
    * - 11
      - Integration capacitance three times the plan
      - The input device in strong inversion and the photodiode junction bring
@@ -216,8 +228,13 @@ design rule it adds to the part.
        child grants are blocked until the parent's grant has fallen. A sender
        requests again only after its grant is low. The edge pattern bench
        contains this case with swept timing.
-     - not built yet; rule recorded here and in the reason of pending row
-       ``octopus:spec:edge_pattern*``
+     - ``aer_arbiter2`` holds its upward request low and its grants off
+       until the parent grant has fallen, and ``aer_sender`` holds its leaf
+       request the same way. Case ``sweep`` of row ``edge_pattern`` requests
+       the sibling of the acknowledged line at six offsets across the greedy
+       hand-over while a line of the other half waits. Met on the schematic
+       at every corner, the sibling was served first up to -0.4 ns and the
+       waiting line from -0.3 ns.
    * - 2
      - Late event read with the next row's address
      - A pixel of row 0 stores an event just as its row is released and pulls
@@ -229,8 +246,10 @@ design rule it adds to the part.
        when every column line and grant is idle. On release ``row_req``
        falls before ``ack_row``. The handshake bench sweeps the arrival of an
        event against the row release.
-     - not built yet; rule recorded here and in the reason of pending row
-       ``octopus:spec:handshake*``
+     - The mutex and the latch enable of ``aer_control`` (``col_tree_in``)
+       are built on the schematic. The handshake bench of the tile, which
+       sweeps the case, is not built yet (pending row
+       ``octopus:spec:handshake*``).
    * - 3
      - Mismatch separates the spikes of the contention cases
      - A 10 mV offset sigma moves a spike by about 16 ns at 0.6 V/us, so the
@@ -273,15 +292,21 @@ design rule it adds to the part.
        rises, and both grants and addresses until it falls, whatever the
        lines do. The edges get a power-up reset, and the pattern contains a
        ``grst`` case in the middle of a read.
-     - not built yet; rule recorded here and in the reason of pending row
-       ``octopus:spec:edge_pattern*``
+     - A line's share of the chip request holds until its reset shows that
+       ``bus_ack`` rose, and with ``row_req`` high a line is released only
+       after ``bus_ack`` has risen and fallen. ``rst_n`` clears every latch.
+       Case ``withdrawn`` of row ``edge_pattern`` lets line 3 go after
+       ``req`` and before ``bus_ack``, and the held address is read once;
+       case ``reset_meet`` raises five lines under ``rst_n``. The ``grst``
+       case in the middle of a read belongs to the races bench of the tile,
+       which is not built yet.
 
 
 3 Findings of the third review
 ==============================
 
 The third review, findings 17 to 26, is summarised in the table below.
-Findings 17 to 24 concern the AER edges, which are not built yet.
+Findings 17 to 24 concern the AER edges, built on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -295,39 +320,50 @@ Findings 17 to 24 concern the AER edges, which are not built yet.
      - The hold of interlock 4 hangs the bus when a granted row loses its
        only event
      - The hold starts only once both chip requests are high.
-     - not built yet (AER edge), row ``edge_pattern``
+     - An edge whose ``row_req`` input is low, as the row edge of a tile,
+       releases a line whose pixels go idle before any read. The edge
+       pattern runs the edge alone with ``row_req`` high, so this path is
+       left to the races bench of the tile, which is not built yet.
    * - 18
      - The row tree hands over while the old ``ack_row`` is still high
      - A sender keeps its leaf request until its own line acknowledge has
        fallen (interlock 2).
-     - not built yet (AER edge), row ``edge_pattern``
+     - ``aer_sender`` holds its leaf request while its acknowledge is high.
+       Row ``edge_pattern`` requires no two acknowledges high together at
+       the far ends of the lines; the shortest gap was 0.880 ns at ff_hot.
    * - 19
      - A column request left from the released row is latched under the
        next row's address
      - A new row latches only while the column tree's request is low.
-     - not built yet (AER edge and tile), row ``handshake``
+     - A latch is set only while ``col_tree_in`` is low (``en`` of
+       ``aer_control``). The tile and row ``handshake`` are not built yet.
    * - 20
      - The hold of interlock 4 can hide the cut arbiter latch
      - ``pattern_ok`` is 0 when two grants of one arbiter are high together
        or a hand-over is out of greedy order.
-     - not built yet (AER edge), fault ``latch_open``
+     - The judge of row ``edge_pattern`` checks both, met on the schematic.
+       The fault ``latch_open`` comes with the layout.
    * - 21
      - Steps 8 and 9 of the sequence contradicted the interlocks
      - The sequence was rewritten from the interlocks.
-     - not built yet (AER edge)
+     - The datasheet *AER edge*, sections 2 to 4, gives the logic from the
+       interlocks.
    * - 22
      - The cell table and the delay budget predated the gating
      - The arbiter row names the gated request, and the budget is 5.4 ns at
        ss_cold.
-     - not built yet (AER edge), row ``req_ack``
+     - ``aer_arbiter2`` gates its upward request. The stage table of the
+       datasheet *AER edge* gives 2.483 ns at ss_cold (row ``req_ack``).
    * - 23
      - An arbiter used alone as the mutex never grants again
      - Its parent grant is tied to its own request.
-     - not built yet (AER edge)
+     - The mutex of ``aer_control`` has its parent grant tied to its own
+       request, and every release of row ``edge_pattern`` passes through it.
    * - 24
      - The ports between the two edges were not listed
      - The linking ports and their tie-offs are listed in the plan.
-     - not built yet (AER edge)
+     - The datasheet *AER edge*, section 5, lists every port and the
+       connection of each linking port in both roles and alone.
    * - 25
      - Without ``pd`` pinned, the rest check judges the self-reset loop
      - The rest check pins ``pd`` at ``vdd``.

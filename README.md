@@ -4,10 +4,11 @@ kapode is a Python library of SKY130 layout primitives and the blocks of an
 event-based imager tile built from them: the octopus pixel (integrate-and-fire
 front end, two-stage NMOS-input comparator, in-pixel AER handshake with the
 window gate), a 4x4 tile that abuts without gaps, and a greedy-arbiter AER
-edge for 16 rows. Every block uses sky130_fd_pr 1.8 V devices at a 1.62 V
-supply, is drawn by the library with `klayout.db` (gdstk is not used), has a
-SPICE schematic written apart from its layout, and is signed off on its
-extracted netlist over corners and mismatch.
+edge for 16 rows (and a 4-input edge for the tile). Every block uses
+sky130_fd_pr 1.8 V devices at a 1.62 V supply, is drawn by the library with
+`klayout.db` (gdstk is not used), has a SPICE schematic written apart from
+its layout, and is signed off on its extracted netlist over corners and
+mismatch. The AER edge exists on the schematic so far.
 
 ## 1 Commands
 
@@ -19,6 +20,8 @@ These commands are used from the root of a clone.
 | `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
 | `make cint` | computes the pixel's integration capacitance from the sizes and the extracted layout, and rewrites `doc/cint.rst` |
+| `make lines` | computes the row line ladders of 16 pixels from the extracted pixel, and rewrites `benches/row_line.inc` |
+| `make edge` | runs the AER edge benches on the schematic at the three corners and the six crossings, outside `make test` |
 
 The own checks are these, each also run by `make test`.
 
@@ -29,6 +32,7 @@ The own checks are these, each also run by `make test`.
 | `make check-rest`    | the pixel's event node rests at "no event" in DC at tt, ss, ff, sf and fs at 85 C, on the schematic and extracted |
 | `make check-cases`   | the pixel's `grst`, clear, read and window cases at every corner, on the extracted netlist |
 | `make check-cint`    | `doc/cint.rst` follows the sizes and the extracted layout |
+| `make check-lines`   | `benches/row_line.inc` follows the extracted layout |
 | `make check-size`    | the sizing study gives the committed files again |
 
 The sizing study is seeded and runs a fixed number of trials, so `make size`
@@ -58,9 +62,9 @@ its reason.
 | path | content |
 |------|---------|
 | `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), comparator sizing (`sizing/`), own checks (`checks/`) |
-| `schematics/` | SPICE templates, one per cell, filled from `sizes/` |
+| `schematics/` | SPICE templates, one per cell, filled from `sizes/`; the AER tree, encoder and edges are written by `kapode/aer.py` |
 | `sizes/` | device sizes tables |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, the edge pattern judge and the row line ladders |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
-| `doc/` | pixel and comparator datasheets, sizing report, design review, CI budget |
+| `doc/` | pixel, comparator and AER edge datasheets, sizing report, design review, CI budget |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
