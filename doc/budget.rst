@@ -245,3 +245,10 @@ take two rounds, the slower at ss_cold, so with 30 % spare they add about
 minute. The edge pattern's ``minutes`` limit is twice its ss_cold time, to
 leave room for a loaded CI machine and for the crossings, which ``make
 edge`` runs outside CI.
+
+With the edge on the schematic, a clean-clone run of ``.ci/run`` at commit
+b193eb7, beside a copy of ``shared/``, with an empty ``HOME`` and under
+``taskset -c 0,1``, took 1964.7 s of wall time (32 min 45 s) and passed.
+Its ``spec`` check took 1108 s by the sign-off report, and the edge pattern
+runs in it took 503, 561 and 483 s at tt, ss_cold and ff_hot by the times
+of their run folders.
