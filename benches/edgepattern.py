@@ -56,6 +56,10 @@ class LogError(Exception):
     pass
 
 
+class TimedOut(LogError):
+    """The bench stopped at a timeout, so the run holds only the cases before it."""
+
+
 @dataclass
 class Point:
     time: float
@@ -297,10 +301,22 @@ def actions(path):
     return events
 
 
+def timed_out(time, case, what):
+    return f"case {case} timed out at {ns(time)} ns waiting for {what}"
+
+
 def derive(folder):
-    """The event log of a run: the bench's actions and every edge of the waveforms."""
+    """The event log of a run: the bench's actions and every edge of the waveforms.
+
+    A run that timed out is not derived: its waveforms stop in the case that
+    timed out, so it raises TimedOut naming that case.
+    """
     folder = Path(folder)
     events = actions(folder / LOG_NAME)
+    stopped = [timed_out(time, *words.split()[1:]) for time, words in events
+               if words.split()[:1] == ["timeout"] and len(words.split()) == 3]
+    if stopped:
+        raise TimedOut("; ".join(stopped))
 
     bus = read_raw(folder / RAW_BUS)
     times = vector(bus, "time", RAW_BUS)
@@ -447,7 +463,7 @@ def winners(pattern):
 # ============================================================================
 
 def check_timeouts(pattern):
-    return [f"case {case} timed out at {ns(time)} ns waiting for {what}" for time, case, what in pattern.timeouts]
+    return [timed_out(time, case, what) for time, case, what in pattern.timeouts]
 
 
 def check_cases(pattern):
@@ -685,6 +701,10 @@ def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
         pattern, judged = run_input(arguments)
+    except TimedOut as error:
+        print(f"edgepattern: timeout check failed: {error}", file=sys.stderr)
+        print("pattern_ok = 0")
+        return 0
     except LogError as error:
         print(f"edgepattern: {error}", file=sys.stderr)
         return 1

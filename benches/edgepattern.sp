@@ -288,7 +288,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout reset_meet wait" >> edgepattern.log
+    echo "$&now timeout reset_meet events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -344,7 +344,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_1 wait" >> edgepattern.log
+    echo "$&now timeout chain_1 events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -380,7 +380,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_2 wait" >> edgepattern.log
+    echo "$&now timeout chain_2 events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -416,7 +416,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_3 wait" >> edgepattern.log
+    echo "$&now timeout chain_3 events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -444,7 +444,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_4 wait" >> edgepattern.log
+    echo "$&now timeout chain_4 events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -457,7 +457,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_4 wait" >> edgepattern.log
+    echo "$&now timeout chain_4 events" >> edgepattern.log
     break
   end
 
@@ -529,7 +529,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout sweep wait" >> edgepattern.log
+    echo "$&now timeout sweep events" >> edgepattern.log
     break
   end
   let now = time[length(time) - 1]
@@ -566,17 +566,20 @@ while 1
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout withdrawn wait" >> edgepattern.log
+    echo "$&now timeout withdrawn events" >> edgepattern.log
     break
   end
   alter vstall dc = 0
   let now = time[length(time) - 1]
   echo "$&now done withdrawn" >> edgepattern.log
 
-  let now = time[length(time) - 1]
-  echo "$&now end " >> edgepattern.log
   break
 end
+
+* the end line follows the last case or a timeout, so that the judge reads
+* every case that ran and names the one that timed out
+let now = time[length(time) - 1]
+echo "$&now end " >> edgepattern.log
 
 * waveforms for the judge, in three files
 write edgepattern_lines.raw v(ack_far0) v(ack_far1) v(ack_far2) v(ack_far3) v(ack_far4) v(ack_far5) v(ack_far6) v(ack_far7) v(ack_far8) v(ack_far9) v(ack_far10) v(ack_far11) v(ack_far12) v(ack_far13) v(ack_far14) v(ack_far15) v(rst_far0) v(rst_far1) v(rst_far2) v(rst_far3) v(rst_far4) v(rst_far5) v(rst_far6) v(rst_far7) v(rst_far8) v(rst_far9) v(rst_far10) v(rst_far11) v(rst_far12) v(rst_far13) v(rst_far14) v(rst_far15) v(ev0) v(ev1) v(ev2) v(ev3) v(ev4) v(ev5) v(ev6) v(ev7) v(ev8) v(ev9) v(ev10) v(ev11) v(ev12) v(ev13) v(ev14) v(ev15)

@@ -409,8 +409,11 @@ is the case of the second review's stale grant (finding 12). A greedy tree
 serves the sibling first for early offsets and the waiting line first for
 late ones.
 
-``pattern_ok`` is 1 only when every check below passes, and a timeout, a
-missing raw file or an unreadable log fails the run.
+``pattern_ok`` is 1 only when every check below passes. Each wait of the
+deck has a limit in simulated time (400 ns a case, 600 ns for the sweep); a
+wait past it logs a timeout naming its case and ends the log, and the script
+then prints ``pattern_ok = 0`` with that case named. A missing raw file or an
+unreadable log fails the run.
 
 - Each line is acknowledged exactly once for each request, after it.
 - At each ``bus_ack`` rise exactly one line acknowledge is high and the

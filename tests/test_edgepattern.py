@@ -429,6 +429,50 @@ def test_timeout_names_case(tmp_path, capsys):
     assert "case chain_2 timed out" in errors and "waiting for ack" in errors
 
 
+@pytest.mark.parametrize("route", ["signoff", "folder"])
+def test_run_that_timed_out_names_case(run, capsys, route):
+    # the deck stopped in chain_2, as it does at a timeout: its log ends there
+    log = run / edgepattern.LOG_NAME
+    kept = []
+    for line in log.read_text().splitlines():
+        kept.append(line)
+        if line.endswith("case chain_2"):
+            break
+    moment = float(kept[-1].split()[0]) + 400e-9
+    log.write_text("\n".join(kept + [f"{moment:G} timeout chain_2 events", f"{moment:G} end "]) + "\n")
+
+    if route == "signoff":
+        done = script(folder=run)
+        output, errors = done.stdout, done.stderr
+        assert done.returncode == 0
+    else:
+        assert edgepattern.main([str(run)]) == 0
+        captured = capsys.readouterr()
+        output, errors = captured.out, captured.err
+    assert output.splitlines() == ["pattern_ok = 0"]
+    assert errors.strip().splitlines() == [
+        f"edgepattern: timeout check failed: case chain_2 timed out at {moment * 1e9:.3f} ns"
+        " waiting for events"]
+
+
+def test_deck_ends_its_log_after_the_loop():
+    # the end line is written outside the loop of cases, so a timeout's break reaches it too
+    deck = (ROOT / "benches" / "edgepattern.sp").read_text().splitlines()
+    depth, ends, timeouts = 0, [], []
+    for number, line in enumerate(deck):
+        words = line.split()
+        if words[:1] in (["while"], ["if"]):
+            depth += 1
+        elif words == ["end"]:
+            depth -= 1
+        elif words[:1] == ["echo"] and " end " in line:
+            ends.append((number, depth))
+        elif words[:1] == ["echo"] and " timeout " in line:
+            timeouts.append(number)
+    assert len(ends) == 1 and ends[0][1] == 0
+    assert timeouts and all(number < ends[0][0] for number in timeouts)
+
+
 def test_sweep_never_flips(tmp_path, capsys):
     values, errors = outcome(tmp_path, capsys, render(pattern_events(wins=lambda offset: True)))
     assert values["pattern_ok"] == 0
