@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kapode.character import crossing_corners
-from kapode.sizing.spice import SpiceError, corners, figures, header, run
+from kapode.checks.cases import deck as bench_deck
+from kapode.sizing.spice import SpiceError, corners, figures, run
 
 ROOT    = Path(__file__).resolve().parents[1]
 CELLS   = ("aer_arbiter2", "aer_sender", "aer_control", "aer_tree16", "aer_encoder16", "aer_edge16")
@@ -36,9 +37,12 @@ def cells_text(folder):
 
 
 def deck(bench, corner, cells):
-    """The bench deck with the corner's models and the edge's schematic cells."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([lines[0], header(corner), cells, *lines[1:]]) + "\n"
+    """The bench deck with the corner's models and the edge's schematic cells.
+
+    The edge has no kit passives, so only the FET models are read.
+    """
+    text = bench_deck(ROOT / "benches" / f"{bench}.sp", corner, cells, passives=False)
+    return text.replace("$ROOT", str(ROOT))
 
 
 def judged(bench, folder):

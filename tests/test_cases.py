@@ -4,7 +4,6 @@
 
 import math
 import re
-import stat
 
 import pytest
 
@@ -12,6 +11,7 @@ from kapode.checks import cases
 from kapode.checks.cases import CaseFailure, judge_clear, judge_grst, judge_read, judge_window
 from kapode.checks.rest import REST_LIMIT
 from kapode.sizing.spice import SpiceError, corners, run
+from fakes import fake
 
 VDD = 1.62
 
@@ -139,13 +139,6 @@ def test_window_missing_figure_fails():
 # ============================================================================
 # Whole check
 # ============================================================================
-
-def fake(tmp_path, body):
-    path = tmp_path / "fake_ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
-
 
 @pytest.mark.parametrize("output", ["", "pd_drop_mv = 0..1", "pd_drop_mv = 0.05\npd_drop_mv = 0.05"])
 def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, output):

@@ -4,7 +4,6 @@
 
 import math
 import re
-import stat
 import xml.etree.ElementTree as ElementTree
 
 import pytest
@@ -15,6 +14,7 @@ from kapode.checks.cases import deck
 from kapode.checks.rest import cells
 from kapode.schematic import load_sizes
 from kapode.sizing.spice import SpiceError, corners, figures, run
+from fakes import fake
 
 VDD = 1.62
 
@@ -82,13 +82,6 @@ def proportional(ratio):
     lead = AGING["fine_s"] - AGING["set_s"]
     slope = CAP * math.log(AGING["event_start_v"] / TRIP) / (ratio * simulated - lead)
     return leakage(lambda volt: slope * volt)
-
-
-def fake(tmp_path, body):
-    path = tmp_path / "fake_ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
 
 
 def echo(found):

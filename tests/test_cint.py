@@ -2,13 +2,12 @@
 # test_cint.py : integration capacitance against the kit's equations
 # ----------------------------------------------------------------------------
 
-import stat
-
 import pytest
 
 from kapode.schematic import load_sizes
 from kapode.sizing import cint
 from kapode.sizing.spice import SpiceError
+from fakes import fake
 
 TT = {"name": "tt", "process": "tt", "vdd": 1.62, "temp": 27}
 SWING = TT["vdd"] - cint.VBOT
@@ -31,13 +30,6 @@ def junction(cj, mj, pb, low, high):
     """Charge-averaged capacitance of cj / (1 + V/pb)^mj from low to high."""
     charge = cj * pb / (1 - mj) * ((1 + high / pb) ** (1 - mj) - (1 + low / pb) ** (1 - mj))
     return charge / (high - low)
-
-
-def fake(tmp_path, body):
-    path = tmp_path / "fake_ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
 
 
 # Magic's order of terminals and parameters, with a second MIM and hvt PMOS off pd

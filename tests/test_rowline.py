@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import stat
 from pathlib import Path
 
 import pytest
@@ -13,6 +12,7 @@ import pytest
 from kapode import floorplan, rowline, tech
 from kapode.sizing.cint import subcircuit
 from kapode.sizing.spice import SpiceError
+from fakes import fake
 
 ROOT   = Path(__file__).resolve().parents[1]
 PORTS  = ROOT / "tests" / "cases" / "row_ports.spice"
@@ -28,13 +28,6 @@ HAND = {
 }
 REQUEST_WIRING_FF = 3.0 + 1.0 + 0.5
 TOLERANCE         = 0.25
-
-
-def fake(tmp_path, body):
-    path = tmp_path / "fake_ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
 
 
 def loads(ohms=13.0, farads=8e-15):

@@ -91,11 +91,11 @@ def judge_window(found):
 # Runs
 # ============================================================================
 
-def deck(path, corner, netlist):
+def deck(path, corner, netlist, passives=True):
     """A testbench with the models and cells that sign-off would supply."""
     lines = Path(path).read_text().splitlines()
     title, body = lines[0], lines[1:]
-    return "\n".join([title, header(corner, passives=True), netlist, *body]) + "\n"
+    return "\n".join([title, header(corner, passives=passives), netlist, *body]) + "\n"
 
 
 def main(argv=None):
