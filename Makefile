@@ -10,8 +10,8 @@ AER_CELLS  = aer_arbiter2 aer_sender aer_control
 AER_BUILT  = aer_tree16 aer_encoder16 aer_edge16 aer_tree4 aer_encoder4 aer_edge4
 SCHEMATICS = $(CELLS:%=build/schematics/%.spice) $(AER_CELLS:%=build/schematics/%.spice) \
              $(AER_BUILT:%=build/schematics/%.spice)
-LAYOUTS    = $(CELLS:%=build/gds/%.gds)
-LEFS       = $(CELLS:%=build/lef/%.lef)
+LAYOUTS    = $(CELLS:%=build/gds/%.gds) $(AER_CELLS:%=build/gds/%.gds) $(AER_BUILT:%=build/gds/%.gds)
+LEFS       = $(CELLS:%=build/lef/%.lef) $(AER_CELLS:%=build/lef/%.lef) $(AER_BUILT:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,8 +65,9 @@ build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml)
-	$(PYTHON) -m kapode.build build/gds $(CELLS)
+$(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml) \
+              $(wildcard schematics/aer_*.spice)
+	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT)
 
 lef: $(LEFS)
 
@@ -191,6 +192,10 @@ character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spic
 	$(PYTHON) -m kapode.character --netlist $(CHARACTER_NETLIST) --runs build/character \
 	  --report doc/character.rst --plot doc/rate.svg --workers $(CHARACTER_WORKERS)
 
-# AER edge benches on the schematic at the corners and crossings, outside make test
-edge: schematics
-	$(PYTHON) -m kapode.edge --runs build/edge --workers $(CHARACTER_WORKERS)
+# AER edge benches at the corners and crossings, outside make test; EDGE_NETLIST
+# is schematic or extracted
+EDGE_NETLIST ?= schematic
+
+edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_edge16.spice)
+	$(PYTHON) -m kapode.edge --netlist $(EDGE_NETLIST) --runs build/edge/$(EDGE_NETLIST) \
+	  --workers $(CHARACTER_WORKERS)

@@ -21,7 +21,7 @@ EVENTS_NAME    = "edgepattern.events" # every edge, written here from the wavefo
 LINES          = 16                   # request lines
 ARBITERS       = 16                   # tree and release mutex
 RESET_LINES    = (0, 1, 2, 4, 8)      # raised under reset
-SWEEP_POINTS   = 6                    # sweep points
+SWEEP_POINTS   = 8                    # sweep points
 WITHDRAWN_LINE = 3                    # withdrawn request
 SHOWN          = 10                   # messages per failed check
 
@@ -240,10 +240,18 @@ def read_raw(path):
     return {name: [row[column] for row in values] for column, name in enumerate(names)}
 
 
+def flat_name(name):
+    """A probe as an extracted netlist names it, v(xdut.a.b) as v(xdut.a_b)."""
+    head, dot, rest = name.partition("xdut.")
+    return head + dot + rest.replace(".", "_") if dot else name
+
+
 def vector(waves, name, path):
-    if name not in waves:
-        raise LogError(f"{path} has no vector {name}")
-    return waves[name]
+    """A vector by its schematic name, or by its name in an extracted netlist."""
+    for known in (name, flat_name(name)):
+        if known in waves:
+            return waves[known]
+    raise LogError(f"{path} has no vector {name}")
 
 
 def crossings(times, values, threshold):

@@ -253,8 +253,11 @@ while 1
 
   * reset_meet: five lines that meet at every level, raised during the
   * power-up reset, which ends at 10 ns
+  * Steps are held to 0.1 ns. With the 1 ns of the tran alone, a latch of
+  * the tree was seen to change state in one 0.32 ns step while its inputs
+  * held still (schematic at ff_hot), and the limit costs no run time here.
   stop when time > 2n
-  tran 1n 20u
+  tran 1n 20u 0 0.1n
   delete all
   let now = time[length(time) - 1]
   echo "$&now case reset_meet" >> edgepattern.log
@@ -485,7 +488,7 @@ while 1
   alter vat14 dc = $&at
   alter vgen14 dc = $&asked14
   let point = 0
-  while point < 6
+  while point < 8
     stop when v(bus_ack) > 0.81
     stop when time > $&limit
     resume
@@ -496,7 +499,7 @@ while 1
     delete all
     meas tran bus_point$&point when v(bus_ack) = 0.81 fall=LAST
     let tbus = bus_point$&point
-    let offset = point * 0.1n - 0.5n
+    let offset = point * 0.2n - 0.6n
     let sibling = held + 1 - 2 * (held - 2 * floor(held / 2))
     let at = tbus + delay + offset
     echo "$&at point $&point $&offset $&sibling $&other" >> edgepattern.log
@@ -586,7 +589,10 @@ write edgepattern_lines.raw v(ack_far0) v(ack_far1) v(ack_far2) v(ack_far3) v(ac
 write edgepattern_arbiters.raw v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15) v(xdut.xtree.gr1_0) v(xdut.xtree.gr1_1) v(xdut.xtree.gr1_2) v(xdut.xtree.gr1_3) v(xdut.xtree.gr1_4) v(xdut.xtree.gr1_5) v(xdut.xtree.gr1_6) v(xdut.xtree.gr1_7) v(xdut.xtree.gr2_0) v(xdut.xtree.gr2_1) v(xdut.xtree.gr2_2) v(xdut.xtree.gr2_3) v(xdut.xtree.gr3_0) v(xdut.xtree.gr3_1) v(xdut.rel_go) v(xdut.xctl.mgo) v(xdut.xtree.xa1_0.l0) v(xdut.xtree.xa1_0.l1) v(xdut.xtree.xa1_1.l0) v(xdut.xtree.xa1_1.l1) v(xdut.xtree.xa1_2.l0) v(xdut.xtree.xa1_2.l1) v(xdut.xtree.xa1_3.l0) v(xdut.xtree.xa1_3.l1) v(xdut.xtree.xa1_4.l0) v(xdut.xtree.xa1_4.l1) v(xdut.xtree.xa1_5.l0) v(xdut.xtree.xa1_5.l1) v(xdut.xtree.xa1_6.l0) v(xdut.xtree.xa1_6.l1) v(xdut.xtree.xa1_7.l0) v(xdut.xtree.xa1_7.l1) v(xdut.xtree.xa2_0.l0) v(xdut.xtree.xa2_0.l1) v(xdut.xtree.xa2_1.l0) v(xdut.xtree.xa2_1.l1) v(xdut.xtree.xa2_2.l0) v(xdut.xtree.xa2_2.l1) v(xdut.xtree.xa2_3.l0) v(xdut.xtree.xa2_3.l1) v(xdut.xtree.xa3_0.l0) v(xdut.xtree.xa3_0.l1) v(xdut.xtree.xa3_1.l0) v(xdut.xtree.xa3_1.l1) v(xdut.xtree.xa4_0.l0) v(xdut.xtree.xa4_0.l1) v(xdut.xctl.xmutex.l0) v(xdut.xctl.xmutex.l1)
 write edgepattern_bus.raw v(req) v(bus_ack) v(rst_n) v(addr0) v(addr1) v(addr2) v(addr3)
 
-* one hand-over, measured here to compare with the judge's own crossings
+* one hand-over, measured here to compare with the judge's own crossings; a
+* run that timed out before it keeps the zeros and is judged by its timeout
+let t_drop = 0
+let t_take = 0
 meas tran t_drop when v(ack_far5) = 0.81 fall=1
 meas tran t_take when v(ack_far13) = 0.81 rise=1
 let handover_ns = (t_take - t_drop) * 1e9

@@ -5,13 +5,24 @@
 import sys
 from pathlib import Path
 
-from kapode.cells import octopus_bias, octopus_comparator, octopus_pixel
+from functools import partial
+
+from kapode.cells import aer, octopus_bias, octopus_comparator, octopus_pixel
 from kapode.layout import new_layout
 
 GENERATORS = {
     "octopus_comparator": octopus_comparator.build,
     "octopus_bias":       octopus_bias.build,
     "octopus_pixel":      octopus_pixel.build,
+    "aer_arbiter2":       aer.arbiter,
+    "aer_sender":         aer.sender,
+    "aer_control":        aer.control,
+    "aer_tree4":          partial(aer.tree, size=4),
+    "aer_tree16":         partial(aer.tree, size=16),
+    "aer_encoder4":       partial(aer.encoder, size=4),
+    "aer_encoder16":      partial(aer.encoder, size=16),
+    "aer_edge4":          partial(aer.edge, size=4),
+    "aer_edge16":         partial(aer.edge, size=16),
 }
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -26,22 +27,34 @@ SHOWN = {
 }
 
 
-def cells_text(folder):
+PROBE = re.compile(r"xdut\.([A-Za-z0-9_.]+)")
+
+
+def cells_text(folder, netlist="schematic"):
+    """The edge's cells: the schematics, or the one flat extracted edge."""
     texts = []
-    for cell in CELLS:
+    for cell in CELLS if netlist == "schematic" else ("aer_edge16",):
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
-            raise SpiceError(f"no schematic {path}, which make schematics writes")
+            maker = "make schematics" if netlist == "schematic" else "signoff extract"
+            raise SpiceError(f"no {netlist} netlist {path}, which {maker} writes")
         texts.append(path.read_text())
     return "\n".join(texts)
 
 
-def deck(bench, corner, cells):
-    """The bench deck with the corner's models and the edge's schematic cells.
+def flat_probes(text):
+    """Probes of inner nets as the flat extracted edge names them, xdut.a_b."""
+    return PROBE.sub(lambda match: "xdut." + match.group(1).replace(".", "_"), text)
+
+
+def deck(bench, corner, cells, netlist="schematic"):
+    """The bench deck with the corner's models and the edge's cells.
 
     The edge has no kit passives, so only the FET models are read.
     """
     text = bench_deck(ROOT / "benches" / f"{bench}.sp", corner, cells, passives=False)
+    if netlist == "extracted":
+        text = flat_probes(text)
     return text.replace("$ROOT", str(ROOT))
 
 
@@ -57,10 +70,10 @@ def judged(bench, folder):
     return found
 
 
-def one(bench, name, corner, cells, root):
+def one(bench, name, corner, cells, root, netlist="schematic"):
     """One run, with no wall-time limit: each deck bounds its own waits in simulated time."""
     folder = Path(root) / f"{bench}_{name}"
-    run(deck(bench, corner, cells), folder, stall=None)
+    run(deck(bench, corner, cells, netlist), folder, stall=None)
     return judged(bench, folder)
 
 
@@ -78,7 +91,9 @@ def table(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="AER edge benches at the corners and crossings")
+    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
     parser.add_argument("--schematics", default="build/schematics")
+    parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--runs", default="build/edge")
     parser.add_argument("--limits", default="signoff/octopus.limits.toml")
     parser.add_argument("--workers", type=int, default=1)
@@ -93,9 +108,11 @@ def main(argv=None):
         if unknown:
             parser.error(f"no corner or crossing named {', '.join(unknown)}")
         points = {name: points[name] for name in args.points}
-    cells = cells_text(args.schematics)
+    folder = args.schematics if args.netlist == "schematic" else args.extracted
+    cells = cells_text(folder, args.netlist)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        futures = {(bench, name): pool.submit(one, bench, name, corner, cells, args.runs)
+        futures = {(bench, name): pool.submit(one, bench, name, corner, cells, args.runs,
+                                              args.netlist)
                    for bench in args.benches for name, corner in points.items()}
     results = {bench: {} for bench in args.benches}
     failed = []

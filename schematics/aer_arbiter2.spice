@@ -6,8 +6,8 @@
 .subckt aer_arbiter2 vdd vss r0 r1 g0 g1 rp gp
 
 * parent grant, inverted
-XMGN gp_n gp   vss  vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
-XMGP gp_n gp   vdd  vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
+XMGN gp_n gp   vss  vss sky130_fd_pr__nfet_01v8 W={ng.w} L={ng.l} m={ng.fingers}
+XMGP gp_n gp   vdd  vdd sky130_fd_pr__pfet_01v8 W={pg.w} L={pg.l} m={pg.fingers}
 
 * request to the parent, rp = (r0 or r1) and (rp or not gp), so once it has
 * fallen it waits for the parent grant to fall
@@ -46,15 +46,15 @@ XMF1P f1_n l1  vdd  vdd sky130_fd_pr__pfet_01v8 W={pf.w} L={pf.l} m={pf.fingers}
 XMF1N f1_n l1  l0   vss sky130_fd_pr__nfet_01v8 W={nf.w} L={nf.l} m={nf.fingers}
 
 * grants, g0 = filtered latch side and parent grant and own request
-XMG0A g0   f0_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
-XMG0B g0   gp_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
-XMG0C g0   rp_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
+XMG0A g0   f0_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
+XMG0B g0   gp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
+XMG0C g0   rp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG0D gc   f0_n vdd vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 XMG0E gd   gp_n gc  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 XMG0F g0   rp_n gd  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
-XMG1A g1   f1_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
-XMG1B g1   gp_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
-XMG1C g1   rp_n vss vss sky130_fd_pr__nfet_01v8 W={n.w} L={n.l} m={n.fingers}
+XMG1A g1   f1_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
+XMG1B g1   gp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
+XMG1C g1   rp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG1D ge   f1_n vdd vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 XMG1E gf   gp_n ge  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 XMG1F g1   rp_n gf  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}

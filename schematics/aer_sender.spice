@@ -44,7 +44,7 @@ XMS5 set_n  lreq  vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
 XMS6 set_n  en    vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
 XMQ1 lat    set_n q1  vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.fingers}
 XMQ2 q1     lat_n vss vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.fingers}
-XMQ3 lat    set_n vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
+XMQ3 lat    set_n vdd vdd sky130_fd_pr__pfet_01v8 W={pq.w} L={pq.l} m={pq.fingers}
 XMQ4 lat    lat_n vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
 XMQ5 lat_n  lat   q2  vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.fingers}
 XMQ6 q2     rclr_n vss vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.fingers}

@@ -42,3 +42,20 @@ def test_table_marks_missing_figures():
     assert "1.997" in text
     sf_cold = [line for line in text.splitlines() if "sf_cold" in line][0]
     assert sf_cold.split()[1:] == ["-"] * len(edge.SHOWN["reqack"])
+
+
+def test_extracted_deck_flattens_inner_probes():
+    text = edge.deck("reqack", TT, "* cells here\n", netlist="extracted")
+    assert "v(xdut.xs0_lreq)" in text and "v(xdut.xtree_xa4_0_gp_n)" in text
+    assert "xdut.xs0.lreq" not in text and "v(xdut.g0)" in text
+
+
+def test_flat_probes_keeps_other_names():
+    line = "meas tran t when v(xdut.xctl.xmutex.l0) = 0.81 rise=1 $ v(req_far0) x.y"
+    assert edge.flat_probes(line) == ("meas tran t when v(xdut.xctl_xmutex_l0) = 0.81 rise=1 "
+                                      "$ v(req_far0) x.y")
+
+
+def test_missing_extracted_edge_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        edge.cells_text(tmp_path, "extracted")

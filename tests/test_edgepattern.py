@@ -24,7 +24,7 @@ _spec.loader.exec_module(edgepattern)
 RESET_ORDER = (0, 1, 2, 4, 8)
 
 # sweep offsets in ps as in the deck, the sibling wins below zero
-OFFSETS = tuple(range(-500, 100, 100))
+OFFSETS = tuple(range(-600, 1000, 200))
 
 SUPPLY = 1.62        # V
 RAMP   = 10e-12      # s, every edge of a built waveform
@@ -293,14 +293,14 @@ def test_valid_pattern_passes(tmp_path, capsys):
     values, errors = outcome(tmp_path, capsys, render(pattern_events()))
     assert errors == ""
     assert values["pattern_ok"] == 1
-    assert values["reads"] == 26
+    assert values["reads"] == 28
     assert values["ack_gap_ns"] == pytest.approx(1.0)
     assert values["grant_gap_ns"] == pytest.approx(0.95)
     assert values["latch_gap_ns"] == pytest.approx(0.92)
     assert values["gap_reset_meet_ns"] == pytest.approx(1.0)
     assert values["gap_chain_4_ns"] == pytest.approx(1.0)
     assert "gap_withdrawn_ns" not in values
-    assert values["sweep_sibling_ns"] == pytest.approx(-0.1)
+    assert values["sweep_sibling_ns"] == pytest.approx(-0.2)
     assert values["sweep_other_ns"] == pytest.approx(0.0)
 
 
@@ -507,7 +507,7 @@ def test_arbiter_gap_least(signal, first, second):
 def test_sweep_figures_either_order(tmp_path, capsys, offsets):
     values, errors = outcome(tmp_path, capsys, render(pattern_events(offsets=offsets)))
     assert values["pattern_ok"] == 1, errors
-    assert values["sweep_sibling_ns"] == pytest.approx(-0.1)
+    assert values["sweep_sibling_ns"] == pytest.approx(-0.2)
     assert values["sweep_other_ns"] == pytest.approx(0.0)
 
 
@@ -577,6 +577,21 @@ def test_raw_round_trip(tmp_path):
     waves = edgepattern.read_raw(path)
     assert list(waves) == list(vectors)
     assert waves == vectors
+
+
+def test_raw_extracted_names(tmp_path):
+    vectors = {"time": [0.0, 1e-9], "v(xdut.xtree_xa1_0_l0)": [0.0, 1.62]}
+    path = tmp_path / "flat.raw"
+    path.write_bytes(raw_bytes(vectors))
+    waves = edgepattern.read_raw(path)
+    assert edgepattern.vector(waves, "v(xdut.xtree.xa1_0.l0)", path) == [0.0, 1.62]
+    with pytest.raises(edgepattern.LogError, match="has no vector v\\(xdut.xtree.xa1_0.l1\\)"):
+        edgepattern.vector(waves, "v(xdut.xtree.xa1_0.l1)", path)
+
+
+def test_flat_name_leaves_top_nets():
+    assert edgepattern.flat_name("v(req)") == "v(req)"
+    assert edgepattern.flat_name("v(xdut.xctl.xmutex.l0)") == "v(xdut.xctl_xmutex_l0)"
 
 
 def damaged(vectors, defect):

@@ -34,6 +34,7 @@ TRACK_GAP  = round(2 * TRACK_END + R["m1.2"], 3)           # pin spans sharing a
 NPC_MARGIN = R["licon.15"]
 HALF_LI    = R["li.1"] / 2
 GRID       = tech.GRID * tech.DBU
+END_REACH  = 0.30    # port past the strip end, where a wire leaves it
 
 # separation in tracks where a row's wire meets the other row's wire
 REGION_SEP = 1       # li ends, li.3 over one pitch
@@ -275,6 +276,7 @@ def strip(layout, name, columns, first, pitch, count, p_top, rails=("vss", "vdd"
     holds count met1 tracks from first at the given pitch, above the NMOS
     diffusion bottom at y = 0. The PMOS diffusion tops lie at p_top. ports
     maps nets to x positions where a parent drops a via onto the track,
+    or to "left" or "right" for a via just past that end of the strip,
     fixed pins nets to track indices, and nets with ports stay off the
     reserved tracks. span sets the x extent of the rails, well the left,
     right and top of the nwell, and implant the left and right of the rail
@@ -368,6 +370,9 @@ def strip(layout, name, columns, first, pitch, count, p_top, rails=("vss", "vdd"
         slot.x0 = round(x, 3)
         x += slot.width
     left, right = 0.0, round(x, 3)
+    for net, xs in ports.items():
+        ports[net] = [round(left - END_REACH, 3) if at == "left" else
+                      round(right + END_REACH, 3) if at == "right" else at for at in xs]
 
     # nets, spans and constraints
     by_net = {}

@@ -8,7 +8,7 @@ edge for 16 rows (and a 4-input edge for the tile). Every block uses
 sky130_fd_pr 1.8 V devices at a 1.62 V supply, is drawn by the library with
 `klayout.db` (gdstk is not used), has a SPICE schematic written apart from
 its layout, and is signed off on its extracted netlist over corners and
-mismatch. The AER edge exists on the schematic so far.
+mismatch. The pixel and the AER edges are drawn; the tile is not yet.
 
 ## 1 Commands
 
@@ -16,12 +16,12 @@ These commands are used from the root of a clone.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds every schematic (`build/schematics/`) and layout (`build/gds/`) from source |
+| `make`      | builds every schematic (`build/schematics/`), layout (`build/gds/`) and LEF view (`build/lef/`) from source |
 | `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
 | `make cint` | computes the pixel's integration capacitance from the sizes and the extracted layout, and rewrites `doc/cint.rst` |
 | `make lines` | computes the row line ladders of 16 pixels from the extracted pixel, and rewrites `benches/row_line.inc` |
-| `make edge` | runs the AER edge benches on the schematic at the three corners and the six crossings, outside `make test` |
+| `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge |
 
 The own checks are these, each also run by `make test`.
 
