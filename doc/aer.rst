@@ -11,45 +11,46 @@ request. After the receiver's ``bus_ack`` the sender resets its line, and it
 is released once the line is idle and ``bus_ack`` has fallen again. One
 generator writes the edge for any power of two; the release has
 ``aer_edge16`` for the 16 rows of the specification and ``aer_edge4`` for
-the rows and columns of the 4x4 tile. This part of the edge is designed and
-held to its rows on the schematic. Its layout is the next step.
+the rows and columns of the 4x4 tile. Every cell of the edge is drawn, clean
+in DRC and LVS, and held to its rows on the extracted netlist of
+``aer_edge16``.
 
 1 Cells
 =======
 
-The edge is built from the cells below. The device counts are those of the
-schematics.
+The edge is built from the cells below. The device counts are the device
+lines of the schematics, and the fingers count each of their ``m``.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Content
-     - Transistors
+     - Devices (fingers)
    * - ``aer_arbiter2``
      - greedy two-input arbiter: NOR RS latch, metastability filter, grants
        gated by the parent grant and the own request, gated request to the
        parent
-     - 40
+     - 40 (54)
    * - ``aer_sender``
      - line pull-up, input buffer, leaf request, grant latch, acknowledge
        driver, line reset, the line's share of the chip request and of the
        release
-     - 67
+     - 67 (76)
    * - ``aer_control``
      - release mutex (one ``aer_arbiter2``), chip request, latch clear and
        latch enable of the edge
-     - 92
+     - 92 (112)
    * - ``aer_tree16``, ``aer_tree4``
      - 15 or 3 arbiters in a binary tree whose root grants its own request
-     - 600, 120
+     - 600 (810), 120 (162)
    * - ``aer_encoder16``, ``aer_encoder4``
      - one-hot selects to a binary address, NAND4 and NOR2 per bit
      - 88, 16
    * - ``aer_edge16``, ``aer_edge4``
      - the senders, tree, encoder and control, with the OR gates of the chip
        request and the release and the buffered root request
-     - 1,938, 522
+     - 1,938 (2,312), 522 (620)
 
 The schematics of the arbiter, the sender and the control are templates under
 ``schematics/`` filled from their sizes tables. The tree, the encoder and the
@@ -222,7 +223,147 @@ Alone, ``row_req`` is tied high, so the edge behaves as one whose column has
 latched and holds every read until ``bus_ack``. The row edge of a tile ties
 it low and is held instead by the column edge's ``col_want`` on the mutex.
 
-6 Request to acknowledge
+6 Layout
+========
+
+Every cell of the edge is drawn by ``python -m kapode.build`` from its
+netlist. The arbiter, sender and control are read from their filled
+templates, and the tree, encoder and edge from ``kapode.aer``, so a layout
+always holds the devices of the schematic it is compared with.
+
+A leaf cell is one logic strip, a row of NMOS under a row of PMOS with a
+channel of met1 tracks between them, as in the pixel's logic band. The
+columns of the strip are found from the netlist: an NMOS and a PMOS on the
+same gate net share a column, each finger is a column of its own, and a
+device joins the diffusion of the one before it where they share a net. A
+break starts a new island where none does. The channel takes the fewest
+tracks that route it, at a pitch of 0.46 um. The first and the last track
+keep 0.345 um from the widest diffusion, which clears the li of a rail
+contact beside a gate contact (li.3) and the PMOS implant (licon.9). Each
+port of a strip leaves at one end on met2.
+
+A larger cell is a row of columns of such blocks, joined through channels of
+vertical met3 trunks at a pitch of 0.66 um, with met2 wires from the block
+sides to the trunks. Where a left wire and a right wire would meet, the left
+one's trunk is placed first, and a net that passes a column crosses it on
+met2 in a gap between its blocks. Each column has a vss and a vdd strap on
+met4, joined to every block's rails through a via stack and to one met4 bar
+of each supply below and above the cell. The ports of a composite cell are
+labelled met2 wires on its left side, and the line ports of an edge are the
+senders' own wires on its right side.
+
+``aer_edge16`` is placed as follows, from the left; ``aer_edge4`` has two
+tree columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Blocks
+   * - 1
+     - control, one encoder block per address bit, the chip request and
+       release OR gates, the root buffers
+   * - 2 to 5
+     - the tree from the root to the leaves, each arbiter centred on the
+       lines below it
+   * - 6
+     - the senders at the pixel pitch of ``kapode/floorplan.py``, every
+       other one mirrored so that neighbours share their rails
+
+The sender is 30 um high, with its ``vss`` rail on its bottom edge and its
+``vdd`` rail on its top edge, and its ``req_n``, ``ack`` and ``rst`` tracks
+on the pixel's row lines (``req_row_n``, ``ack_row``, ``rst_row``), so the
+lines leave its right side on met2 where the array's lines lie. The column
+role rotates the edge, and its lines must then meet the array's met3 column
+lines, which is left to the tile.
+
+Each edge labels, in its top cell, the nets that its benches probe: the
+grants ``g0`` .. ``g15`` and ``xtree_gr<level>_<index>``, the latch outputs
+``xtree_xa<level>_<index>_l0`` and ``_l1``, ``rel_go``, ``xctl_mgo``,
+``xctl_xmutex_l0`` and ``_l1``, ``root``, ``leaf0``, ``xs0_lreq`` and the
+root's ``gp_n``. These are the names of the flat extracted netlist, so a
+bench reaches them even when a fault leaves layout and schematic unmatched.
+
+The sizes of the drawn cells are given below, each the bounding box of its
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+   * - ``aer_arbiter2``
+     - 28.75
+     - 7.96
+   * - ``aer_sender``
+     - 35.92
+     - 30.00 (pitch)
+   * - ``aer_control``
+     - 57.58
+     - 11.20
+   * - ``aer_encoder16``, ``aer_encoder4``
+     - 17.69, 6.67
+     - 57.70, 23.23
+   * - ``aer_tree16``, ``aer_tree4``
+     - 122.16, 60.42
+     - 435.96, 75.96
+   * - ``aer_edge16``, ``aer_edge4``
+     - 257.52, 172.68
+     - 488.59, 128.59
+
+The edges are taller than their lines (480 and 120 um) by the supply bars
+and their gaps, 4.3 um at each end. Every cell is clean in Magic's and the
+kit's KLayout DRC and matches its schematic in LVS, and each has a LEF view
+under ``lef/``.
+
+The extracted wiring loads the tree's nets with 10 to 30 fF and the sender's
+latch output with about 40 fF, against a few femtofarads of gates on the
+schematic. The first extracted ``reqack`` run at ss_cold gave 8.24 ns, over
+the limit, with most of the time in the grant path down the tree and in the
+sender's latch. The devices below were widened for it. The wider grant
+pull-up then let a new grant rise before its sibling had fallen, by up to
+37 ps at tt in the extracted edge pattern, so the grant NOR's pull-down and
+the filter's pull-up were widened as well. Every row was run again with the
+sizes of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Before
+     - After
+   * - ``aer_arbiter2``
+     - parent grant inverter (``ng``, ``pg``)
+     - 0.42, 0.84 um
+     - 0.84, 1.68 um
+   * - ``aer_arbiter2``
+     - grant NOR PMOS stack (``p3``)
+     - 1.68 um
+     - 2 x 1.68 um
+   * - ``aer_arbiter2``
+     - request to the parent (``nu``, ``pu``)
+     - 0.84, 1.68 um
+     - 2 x 0.84, 2 x 1.68 um
+   * - ``aer_arbiter2``
+     - grant NOR NMOS (``ngr``)
+     - 0.42 um
+     - 2 x 0.84 um
+   * - ``aer_arbiter2``
+     - metastability filter PMOS (``pf``)
+     - 0.42 um
+     - 0.84 um
+   * - ``aer_sender``
+     - grant latch set pull-up (``pq``)
+     - 0.84 um
+     - 2 x 1.68 um
+   * - ``aer_sender``
+     - acknowledge predriver (``na``, ``pa``)
+     - 0.84, 1.68 um
+     - 2 x 0.84, 2 x 1.68 um
+
+7 Request to acknowledge
 ========================
 
 The ``reqack`` testbench runs ``aer_edge16`` alone in the row role. Line 0
@@ -268,9 +409,13 @@ the values.
      - 8.736
      - 8.220
 
+On the extracted edge line 0 is also one of the two inputs farthest from
+the root along the wires: its sender is the lowest, and the trunks of its
+path run from the bottom of the edge to the root in its middle.
+
 The plan's budget of the request-to-acknowledge path at ss_cold is compared
 below with the stages that ``reqack`` prints, each between crossings of half
-the supply on the schematic.
+the supply, on the schematic and on the extracted edge.
 
 .. list-table::
    :header-rows: 1
@@ -278,38 +423,51 @@ the supply on the schematic.
    * - Stage
      - Nets
      - Plan (ns)
-     - Simulated (ns)
+     - Schematic (ns)
+     - Extracted (ns)
    * - request line fall to the sender input buffer
      - ``req_far0`` to ``xs0.lreq``
      - 0.8
      - 0.304
+     - 0.545
    * - sender to the leaf request
      - ``xs0.lreq`` to ``leaf0``
      - 0.6
      - 0.155
+     - 0.525
    * - four gated OR levels up
      - ``leaf0`` to ``root``
      - 1.2
-     - 0.594
+     - 0.764
+     - 1.940
    * - root acknowledge
      - ``root`` to the root's ``gp_n``
      - 0.2
-     - 0.071
+     - 0.062
+     - 0.137
    * - four grant levels down, with filters
      - the root's ``gp_n`` to ``g0``
      - 1.6
-     - 0.760
+     - 0.763
+     - 2.118
    * - grant latch and acknowledge driver into the line
      - ``g0`` to ``ack_far0``
      - 1.0
-     - 0.600
+     - 0.391
+     - 0.966
    * - total
      -
      - 5.4
-     - 2.483
+     - 2.437
+     - 6.231
 
-The row ``req_ack`` holds ``delay_ns`` at most 8 ns at every corner. The
-table below gives it with the stages at each corner.
+The extracted path is 2.6 times the schematic's. The tree's stages grow
+most, because each level drives a trunk of 30 to 120 um and the met1 tracks
+of two strips. Against the plan the extracted path is 0.83 ns longer, within
+the 8 ns of the row.
+
+The row ``req_ack`` holds ``delay_ns`` at most 8 ns at every corner, on the
+extracted edge. The table below gives it with the stages at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -323,31 +481,34 @@ table below gives it with the stages at each corner.
      - down
      - acknowledge
    * - tt
-     - 1.997
-     - 0.203
-     - 0.141
-     - 0.524
-     - 0.062
-     - 0.595
-     - 0.472
+     - 4.973
+     - 0.418
+     - 0.434
+     - 1.642
+     - 0.121
+     - 1.587
+     - 0.772
    * - ss_cold
-     - 2.483
-     - 0.304
-     - 0.155
-     - 0.594
-     - 0.071
-     - 0.760
-     - 0.600
+     - 6.231
+     - 0.545
+     - 0.525
+     - 1.940
+     - 0.137
+     - 2.118
+     - 0.966
    * - ff_hot
-     - 1.662
-     - 0.126
-     - 0.128
-     - 0.469
-     - 0.055
-     - 0.483
-     - 0.401
+     - 4.115
+     - 0.317
+     - 0.374
+     - 1.400
+     - 0.109
+     - 1.260
+     - 0.655
 
-7 Edge pattern
+On the schematic, with the same sizes, ``delay_ns`` is 2.012, 2.437 and
+1.695 ns at tt, ss_cold and ff_hot.
+
+8 Edge pattern
 ==============
 
 The ``edgepattern`` testbench runs ``aer_edge16`` alone in the row role with
@@ -359,6 +520,7 @@ The receiver raises ``bus_ack`` about 0.2 ns after ``req`` (the address
 set-up, an RC) and lowers it as ``req`` falls, unless the script holds it
 off or holds it high. The control script plays the cases below, each timed
 from what it sees, and logs its own actions in ``edgepattern.log``. The
+time step is held to 0.1 ns (section 12). The
 waveforms of every line end, grant, latch output, ``req``, ``bus_ack``,
 ``rst_n`` and address bit go to three raw files, and
 ``benches/edgepattern.py`` judges them.
@@ -393,9 +555,10 @@ line of the edge is requested at least once.
      - the same at the root
    * - ``sweep``
      - 6, 7, 14, 15
-     - The sibling of the acknowledged line is requested at six offsets from
-       -0.5 to 0 ns from the predicted fall of its acknowledge, while a line
-       of the other half waits; the winner starts the next point.
+     - The sibling of the acknowledged line is requested at eight offsets
+       from -0.6 to 0.8 ns, 0.2 ns apart, from the predicted fall of its
+       acknowledge, while a line of the other half waits; the winner starts
+       the next point.
    * - ``withdrawn``
      - 3
      - The requester lets go 1 ns after ``req`` rises and the receiver
@@ -426,7 +589,9 @@ unreadable log fails the run.
   the latch resolves. The grant and latch nets are probed as
   ``xdut.g0`` .. ``xdut.g15``, ``xdut.xtree.gr<level>_<index>``,
   ``xdut.xtree.xa<level>_<index>.l0`` and ``.l1``, ``xdut.rel_go``,
-  ``xdut.xctl.mgo`` and ``xdut.xctl.xmutex.l0`` and ``.l1``.
+  ``xdut.xctl.mgo`` and ``xdut.xctl.xmutex.l0`` and ``.l1``. On the
+  extracted edge they are read under their flat names (``xdut.xtree_gr1_0``),
+  which the edge labels in its top cell.
 - The acknowledges of each chain rise in the greedy order (chain_1: 11, 10,
   8; chain_2: 11, 8, 12; chain_3: 9, 12, 5; chain_4: 13, 5).
 - The sweep shows both outcomes, so it crossed the hand-over.
@@ -436,16 +601,17 @@ The script also compares one hand-over, from the first fall of the
 acknowledge of line 5 to the first rise of that of line 13, with the deck's
 own ``meas`` of it, and fails when they differ by more than 20 ps.
 
-8 Rows on the schematic
+9 Rows after extraction
 =======================
 
-Both rows of the edge hold on the schematic of ``aer_edge16`` and stay in
-``signoff/pending`` on the extracted edge, whose layout is the next step.
-The figures below and those of section 6 come from ``signoff run
-signoff/octopus.toml --only spec`` on the tree of commit 463c653, and the
-sign-off run and the ``make edge`` runs before it gave the same values. The first table gives the edge pattern's margins, each the shortest
-time from one acknowledge falling to another rising at the far ends of the
-lines, or from one output of an arbiter falling to the other rising.
+Both rows of the edge are met on the extracted netlist of ``aer_edge16`` at
+every corner. The figures of this section and of section 7 come from
+``signoff sim signoff/octopus.toml edgepattern reqack`` on the tree of
+commit 241903e, once on the extracted edge and once with ``--schematic``.
+The first table gives the edge pattern's margins on the extracted edge, each
+the shortest time from one acknowledge falling to another rising at the far
+ends of the lines, or from one output of an arbiter falling to the other
+rising.
 
 .. list-table::
    :header-rows: 1
@@ -459,149 +625,235 @@ lines, or from one output of an arbiter falling to the other rising.
      - 1
      - 1
    * - ``ack_gap_ns``, whole pattern
-     - 1.074
-     - 1.386
-     - 0.880
+     - 3.954
+     - 5.366
+     - 3.141
    * - ``gap_reset_meet_ns``
-     - 1.074
-     - 1.386
-     - 0.880
+     - 4.307
+     - 5.907
+     - 3.428
    * - ``gap_chain_1_ns``
-     - 1.145
-     - 1.458
-     - 0.947
+     - 4.010
+     - 5.437
+     - 3.190
    * - ``gap_chain_2_ns``
-     - 1.391
-     - 1.776
-     - 1.157
+     - 3.954
+     - 5.366
+     - 3.141
    * - ``gap_chain_3_ns``
-     - 1.761
-     - 2.229
-     - 1.452
+     - 4.460
+     - 5.830
+     - 3.604
    * - ``gap_chain_4_ns``
-     - 2.142
-     - 2.714
-     - 1.766
+     - 5.591
+     - 7.366
+     - 4.488
    * - ``gap_sweep_ns``
-     - 1.133
-     - 1.451
-     - 0.933
+     - 4.059
+     - 5.510
+     - 3.229
    * - ``grant_gap_ns``, any arbiter
-     - 0.051
-     - 0.069
-     - 0.048
+     - 0.305
+     - 0.430
+     - 0.228
    * - ``latch_gap_ns``, any arbiter
-     - 0.110
-     - 0.138
-     - 0.094
+     - 0.263
+     - 0.348
+     - 0.215
    * - ``sweep_sibling_ns``, latest offset won by the sibling
-     - -0.4
-     - -0.4
-     - -0.4
+     - 0.0
+     - 0.0
+     - 0.0
    * - ``sweep_other_ns``, earliest offset won by the waiting line
-     - -0.3
-     - -0.3
-     - -0.3
+     - 0.2
+     - 0.2
+     - -0.2
 
-Every run read 26 addresses. The withdrawn case has a single acknowledge
-and so no gap. The grant gap is the greedy hand-over inside one arbiter:
-the old grant falls as its filter output rises, and the new one rises one
-gate later. ``req_ack`` is given in section 6.
+Every run read 28 addresses. The withdrawn case has a single acknowledge
+and so no gap. The grant gap is the greedy hand-over inside one arbiter: the
+old grant falls as its filter output rises, and the new one rises one gate
+later. At ff_hot the sweep's pairs change outcome twice, because after a
+point won by the waiting line the next point pairs lines 14 and 15 with a
+line of the lower half, whose paths differ on the wires. ``req_ack`` is given
+in section 7.
 
-9 Crossings
-===========
+On the schematic the edge pattern is met at every corner as well, with the
+margins below. The wiring slows the acknowledge of a new line more than the
+release of the old one, so the extracted gaps are three to five times the
+schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns), schematic
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pattern_ok``
+     - 1
+     - 1
+     - 1
+   * - ``ack_gap_ns``
+     - 0.924
+     - 1.161
+     - 0.779
+   * - ``grant_gap_ns``
+     - 0.140
+     - 0.190
+     - 0.109
+   * - ``latch_gap_ns``
+     - 0.121
+     - 0.151
+     - 0.104
+   * - ``sweep_sibling_ns``, ``sweep_other_ns``
+     - -0.4, -0.2
+     - -0.4, -0.2
+     - -0.4, -0.2
+
+10 Latch fault
+==============
+
+``tests/faults/latch_open.patch``, a deliberate test bug, cuts one
+cross-coupling wire of the arbiter latch in the layout: ``l1`` no longer
+reaches the gates of the NOR that drives ``l0``, which sit on a stub of their
+own. Every arbiter of the tree is drawn from that cell, so each of them
+lets ``l0`` follow its own request while ``l1`` is high. With ``rshunt`` set
+the faulted edge simulates to the end of its log, and ``spec:edge_pattern``
+fails with ``pattern_ok`` 0 at each corner.
+
+The check that gave 0 is the timeout of case ``chain_1``. In the faulted run
+at tt (a ``signoff sim`` of the edge pattern on the patched tree of commit
+241903e), line 8 requests at 124.8 ns while line 10 is acknowledged. The
+level-2 arbiter of lines 8 to 11 raises ``l0`` for line 8 at once, pulls
+``l1`` down and moves its grant from line 10 to line 8. Line 8 latches after
+``bus_ack`` falls and its acknowledge rises at 157.8 ns, while that of line
+10 stays high until 175.2 ns. The chain's next acknowledge never comes, so
+the deck's wait in ``chain_1`` ends at 518.6 ns and the judge gives
+``pattern_ok`` 0 with the case named.
+The judge stops at the timeout, so it does not report the overlap of the two
+acknowledges that the waveforms show. The deck's own hand-over measures then
+find nothing; they are listed in the bench's ``may_fail`` and keep their
+zeros, so the run is judged by its timeout rather than voided.
+
+The pending row ``tile:latch_open_handshake`` stays until the tile's
+handshake bench exists, which the fault will target as well.
+
+11 Crossings
+============
 
 ``make edge`` runs both benches at the six crossings of the plan as well,
-on the schematic and outside CI. Its runs on the benches and schematics of
-commit fff0213 gave the figures below, and every run read its 26 addresses.
-The edge holds no passive device of the kit, so the crossings with low and
-high passives give the same figures as ss_cold and ff_hot. At sf_cold the
-sweep hands over later, with the sibling served first up to -0.2 ns and the
-waiting line from -0.1 ns; at every other point the change is between -0.4
-and -0.3 ns.
+outside CI, on the schematic or with ``EDGE_NETLIST=extracted`` on the
+extracted edge. The runs below were made with ``python -m kapode.edge
+--points`` for the six crossings on clones of commit 241903e, and every run
+read its 28 addresses. The edge holds no passive device of the kit, so the
+crossings with low and high passives give the figures of ss_cold and ff_hot,
+and on the extracted edge they equal those of the ``signoff sim`` runs of
+section 9 to the last digit printed, which checks the bench set-up of
+``make edge`` against sign-off's.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - ``delay_ns``
-     - ``pattern_ok``
-     - ``ack_gap_ns``
-     - ``grant_gap_ns``
-     - ``latch_gap_ns``
+     - ``delay_ns``, extracted
+     - ``ack_gap_ns``, extracted
+     - ``grant_gap_ns``, extracted
+     - ``delay_ns``, schematic
+     - ``ack_gap_ns``, schematic
+     - ``grant_gap_ns``, schematic
    * - sf_cold
-     - 2.145
-     - 1
-     - 1.191
-     - 0.055
-     - 0.132
+     - 5.427
+     - 4.666
+     - 0.376
+     - 2.110
+     - 1.021
+     - 0.157
    * - sf_hot
-     - 1.975
-     - 1
-     - 1.050
-     - 0.041
-     - 0.113
+     - 4.926
+     - 3.832
+     - 0.296
+     - 2.006
+     - 0.922
+     - 0.134
    * - fs_cold
-     - 2.018
-     - 1
-     - 1.103
-     - 0.061
-     - 0.108
+     - 4.979
+     - 4.075
+     - 0.320
+     - 2.009
+     - 0.927
+     - 0.151
    * - fs_hot
-     - 1.995
-     - 1
-     - 1.112
-     - 0.042
-     - 0.108
+     - 4.953
+     - 3.764
+     - 0.288
+     - 2.020
+     - 0.935
+     - 0.142
    * - ss_cold_low
-     - 2.483
-     - 1
-     - 1.386
-     - 0.069
-     - 0.138
+     - 6.231
+     - 5.366
+     - 0.430
+     - 2.437
+     - 1.161
+     - 0.190
    * - ff_hot_high
-     - 1.662
-     - 1
-     - 0.880
-     - 0.048
-     - 0.094
+     - 4.115
+     - 3.141
+     - 0.228
+     - 1.695
+     - 0.779
+     - 0.109
 
-10 Simulation
+``pattern_ok`` is 1 at every crossing on both netlists. The sweep shows both
+outcomes everywhere: on the extracted edge the waiting line first wins at
+0.2 ns (-0.2 ns at fs_hot and ff_hot_high), and at sf_cold and ff_hot_high a
+later point of another pair is won by the sibling again.
+
+12 Simulation
 =============
 
-The edge pattern is simulated with ``trtol=1`` and no step limit beyond the
-1 ns of its ``tran``, because a step limit small enough for the fastest
-edges more than triples the run time. Its accuracy was compared once at tt,
-outside sign-off, with runs of the same deck at a 50 ps and a 10 ps step
-limit. All three read the same 26 addresses in the same order. Against the
-10 ps run the margins of section 8 agree within 20 ps (``ack_gap_ns``
-1.074 against 1.067, ``grant_gap_ns`` 0.051 against 0.050, ``latch_gap_ns``
-0.110 against 0.109), every gap between two acknowledges within 30 ps and
-every acknowledge's length within 0.16 ns. The absolute times drift further
-over the 300 ns of the pattern, by up to 0.41 ns at the last read, mostly in
-the slow rise of a released line through its pull-up. The plan asks for
-every line edge within 0.1 ns in its strict comparison of the tile's
-handshake bench; the edge pattern does not meet that in absolute time, only
-in the gaps that its checks use.
+The edge pattern is simulated with ``trtol=1`` and its steps held to 0.1 ns.
+Without the step limit, ngspice took up to the 1 ns of the deck's ``tran``,
+and in the schematic run at ff_hot a level-1 latch of the tree changed state
+within one step from 83.75 to 84.07 ns while both of its inputs held still,
+which the judge reported as a double acknowledge in case ``chain_1``. Runs
+of the same deck outside sign-off with a 0.25 ns and a 0.1 ns limit passed,
+with margins within 5 ps of each other (``ack_gap_ns`` 0.783 and 0.779,
+``grant_gap_ns`` 0.110 and 0.109), and took 378 s and 386 s against 415 s
+without the limit, on one thread each. The limit costs no run time because
+the steps are set by the edges, so it is part of the deck.
 
-A run of the edge pattern takes 26 reads of about 1,400 Newton iterations
-each at about 13 ms an iteration, for 1,938 transistors of the edge and the
-bench elements. In the sign-off run at commit 463c653, on one thread each
-and three runs at a time, it took 493 s at tt, 550 s at ss_cold and 460 s at
-ff_hot, and ``reqack`` 25 to 27 s. ``doc/budget.rst`` gives the CI share.
+An earlier comparison at tt, with the sizes of commit 463c653 and no step
+limit, ran the same deck at a 50 ps and a 10 ps limit. All three read the
+same addresses in the same order, the margins agreed within 20 ps, and the
+absolute times drifted by up to 0.41 ns at the last read, mostly in the slow
+rise of a released line through its pull-up. The plan asks for every line
+edge within 0.1 ns in its strict comparison of the tile's handshake bench;
+the edge pattern does not meet that in absolute time, only in the gaps that
+its checks use.
 
-11 Open items
+A run of the edge pattern reads 28 addresses. In the ``signoff sim`` runs of
+section 9, with three extracted and three schematic runs sharing this 8-core
+machine on one thread each, it took 819 s at tt, 956 s at ss_cold and 743 s
+at ff_hot on the extracted edge, and 408, 460 and 374 s on the schematic.
+``reqack`` took 33 to 44 s on the extracted edge. ``doc/budget.rst`` gives
+the CI share.
+
+13 Open items
 =============
 
 The following stay open after this step.
 
-- The layouts of the arbiter, sender, control, tree, encoder and both
-  edges, with the grant and latch nets labelled in each edge's top cell,
-  and the rows on the extracted edge.
-- The fault ``latch_open``, which cuts a latch wire in the layout.
+- The column role rotates the edge, so its line wires leave on met2 where
+  the array's column lines are met3; the tile must join them. The edges are
+  also 4.3 um taller than their lines at each end, for the supply bars.
+- Crossings of the extracted edge are run by ``make edge
+  EDGE_NETLIST=extracted`` outside CI (section 11).
 - The release of a row before any read, which an edge with ``row_req`` low
   does (third review, finding 17), is in no bench yet; the edge pattern runs
   the edge alone with ``row_req`` high. It belongs to the races bench of
   the tile.
 - The row and column edges working together, with the mutex, ``col_go`` and
   ``col_tree`` links, are first exercised by the tile's handshake bench.
+- On a timeout the edge pattern judge reports the timeout alone, not the
+  other checks that the partial waveforms fail.

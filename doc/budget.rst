@@ -202,13 +202,16 @@ will be timed before the write pattern is extended, and added to this table.
 6 AER edge benches
 ==================
 
-The edge benches run on the schematic of ``aer_edge16`` (1,938 transistors)
-until its layout exists. The seconds per run below are wall times of the
-runs of ``signoff run signoff/octopus.toml --only spec`` on the tree of
-commit 463c653, from the times of their run folders, with three runs at a
-time on this 8-core machine and one thread each. Most of an edge pattern run
-is spent in 26 reads of about 1,400 Newton iterations each, at about 13 ms
-an iteration for the edge's devices.
+The edge benches run on the extracted netlist of ``aer_edge16`` (2,312
+transistor fingers and its wiring capacitors). The seconds per run below are
+wall times of the runs of ``signoff sim signoff/octopus.toml edgepattern
+reqack`` on the tree of commit 241903e, from the times of their run folders,
+with three extracted and three schematic runs sharing this 8-core machine on
+one thread each. The faulted runs are those of ``signoff run --only faults``
+on the tree before that commit, at the same sizes, with a deck that had no
+step limit yet, and of ``signoff sim`` at tt on the patched tree of that
+commit. A faulted run ends at the timeout of case ``chain_1``, about 520 ns
+into the pattern.
 
 .. list-table::
    :header-rows: 1
@@ -220,35 +223,39 @@ an iteration for the edge's devices.
      - ``minutes`` limit
    * - reqack (row ``req_ack``)
      - tt, ss_cold, ff_hot
-     - 25 to 27
+     - 33 to 44
      - 3
      - 3
    * - edgepattern (row ``edge_pattern``)
      - tt
-     - 493
+     - 819
      - 1
-     - 20
+     - 40
    * - edgepattern
      - ss_cold
-     - 550
+     - 956
      - 1
-     - 20
+     - 40
    * - edgepattern
      - ff_hot
-     - 460
+     - 743
      - 1
-     - 20
+     - 40
+   * - edgepattern, fault ``latch_open``
+     - tt, ss_cold, ff_hot
+     - 263 to 570 (396 at tt with the step limit)
+     - 3
+     - 40
 
-The three edge pattern runs take about 1,500 core-seconds. On 2 cores they
-take two rounds, the slower at ss_cold, so with 30 % spare they add about
-22 minutes of wall time to the sign-off run, and ``req_ack`` about one
-minute. The edge pattern's ``minutes`` limit is twice its ss_cold time, to
-leave room for a loaded CI machine and for the crossings, which ``make
-edge`` runs outside CI.
+The three edge pattern runs take about 2,500 core-seconds and the three
+faulted runs about 1,400. On 2 cores the sign-off run's ``spec`` check
+takes two rounds of edge pattern runs, about 1,800 s with ss_cold in the
+first round, and the faults check about 1,000 s, so with 30 % spare the edge
+adds about 3,700 s, or 62 minutes, to the sign-off run. The edge pattern's
+``minutes`` limit is 2.5 times its ss_cold time, to leave room for a loaded
+CI machine. Each extracted run holds about 3 GB of memory, so two at a time
+fit the 24 GiB of a CI machine.
 
-With the edge on the schematic, a clean-clone run of ``.ci/run`` at commit
-b193eb7, beside a copy of ``shared/``, with an empty ``HOME`` and under
-``taskset -c 0,1``, took 1964.7 s of wall time (32 min 45 s) and passed.
-Its ``spec`` check took 1108 s by the sign-off report, and the edge pattern
-runs in it took 503, 561 and 483 s at tt, ss_cold and ff_hot by the times
-of their run folders.
+The clean-clone run of ``.ci/run`` that followed the edge on the schematic,
+at commit b193eb7, took 1964.7 s of wall time (32 min 45 s) and passed. Its
+``spec`` check took 1108 s by the sign-off report.

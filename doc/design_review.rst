@@ -9,7 +9,7 @@ layout primitives, the comparator ``octopus_comparator`` and the bias master
 ``octopus_bias``, with the ``offset`` and ``gain`` benches, the own guard-ring
 check and the faults ``narrow_input_device`` and ``guard_ring_removed``. The
 pixel ``octopus_pixel`` has since been added and laid out, and the AER edge
-``aer_edge16`` (with ``aer_edge4``) has been added on the schematic. A
+``aer_edge16`` (with ``aer_edge4``) has been added and laid out. A
 finding against a part that is not built yet names the test that will cover
 it, and its entry is updated when the part lands.
 
@@ -54,7 +54,7 @@ Severity is given as in the review.
        C-element of its grant and a ``bus_ack`` that rose after it.
      - ``aer_sender`` sets its latch only while ``bus_ack`` is low and takes
        its line reset from the C-element of the latch and ``bus_ack``. Row
-       ``edge_pattern``, met on the schematic at every corner: its receiver
+       ``edge_pattern``, met on the extracted edge at every corner: its receiver
        answers at once, and in case ``chain_1`` it lowers ``bus_ack`` 20 ns
        late while line 11 requests in the same leaf. The judge fails any
        acknowledge that rises while ``bus_ack`` is high and any request not
@@ -85,8 +85,8 @@ Severity is given as in the review.
      - Row ``edge_pattern`` drives all 16 inputs of ``aer_edge16``, with
        requests that meet at every level (case ``reset_meet``) and arrivals
        onto an acknowledged input in both orders at every level (cases
-       ``chain_1`` to ``chain_4``). It is met on the schematic at every
-       corner. ``aer_edge4`` exists on the schematic, and the handshake bench
+       ``chain_1`` to ``chain_4``). It is met on the extracted edge at every
+       corner. ``aer_edge4`` is drawn and extracted, and the handshake bench
        that reads the tile through it is not built yet.
    * - 5
      - Verilog comparison has no transistor-level log at unit-test time
@@ -136,8 +136,9 @@ Severity is given as in the review.
        ``edge_pattern`` bring a request onto an acknowledged input in both
        orders at every level, and the judge requires the two grants and the
        two latch outputs ahead of the filter of every arbiter never to be
-       high together. The fault ``latch_open`` cuts the layout, which is the
-       next step, so it stays pending.
+       high together. The fault ``latch_open`` cuts a cross-coupling wire of
+       the arbiter latch in the layout and fails row ``edge_pattern`` at
+       every corner (datasheet *AER edge*, section 10).
    * - 8
      - Handshake runtime exceeds the CI budget
      - The planned handshake netlist of about 1,650 devices needs 20 s to
@@ -179,10 +180,10 @@ Severity is given as in the review.
        line, and the bench loads all three lines from the extracted row.
      - Row ``req_ack`` loads the request, acknowledge and reset lines with a
        16-pixel ladder from the extracted pixel (``make check-lines``). On
-       the schematic it gives 1.997, 2.483 and 1.662 ns at tt, ss_cold and
-       ff_hot against 8 ns, and the stage table of the datasheet *AER edge*
-       (section 6) gives 2.483 ns at ss_cold against the 5.4 ns budget.
-       The row on the extracted edge waits for the layout.
+       the extracted edge it gives 4.973, 6.231 and 4.115 ns at tt, ss_cold
+       and ff_hot against 8 ns. The stage table of the datasheet *AER edge*
+       (section 7) gives 6.231 ns at ss_cold against the 5.4 ns budget, and
+       2.437 ns on the schematic.
    * - 11
      - Integration capacitance three times the plan
      - The input device in strong inversion and the photodiode junction bring
@@ -231,10 +232,10 @@ design rule it adds to the part.
      - ``aer_arbiter2`` holds its upward request low and its grants off
        until the parent grant has fallen, and ``aer_sender`` holds its leaf
        request the same way. Case ``sweep`` of row ``edge_pattern`` requests
-       the sibling of the acknowledged line at six offsets across the greedy
-       hand-over while a line of the other half waits. Met on the schematic
-       at every corner, the sibling was served first up to -0.4 ns and the
-       waiting line from -0.3 ns.
+       the sibling of the acknowledged line at eight offsets across the
+       greedy hand-over while a line of the other half waits. Met on the
+       extracted edge at every corner, the sibling was served first up to
+       0 ns and the waiting line from 0.2 ns at tt and ss_cold.
    * - 2
      - Late event read with the next row's address
      - A pixel of row 0 stores an event just as its row is released and pulls
@@ -247,7 +248,7 @@ design rule it adds to the part.
        falls before ``ack_row``. The handshake bench sweeps the arrival of an
        event against the row release.
      - The mutex and the latch enable of ``aer_control`` (``col_tree_in``)
-       are built on the schematic. The handshake bench of the tile, which
+       are built and drawn. The handshake bench of the tile, which
        sweeps the case, is not built yet (pending row
        ``octopus:spec:handshake*``).
    * - 3
@@ -306,7 +307,8 @@ design rule it adds to the part.
 ==============================
 
 The third review, findings 17 to 26, is summarised in the table below.
-Findings 17 to 24 concern the AER edges, built on the schematic.
+Findings 17 to 24 concern the AER edges, built on the schematic and since
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +343,9 @@ Findings 17 to 24 concern the AER edges, built on the schematic.
      - The hold of interlock 4 can hide the cut arbiter latch
      - ``pattern_ok`` is 0 when two grants of one arbiter are high together
        or a hand-over is out of greedy order.
-     - The judge of row ``edge_pattern`` checks both, met on the schematic.
-       The fault ``latch_open`` comes with the layout.
+     - The judge of row ``edge_pattern`` checks both, met on the extracted
+       edge. The fault ``latch_open`` cuts the latch and is caught by the
+       timeout of case ``chain_1`` after a double acknowledge.
    * - 21
      - Steps 8 and 9 of the sequence contradicted the interlocks
      - The sequence was rewritten from the interlocks.
@@ -353,7 +356,8 @@ Findings 17 to 24 concern the AER edges, built on the schematic.
      - The arbiter row names the gated request, and the budget is 5.4 ns at
        ss_cold.
      - ``aer_arbiter2`` gates its upward request. The stage table of the
-       datasheet *AER edge* gives 2.483 ns at ss_cold (row ``req_ack``).
+       datasheet *AER edge* gives 6.231 ns at ss_cold on the extracted edge
+       and 2.437 ns on the schematic (row ``req_ack``).
    * - 23
      - An arbiter used alone as the mutex never grants again
      - Its parent grant is tied to its own request.

@@ -121,7 +121,7 @@ def control_block(layout, found, name="aer_control"):
 
 
 def gate_block(layout, name, fets, left=(), right=()):
-    return logic_block(layout, name, fets, left=list(left), right=list(right), labels=True)
+    return logic_block(layout, name, fets, left=list(left), right=list(right))
 
 
 # ============================================================================

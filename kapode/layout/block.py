@@ -55,8 +55,9 @@ def logic_block(layout, name, fets, left=(), right=(), fixed=None, first=None, c
     Without first, count and p_top the strip takes the fewest tracks that
     route it.
     """
-    for net in set(left) & set(right):
-        raise LayoutError(f"{name}: port {net} is on both sides")
+    both = sorted(set(left) & set(right))
+    if both:
+        raise LayoutError(f"{name}: port {' '.join(both)} is on both sides")
     columns = cmos.columns(fets)
     n_width = max((fet.w for fet in fets if fet.kind == "n"), default=0.0)
     p_width = max((fet.w for fet in fets if fet.kind == "p"), default=0.0)

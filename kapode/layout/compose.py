@@ -344,6 +344,7 @@ def compose(layout, name, columns, ports=(), outer=(), probes=None):
 
 
 def _grid(value, up=False):
+    """A y on the manufacturing grid, rounded down or up."""
     step = tech.GRID * tech.DBU
     units = value / step
     whole = int(units) if up is False else -int(-units)
