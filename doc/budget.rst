@@ -205,7 +205,8 @@ will be timed before the write pattern is extended, and added to this table.
 The edge benches run on the extracted netlist of ``aer_edge16`` (2,312
 transistor fingers and its wiring capacitors). The seconds per run below are
 wall times of the runs of ``signoff sim signoff/octopus.toml edgepattern
-reqack`` on the tree of commit 241903e, from the times of their run folders,
+reqack`` on the tree of commit 241903e (before the zero defaults of the
+deck's hand-over measures), from the times of their run folders,
 with three extracted and three schematic runs sharing this 8-core machine on
 one thread each. The faulted runs are those of ``signoff run --only faults``
 on the tree before that commit, at the same sizes, with a deck that had no
