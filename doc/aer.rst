@@ -608,8 +608,8 @@ Both rows of the edge are met on the extracted netlist of ``aer_edge16`` at
 every corner. The figures of this section and of section 7 come from
 ``signoff sim signoff/octopus.toml edgepattern reqack``, once on the
 extracted edge and once with ``--schematic``, on the tree of commit 241903e
-before two of its lines: the zero defaults of the deck's hand-over measures
-and their ``may_fail`` entry, which act only on a run that timed out.
+as it was before the deck's hand-over measures got zero defaults and a
+``may_fail`` entry, which act only on a run that timed out.
 The first table gives the edge pattern's margins on the extracted edge, each
 the shortest time from one acknowledge falling to another rising at the far
 ends of the lines, or from one output of an arbiter falling to the other
