@@ -1,7 +1,7 @@
 * clear.sp : a read that clears the event while the spike is still high
 * ----------------------------------------------------------------------------
 * The receiver answers at once, so the clear comes a few nanoseconds into
-* a spike of a few hundred. The event must stay cleared after the spike.
+* a spike of about a microsecond. The event must stay cleared after the spike.
 
 .param ibias = 40n
 .param vbot_dc = 1.00
@@ -41,7 +41,29 @@ Iph pd 0 pwl(0 0 1u 0 1.01u 100n 2u 100n 2.01u 10n)
 xpix vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col octopus_pixel
 
 .control
-tran 1n 9u 0 0.2n
+* wait for the spike to end, then 1 us for the checks after the clear; once
+* the cap is reached the later stops are skipped, and the measures of the
+* missing edges print nothing
+let cap = 30u
+stop when v(xpix.spike) > 0.81
+tran 1n $&cap 0 0.2n
+let reached = time[length(time)-1]
+if reached < cap
+  delete all
+  stop when v(xpix.spike) < 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  let stop_at = reached + 1u
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+let end_s = time[length(time)-1]
+let end_us = end_s * 1e6
+echo "end_us = $&end_us"
+
 meas tran spike_on  when v(xpix.spike)=0.81 rise=1
 meas tran spike_off when v(xpix.spike)=0.81 fall=1
 meas tran cleared   when v(xpix.event)=0.81 fall=1

@@ -41,7 +41,40 @@ Iph pd 0 pwl(0 0 1u 0 1.01u 100n 2u 100n 2.01u 10n)
 xpix vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col octopus_pixel
 
 .control
-tran 1n 9u 0 0.2n
+* wait for the spike to end and both lines to be released, then 1 us in
+* which a second read would show; past the cap the measures print nothing
+let cap = 30u
+stop when v(xpix.spike) > 0.81
+tran 1n $&cap 0 0.2n
+let reached = time[length(time)-1]
+if reached < cap
+  delete all
+  stop when v(xpix.spike) < 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  delete all
+  stop when v(req_row_n) > 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  delete all
+  stop when v(req_col_n) > 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  let stop_at = reached + 1u
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+let end_s = time[length(time)-1]
+let end_us = end_s * 1e6
+echo "end_us = $&end_us"
+
 meas tran crossed     when v(pd)=1.00 fall=1
 meas tran spike_on    when v(xpix.spike)=0.81 rise=1
 meas tran stored      when v(xpix.event)=0.81 rise=1

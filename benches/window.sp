@@ -43,14 +43,50 @@ xmasked vdd 0 vbn vbot masked_win grst pd1 req_row_1 idle req_col_1 idle idle oc
 xlate   vdd 0 vbn vbot late_win   grst pd2 req_row_2 idle req_col_2 idle idle octopus_pixel
 
 .control
-tran 1n 9u 0 0.2n
+* wait for both spikes to end, then 1 us in which the masked pixel must
+* stay clear; the spikes overlap, so each wait after the first may end at
+* once, and past the cap the measures print nothing
+let cap = 30u
+stop when v(xmasked.spike) > 0.81
+tran 1n $&cap 0 0.2n
+let reached = time[length(time)-1]
+if reached < cap
+  delete all
+  stop when v(xlate.spike) > 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  delete all
+  stop when v(xmasked.spike) < 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  delete all
+  stop when v(xlate.spike) < 0.81
+  resume
+  let reached = time[length(time)-1]
+end
+if reached < cap
+  let stop_at = reached + 1u
+  delete all
+  stop when time > $&stop_at
+  resume
+end
+let end_s = time[length(time)-1]
+let end_us = end_s * 1e6
+echo "end_us = $&end_us"
+
 meas tran masked_spike when v(xmasked.spike)=0.81 rise=1
-meas tran masked_event max v(xmasked.event) from=1.1u to=9u
+meas tran masked_event max v(xmasked.event) from=1.1u to=$&end_s
 meas tran late_spike   when v(xlate.spike)=0.81 rise=1
 meas tran late_open    when v(late_win)=0.81 rise=1
 meas tran late_stored  when v(xlate.event)=0.81 rise=1
+let masked_spike_us = masked_spike * 1e6
 let win_late_ns = (late_open - late_spike) * 1e9
 let set_after_win_ns = (late_stored - late_open) * 1e9
+echo "masked_spike_us = $&masked_spike_us"
 echo "masked_event_v = $&masked_event"
 echo "win_late_ns = $&win_late_ns"
 echo "set_after_win_ns = $&set_after_win_ns"

@@ -10,7 +10,7 @@ import pytest
 from kapode.checks import cases
 from kapode.checks.cases import CaseFailure, judge_clear, judge_grst, judge_read, judge_window
 from kapode.checks.rest import REST_LIMIT
-from kapode.sizing.spice import SpiceError, corners, run
+from kapode.sizing.spice import Outcome, SpiceError, corners, run
 from fakes import fake
 
 VDD = 1.62
@@ -19,7 +19,8 @@ READ = {"t_event_ns": 0.31, "t_row_ns": 0.70, "t_ack_ns": 7.64, "t_col_ns": 9.37
         "t_rst_ns": 16.30, "t_clear_ns": 18.24, "t_row_release_ns": 20.23,
         "t_col_release_ns": 20.23, "reads": 1}
 CLEAR = {"clear_lead_ns": 661.8, "event_after_v": 1e-4, "row_after_v": 1.608, "reads": 1}
-WINDOW = {"masked_event_v": 2.8e-4, "win_late_ns": 0.98, "set_after_win_ns": 0.49}
+WINDOW = {"masked_spike_us": 6.47, "masked_event_v": 2.8e-4, "win_late_ns": 0.98,
+          "set_after_win_ns": 0.49}
 
 
 # ============================================================================
@@ -115,6 +116,7 @@ def test_window_met():
 
 
 @pytest.mark.parametrize("name, value", [
+    ("masked_spike_us", cases.MASKED_FROM_US),
     ("masked_event_v", REST_LIMIT + 0.001),
     ("win_late_ns", 0.0),
     ("win_late_ns", 2.01),
@@ -126,7 +128,8 @@ def test_window_misses(name, value):
 
 
 def test_window_just_inside():
-    assert judge_window(dict(WINDOW, masked_event_v=REST_LIMIT - 0.001, win_late_ns=1.99))
+    assert judge_window(dict(WINDOW, masked_event_v=REST_LIMIT - 0.001, win_late_ns=1.99,
+                             masked_spike_us=cases.MASKED_FROM_US + 0.01))
 
 
 def test_window_missing_figure_fails():
@@ -140,13 +143,98 @@ def test_window_missing_figure_fails():
 # Whole check
 # ============================================================================
 
-@pytest.mark.parametrize("output", ["", "pd_drop_mv = 0..1", "pd_drop_mv = 0.05\npd_drop_mv = 0.05"])
-def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, output):
-    program = fake(tmp_path, f"printf '%s\\n' '{output}'")
-    monkeypatch.setattr(cases, "run_all",
-                        lambda decks, root, workers=1: {name: run(deck, tmp_path / name, program)
-                                                        for name, deck in decks.items()})
-    assert cases.main(["--runs", str(tmp_path / "runs")]) == 1
+GRST = {"pd_drop_mv": 0.051, "event_max_v": 1e-3}
+GOOD = {"grst": GRST, "clear": dict(CLEAR, end_us=8.76), "read": dict(READ, end_us=8.75),
+        "window": dict(WINDOW, end_us=8.85)}
+
+# a clear run whose spike came after the cap, as ngspice 45 prints it
+LATE_SPIKE = """\
+end_us = 30
+Error: measure  spike_on  when(WHEN) : out of interval
+ meas tran spike_on when v(xpix.spike)=0.81 rise=1 failed!
+Error: measure  spike_off  when(WHEN) : out of interval
+ meas tran spike_off when v(xpix.spike)=0.81 fall=1 failed!
+Warning from checkvalid: vector spike_off is not available or has zero length.
+Error: RHS "(spike_off - cleared) * 1e9" invalid
+Error: &lead_ns: no such variable.
+ meas tran cleared when v(xpix.event)=0.81 fall=1 failed!
+clear_lead_ns = 
+reads = 0"""
+
+
+def echoes(found):
+    return "; ".join(f"echo '{name} = {value!r}'" for name, value in found.items())
+
+
+def stand_in(tmp_path, special):
+    """A stand-in ngspice that prints good figures, or special[(case, corner)]."""
+    branches = []
+    for (case, corner), text in special.items():
+        lines = "; ".join(f"printf '%s\\n' '{line}'" for line in text.splitlines())
+        branches.append(f'  "{case}.sp {corner}") {lines} ;;')
+    for case, found in GOOD.items():
+        branches.append(f'  "{case}.sp "*) {echoes(found)} ;;')
+    body = ('title=$(head -n 1 run.sp | cut -d" " -f2); point=$(sed -n 2p run.sp | '
+            'cut -d" " -f2 | tr -d :)\ncase "$title $point" in\n' + "\n".join(branches)
+            + "\nesac")
+    return fake(tmp_path, body)
+
+
+def whole(tmp_path, capsys, special):
+    program = stand_in(tmp_path, special)
+    status = cases.main(["--runs", str(tmp_path / "runs"), "--workers", "4"], program)
+    out, err = capsys.readouterr()
+    rows = {tuple(line.split()[:2]): line for line in out.splitlines()[1:] if "," in line}
+    return status, rows, err
+
+
+def test_all_cases_met(tmp_path, capsys):
+    status, rows, err = whole(tmp_path, capsys, {})
+    assert status == 0 and len(rows) == 12
+    assert all(" met, " in line for line in rows.values())
+
+
+def test_late_spike_names_its_case_and_edges(tmp_path, capsys):
+    status, rows, err = whole(tmp_path, capsys, {("clear", "ss_cold"): LATE_SPIKE})
+    assert status == 1 and "1 of 12 missed: clear ss_cold" in err
+    assert rows[("clear", "ss_cold")].endswith(
+        "MISSED, the run ended at 30 us without spike_on, spike_off, cleared")
+    assert sum(" met, " in line for line in rows.values()) == 11
+
+
+def test_garbled_figure_names_its_case(tmp_path, capsys):
+    garbled = "\n".join(f"{name} = {value!r}" for name, value in GOOD["read"].items())
+    garbled = garbled.replace("t_ack_ns = 7.64", "t_ack_ns = 7.6.4")
+    status, rows, err = whole(tmp_path, capsys, {("read", "ff_hot"): garbled})
+    assert status == 1 and "1 of 12 missed: read ff_hot" in err
+    assert "MISSED" in rows[("read", "ff_hot")] and "t_ack_ns is not a number" in rows[
+        ("read", "ff_hot")]
+
+
+def test_two_misses_are_both_named(tmp_path, capsys):
+    special = {("window", "tt"): "Note: nothing", ("grst", "ff_hot"): "pd_drop_mv = 10.5"}
+    status, rows, err = whole(tmp_path, capsys, special)
+    assert status == 1 and "2 of 12 missed: window tt, grst ff_hot" in err
+    assert "no figure" in rows[("window", "tt")] and "10.500 mV" in rows[("grst", "ff_hot")]
+
+
+def test_missing_case_is_named(tmp_path):
+    points = corners(cases.LIMITS)
+    outcome = {f"{case}_{name}": Outcome(dict(GOOD[case]), 1.0)
+               for name in points for case in cases.CASES}
+    del outcome["window_tt"]
+    outcome["read_ss_cold"] = Outcome({}, 1.0, "runs/read_ss_cold: ngspice exited with 1")
+    rows = {(row.case, row.point): row for row in cases.verdicts(points, outcome, tmp_path)}
+    assert not rows[("window", "tt")].met and rows[("window", "tt")].words == \
+        "no run of this case"
+    assert not rows[("read", "ss_cold")].met and "no run output" in rows[("read", "ss_cold")].words
+    assert sum(row.met for row in rows.values()) == 10
+
+
+def test_missing_events_in_order_once():
+    assert cases.missing_events(LATE_SPIKE + "\n" + LATE_SPIKE) == \
+        ["spike_on", "spike_off", "cleared"]
+    assert cases.missing_events("spike_on = 6.4e-06\nreads = 1") == []
 
 
 def test_read_receiver_delay_against_rc(tmp_path):

@@ -7,8 +7,10 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = Path("sky130A/libs.tech/combined")
@@ -226,3 +228,34 @@ def run_all(decks, root, workers=1, program=None):
     if failures:
         raise failures[0]
     return outcome
+
+
+@dataclass
+class Outcome:
+    figures: dict
+    seconds: float
+    error: str = ""
+
+
+def timed(deck, folder, program):
+    start = time.monotonic()
+    try:
+        found = run(deck, folder, program)
+    except SpiceError as error:
+        return Outcome({}, time.monotonic() - start, str(error))
+    return Outcome(found, time.monotonic() - start)
+
+
+def run_timed(named, root, workers=1, program=None):
+    """Run named decks, up to workers at once, each in root/name, with its wall time.
+
+    Unlike run_all, a failed run is kept as its outcome's error, so every run
+    can be judged.
+    """
+    if workers < 1:
+        raise ValueError("at least one worker is needed")
+    program = program or ngspice()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timed, text, Path(root) / name, program)
+                   for name, text in named.items()}
+        return {name: future.result() for name, future in futures.items()}
