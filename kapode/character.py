@@ -7,17 +7,16 @@ import math
 import re
 import subprocess
 import sys
-import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from kapode.checks import cases, rest
 from kapode.checks.cases import deck as bench_deck
 from kapode.checks.rest import cells, extracted as extracted_netlists
 from kapode.schematic import load_sizes
 from kapode.sizing import cint, decks
-from kapode.sizing.spice import NUMBER, SpiceError, corners, header, ngspice, require, run
+from kapode.sizing.spice import NUMBER, SpiceError, corners, header, require, run_timed
 
 ROOT    = decks.ROOT
 BENCHES = ROOT / "benches"
@@ -186,36 +185,18 @@ def bench_caps(path):
     return caps
 
 
+def case_cap(path):
+    """Cap (s) of a case bench, the let cap line that its waits stop at."""
+    found = re.findall(r"^\s*let\s+cap\s*=\s*([\d.]+)u\s*$", Path(path).read_text(),
+                       re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise CharacterError(f"{path} holds {len(found)} cap lines in us, not one")
+    return float(found[0]) * 1e-6
+
+
 # ============================================================================
 # Runs
 # ============================================================================
-
-@dataclass
-class Outcome:
-    figures: dict
-    seconds: float
-    error: str = ""
-
-
-def timed(deck_text, folder, program):
-    start = time.monotonic()
-    try:
-        found = run(deck_text, folder, program)
-    except SpiceError as error:
-        return Outcome({}, time.monotonic() - start, str(error))
-    return Outcome(found, time.monotonic() - start)
-
-
-def run_timed(named, root, workers=1, program=None):
-    """Run named decks, up to workers at once, each in root/name, with its wall time."""
-    if workers < 1:
-        raise ValueError("at least one worker is needed")
-    program = program or ngspice()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(timed, text, Path(root) / name, program)
-                   for name, text in named.items()}
-        return {name: future.result() for name, future in futures.items()}
-
 
 def figures_of(outcome, where):
     if outcome.error:
@@ -496,6 +477,35 @@ def worst_dark(crossings):
     return max(measured, key=lambda crossing: crossing.idd_na)
 
 
+@dataclass
+class RestState:
+    volts: float = math.nan
+    error: str = ""
+
+
+def rest_states(points, outcome, root):
+    """Event node of the rest check at every point and start, by point."""
+    states = {}
+    for name in points:
+        states[name] = {}
+        for start in rest.STARTS:
+            key = f"{name}_{start}"
+            try:
+                found = figures_of(outcome[f"rest/{key}"], f"rest {key}")
+                states[name][start] = RestState(rest.event_voltage(found, Path(root) / key,
+                                                                   f"rest {key}"))
+            except SpiceError as error:
+                states[name][start] = RestState(error=str(error).splitlines()[0])
+    return states
+
+
+def rest_misses(states):
+    """(point, start, state) of every rest run that holds an event or gave no figure."""
+    return [(name, start, state) for name, starts in states.items()
+            for start, state in starts.items()
+            if state.error or not rest.rests(state.volts)]
+
+
 # ============================================================================
 # Plot
 # ============================================================================
@@ -634,6 +644,27 @@ def _passives(corner):
     return corner.get("cap") or "nominal"
 
 
+# figure shown for each case, and its format
+CASE_FIGURES = {"grst": ("pd_drop_mv", "{:.3f}"), "clear": ("clear_lead_ns", "{:.1f}"),
+                "window": ("set_after_win_ns", "{:.2f}")}
+
+
+def case_cell(verdict, case):
+    if verdict is None or not verdict.met:
+        return "MISSED"
+    if case == "read":
+        return f"{max(verdict.figures[name] for name in cases.RELEASES):.2f}"
+    name, form = CASE_FIGURES[case]
+    return form.format(verdict.figures[name])
+
+
+def rest_cell(state):
+    if state.error:
+        return "no figure"
+    value = f"{state.volts:.3g}"
+    return value if rest.rests(state.volts) else f"{value}, EVENT"
+
+
 @dataclass
 class Results:
     netlist: str
@@ -651,6 +682,10 @@ class Results:
     dark_caps: list
     spike_caps: list
     workers: int
+    points: dict
+    cases: list
+    rests: dict
+    case_cap_s: float
 
 
 def report(results, origin):
@@ -788,13 +823,45 @@ def report(results, origin):
     text += [
         cint.prose("The crossings combine process, passives and temperature in ways that the"
                " three corners of the specification do not. The sign-off benches ``dark.sp``"
-               " and ``spike.sp`` run on them unchanged, with the default gmin, the dark bench"
-               f" for {dark_cap} and the spike bench up to {spike_cap} at 100 pA and 1 nA. Row"
+               " and ``spike.sp`` run on them unchanged, with their gmin of 1e-15 S, the dark"
+               f" bench for {dark_cap} and the spike bench up to {spike_cap} at 100 pA and 1 nA."
+               " Row"
                f" ``dark_current`` allows at most {results.limit_na:g} nA."),
         cint.list_table(["Crossing", "Process", "Temperature", "Passives", "Supply current, dark (nA)",
                 f"At most {results.limit_na:g} nA", "Droop of pd (mV)", "Spikes",
                 "Rate at 100 pA", "Linearity", "Wall, dark (s)", "Wall, spike (s)"], rows),
     ]
+
+    rows = []
+    for name, point in results.points.items():
+        found = {row.case: row for row in results.cases if row.point == name}
+        cells = [case_cell(found.get(case), case) for case in cases.CASES]
+        ends = [found[case].figures.get("end_us") if case in found else None
+                for case in cases.WAITING]
+        latest = f"{max(ends):.2f}" if None not in ends else "no figure"
+        states = [results.rests[name][start] for start in rest.STARTS]
+        rows.append([name, point["process"], _temperature(point), _passives(point), *cells,
+                     latest, *(rest_cell(state) for state in states)])
+    starts = " and ".join(f"{volts:g} V" for volts in rest.STARTS.values())
+    text += [
+        cint.prose("The own checks of the pixel run at the same nine points, the three corners"
+               " and the six crossings. The four cases are those of ``make check-cases``"
+               " (section 4 of the pixel datasheet), judged as there. The clear, read and window"
+               " benches stop on the edges that they wait for and then run 1 us on, within a cap"
+               f" of {_duration(results.case_cap_s)}, and the end column gives the latest end of"
+               " the three. The rest check is that of ``make check-rest``, an operating point"
+               f" with ``pd`` pinned at vdd from event node starts of {starts}, and it holds"
+               f" the event node at or below {rest.REST_LIMIT:g} V."),
+        cint.list_table(["Point", "Process", "Temperature", "Passives", "grst, pd drop (mV)",
+                "clear, lead (ns)", "read, lines released (ns)", "window, set after win (ns)",
+                "Latest end (us)", "Rest from vdd (V)", "Rest from 0 V (V)"], rows),
+    ]
+    misses = [f"* {row.case} at {row.point}: ``{row.words}``" for row in results.cases
+              if not row.met]
+    misses += [f"* rest at {name} from {start}: ``{state.error or f'{state.volts:.4g} V'}``"
+               for name, start, state in rest_misses(results.rests)]
+    if misses:
+        text += [cint.prose("These cases and rest runs were missed."), "\n".join(misses) + "\n"]
 
     failed = [crossing for crossing in results.crossings
               if crossing.dark_error or crossing.spike_error]
@@ -843,16 +910,23 @@ def characterise(args, program=None):
     cint_ff = cint_total(args.cint)
     runs = Path(args.runs)
 
+    crossing_table = crossing_corners(limits)
+    points = {**{name: limits[name] for name in CORNERS}, **crossing_table}
+    caps = {case_cap(BENCHES / f"{case}.sp") for case in cases.WAITING}
+    if len(caps) != 1:
+        raise CharacterError(f"the case benches have caps of {sorted(caps)} s, not one")
+
     # one pool, the longest runs first
     named = {}
     for name in CORNERS:
         named[f"aging_{name}"] = bench_deck(BENCHES / "aging.sp", limits[name], text)
     for name in CORNERS:
         named[f"darkrate_{name}"] = bench_deck(BENCHES / "darkrate.sp", limits[name], text)
+    for name, text_deck in cases.case_decks(points, text).items():
+        named[f"cases/{name}"] = text_deck
     probed = with_event_port(text)
     for name in CORNERS:
         named[f"leakage_{name}"] = bench_deck(BENCHES / "leakage.sp", limits[name], probed)
-    crossing_table = crossing_corners(limits)
     for name, corner in crossing_table.items():
         named[f"spike_{name}"] = bench_deck(BENCHES / "spike.sp", corner, text)
     for current in PHOTOCURRENTS:
@@ -860,8 +934,14 @@ def characterise(args, program=None):
                                                expected_rate(current, cint_ff, typical["vdd"]))
     for name, corner in crossing_table.items():
         named[f"dark_{name}"] = bench_deck(BENCHES / "dark.sp", corner, text)
+    for name, text_deck in rest.point_decks(points, text).items():
+        named[f"rest/{name}"] = text_deck
     outcome = run_timed(named, runs, args.workers, program)
     seconds = {name: result.seconds for name, result in outcome.items()}
+    case_outcome = {name.split("/", 1)[1]: result for name, result in outcome.items()
+                    if name.startswith("cases/")}
+    case_rows = cases.verdicts(points, case_outcome, runs / "cases")
+    states = rest_states(points, outcome, runs / "rest")
 
     # the rate, dark-rate, aging and leakage runs must all give figures
     failures = []
@@ -899,7 +979,7 @@ def characterise(args, program=None):
     return Results(args.netlist, limits, cint_ff, args.cint, rates, darks, agings, leakages,
                    estimates, crossings, seconds, limit_na,
                    bench_caps(BENCHES / "dark.sp"), bench_caps(BENCHES / "spike.sp"),
-                   args.workers)
+                   args.workers, points, case_rows, states, caps.pop())
 
 
 def source_of(args):
@@ -938,6 +1018,12 @@ def summary(results):
                  else f"f {_frequency(crossing.f_hz)}, linearity {crossing.linearity:.3f}")
         lines.append(f"character: crossing {crossing.name:<12} {dark}; {spike};"
                      f" wall {crossing.dark_seconds:.1f} s + {crossing.spike_seconds:.1f} s")
+    for name in results.points:
+        found = [row for row in results.cases if row.point == name]
+        words = ", ".join(f"{row.case} {'met' if row.met else 'MISSED'}" for row in found)
+        states = ", ".join(f"from {start} {rest_cell(state)} V"
+                           for start, state in results.rests[name].items())
+        lines.append(f"character: own checks {name:<12} {words}; rest {states}")
     return "\n".join(lines)
 
 
@@ -987,6 +1073,15 @@ def main(argv=None, program=None):
                   f" {estimate.seconds / aging.seconds:.3f} of the simulated time, more than"
                   f" {_percent(AGING_AGREEMENT)} from it", file=sys.stderr)
             status = 1
+    for row in results.cases:
+        if not row.met:
+            print(f"character: case {row.case} at {row.point} missed, {row.words}",
+                  file=sys.stderr)
+            status = 1
+    for name, start, _ in rest_misses(results.rests):
+        print(f"character: the rest check at {name} from {start} holds an event or gave no"
+              " figure", file=sys.stderr)
+        status = 1
     if missed:
         for crossing in missed:
             reasons = []

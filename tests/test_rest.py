@@ -115,7 +115,7 @@ def test_decay_agrees_with_the_operating_point(tmp_path):
     node = f"v({rest.INSTANCE}.event)"
     decay = [
         "* pixel event node decay from vdd, fs, 85 C",
-        *rest.bench("fs", netlist),
+        *rest.bench(rest.corner("fs"), netlist),
         # trapezoidal steps ring up to 20 mV below ground after the keeper turns on
         ".option method=gear",
         f".ic {node}={rest.VDD}",
@@ -129,7 +129,7 @@ def test_decay_agrees_with_the_operating_point(tmp_path):
         ".end",
     ]
     transient = run("\n".join(decay) + "\n", tmp_path / "decay")
-    operating = run(rest.rest_deck("fs", "high", netlist), tmp_path / "op")
+    operating = run(rest.rest_deck(rest.corner("fs"), "high", netlist), tmp_path / "op")
     for folder in ("decay", "op"):
         rest.direct(tmp_path / folder)
 

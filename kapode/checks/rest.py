@@ -51,10 +51,10 @@ def cells(pixel, comparator, bias):
             + expand_fingers(fill(sizing_decks.PIXEL.read_text(), pixel)))
 
 
-def bench(process, netlist):
+def bench(point, netlist):
     """Idle pixel with pd pinned at vdd, as lines after the title."""
     return [
-        header(corner(process), passives=True),
+        header(point, passives=True),
         netlist,
         "* supplies and bias",
         "Vdd  vdd 0 {vdd}",
@@ -83,10 +83,10 @@ def bench(process, netlist):
     ]
 
 
-def rest_deck(process, start, netlist):
+def rest_deck(point, start, netlist):
     lines = [
-        f"* pixel event node at rest, {process}, {TEMPERATURE} C, starting {start}",
-        *bench(process, netlist),
+        f"* pixel event node at rest, {point['process']}, {point['temp']} C, starting {start}",
+        *bench(point, netlist),
         f".nodeset v({INSTANCE}.event)={STARTS[start]}",
         "",
         ".control",
@@ -137,8 +137,14 @@ def extracted(folder):
 
 def decks(netlist):
     """One operating point for every process and starting state, by run name."""
-    return {f"{process}_{start}": rest_deck(process, start, netlist)
+    return {f"{process}_{start}": rest_deck(corner(process), start, netlist)
             for process in PROCESSES for start in STARTS}
+
+
+def point_decks(points, netlist):
+    """The same operating points at named corners, by point and starting state."""
+    return {f"{name}_{start}": rest_deck(point, start, netlist)
+            for name, point in points.items() for start in STARTS}
 
 
 # ============================================================================
@@ -177,11 +183,13 @@ def check(sizes_path, runs, workers=1, program=None, folder=None):
                         load_sizes(BIAS_SIZES))
     named = decks(netlist)
     outcome = run_all(named, runs, workers, program)
-    results = {}
-    for name in named:
-        direct(Path(runs) / name)
-        results[name] = require(outcome[name], ["event_v"], name)[0]
-    return results
+    return {name: event_voltage(outcome[name], Path(runs) / name, name) for name in named}
+
+
+def event_voltage(found, folder, where):
+    """Event node voltage of one run, refused where the start was lost."""
+    direct(folder)
+    return require(found, ["event_v"], where)[0]
 
 
 def report(results):
