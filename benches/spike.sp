@@ -6,7 +6,9 @@
 .param ibias = 40n
 .param vbot_dc = 1.00
 .param iph = 100p
-.option method=gear trtol=1
+* gmin is lowered from its default of 1e-12 S, which puts about 1.6 pA
+* across each junction on pd, more than their own leakage at tt
+.option method=gear trtol=1 gmin=1e-15
 
 * supplies and bias
 Vdd   vdd  0 {vdd}
