@@ -2,8 +2,10 @@
 # Makefile : kapode views, unit tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
+VENV    ?= .venv
+PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
+SETUP    = $(VENV)/.installed
 
 CELLS      = octopus_comparator octopus_bias octopus_pixel
 AER_CELLS  = aer_arbiter2 aer_sender aer_control
@@ -38,12 +40,22 @@ REST_WORKERS ?= $(shell nproc)
 all: schematics layout lef
 
 # ============================================================================
+# Python environment
+# ============================================================================
+
+# every target that runs Python needs the project's environment
+$(SETUP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	@touch $@
+
+# ============================================================================
 # Views
 # ============================================================================
 
 schematics: $(SCHEMATICS)
 
-build/schematics/%.spice: schematics/%.spice kapode/schematic.py
+build/schematics/%.spice: schematics/%.spice kapode/schematic.py | $(SETUP)
 	$(PYTHON) -m kapode.schematic $< $(SIZES_$*) $@
 
 build/schematics/octopus_comparator.spice: sizes/comparator.toml
@@ -54,19 +66,19 @@ build/schematics/aer_sender.spice: sizes/aer_sender.toml
 build/schematics/aer_control.spice: sizes/aer_control.toml
 
 # the tree, encoder and edge of each size come from the edge generator
-build/schematics/aer_tree%.spice: kapode/aer.py
+build/schematics/aer_tree%.spice: kapode/aer.py | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_tree$* $@
 
-build/schematics/aer_encoder%.spice: kapode/aer.py sizes/aer_encoder.toml
+build/schematics/aer_encoder%.spice: kapode/aer.py sizes/aer_encoder.toml | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_encoder$* sizes/aer_encoder.toml $@
 
-build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml
+build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_edge$* sizes/aer_edge.toml $@
 
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml) \
-              $(wildcard schematics/aer_*.spice)
+              $(wildcard schematics/aer_*.spice) | $(SETUP)
 	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT)
 
 lef: $(LEFS)
@@ -85,12 +97,12 @@ views: $(LEFS)
 # Sizing
 # ============================================================================
 
-size:
+size: $(SETUP)
 	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs build/sizing \
 	  --sizes sizes/comparator.toml --bias sizes/bias.toml --report doc/sizing.rst
 
 # the study again from its seed, which must give the committed files exactly
-check-size:
+check-size: $(SETUP)
 	@rm -rf $(SIZE_CHECK) && mkdir -p $(SIZE_CHECK)
 	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs $(SIZE_CHECK)/runs \
 	  --sizes $(SIZE_CHECK)/comparator.toml --bias $(SIZE_CHECK)/bias.toml \
@@ -107,18 +119,18 @@ check-size:
 # Checks
 # ============================================================================
 
-check-handcalc:
+check-handcalc: $(SETUP)
 	$(PYTHON) -m kapode.sizing.handcalc --run build/handcalc
 
 # pixel event node at rest over the five processes at 85 C, schematic and extracted
-check-rest: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+check-rest: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice $(SETUP)
 	$(PYTHON) -m kapode.checks.rest --sizes sizes/pixel.toml --runs build/rest/schematic \
 	  --workers $(REST_WORKERS)
 	$(PYTHON) -m kapode.checks.rest --extracted build/extracted --runs build/rest/extracted \
 	  --workers $(REST_WORKERS)
 
 # pixel grst, clear, read and window cases at every corner, after extraction
-check-cases: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+check-cases: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice $(SETUP)
 	$(PYTHON) -m kapode.checks.cases --extracted build/extracted --runs build/cases \
 	  --workers $(REST_WORKERS)
 
@@ -128,11 +140,11 @@ build/extracted/%.spice: build/gds/%.gds build/schematics/%.spice
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # integration capacitance table, which must follow the sizes and the layout
-cint: build/extracted/octopus_pixel.spice
+cint: build/extracted/octopus_pixel.spice $(SETUP)
 	$(PYTHON) -m kapode.sizing.cint --extracted build/extracted/octopus_pixel.spice \
 	  --runs build/cint --report doc/cint.rst --workers $(REST_WORKERS)
 
-check-cint: build/extracted/octopus_pixel.spice
+check-cint: build/extracted/octopus_pixel.spice $(SETUP)
 	@rm -rf build/cint-check && mkdir -p build/cint-check
 	$(PYTHON) -m kapode.sizing.cint --extracted build/extracted/octopus_pixel.spice \
 	  --runs build/cint-check/runs --report build/cint-check/cint.rst --workers $(REST_WORKERS)
@@ -141,11 +153,11 @@ check-cint: build/extracted/octopus_pixel.spice
 	  diff doc/cint.rst build/cint-check/cint.rst | head -20; exit 1; }
 
 # row line ladders of the AER edge benches, which must follow the layout
-lines: build/extracted/octopus_pixel.spice
+lines: build/extracted/octopus_pixel.spice $(SETUP)
 	$(PYTHON) -m kapode.rowline --extracted build/extracted/octopus_pixel.spice \
 	  --runs build/rowline --out benches/row_line.inc
 
-check-lines: build/extracted/octopus_pixel.spice
+check-lines: build/extracted/octopus_pixel.spice $(SETUP)
 	@rm -rf build/lines-check && mkdir -p build/lines-check
 	$(PYTHON) -m kapode.rowline --extracted build/extracted/octopus_pixel.spice \
 	  --runs build/lines-check/runs --out build/lines-check/row_line.inc
@@ -153,12 +165,12 @@ check-lines: build/extracted/octopus_pixel.spice
 	  echo "benches/row_line.inc differs from the layout, run make lines"; \
 	  diff benches/row_line.inc build/lines-check/row_line.inc | head -20; exit 1; }
 
-check-guard: $(GUARDED)
+check-guard: $(GUARDED) $(SETUP)
 	@status=0; for gds in $(GUARDED); do \
 	  $(PYTHON) -m kapode.checks.guard $$gds $$(basename $$gds .gds) || status=1; \
 	done; exit $$status
 
-unit:
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
@@ -188,7 +200,7 @@ clean:
 CHARACTER_NETLIST ?= extracted
 CHARACTER_WORKERS ?= 4
 
-character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice
+character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spice $(SETUP)
 	$(PYTHON) -m kapode.character --netlist $(CHARACTER_NETLIST) --runs build/character \
 	  --report doc/character.rst --plot doc/rate.svg --workers $(CHARACTER_WORKERS)
 
@@ -196,6 +208,6 @@ character: build/extracted/octopus_pixel.spice build/extracted/octopus_bias.spic
 # is schematic or extracted
 EDGE_NETLIST ?= schematic
 
-edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_edge16.spice)
+edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_edge16.spice) $(SETUP)
 	$(PYTHON) -m kapode.edge --netlist $(EDGE_NETLIST) --runs build/edge/$(EDGE_NETLIST) \
 	  --workers $(CHARACTER_WORKERS)

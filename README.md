@@ -21,6 +21,7 @@ These commands are used from the root of a clone.
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
 | `make cint` | computes the pixel's integration capacitance from the sizes and the extracted layout, and rewrites `doc/cint.rst` |
 | `make lines` | computes the row line ladders of 16 pixels from the extracted pixel, and rewrites `benches/row_line.inc` |
+| `make character` | runs the pixel characterisation outside `make test` (rate sweep, dark rate, event aging, crossings, and the cases and rest check at the three corners and six crossings), and rewrites `doc/character.rst` and `doc/rate.svg` |
 | `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge |
 
 The own checks are these, each also run by `make test`.
@@ -38,8 +39,11 @@ The own checks are these, each also run by `make test`.
 The sizing study is seeded and runs a fixed number of trials, so `make size`
 gives the committed files exactly, and `make test` fails when it does not.
 
-`.ci/run` makes a virtual environment inside the clone, installs the package
-with its test extra, calls `make test` and prints `signoff/pending`.
+Every target that runs Python first makes the project's virtual environment
+`.venv` in the clone (`python3 -m venv`, then `pip install -e ".[test]"`),
+so on a fresh clone `make` and then `make test` need nothing installed
+beforehand. `.ci/run` installs the system packages that it needs, calls
+`make test` and prints `signoff/pending`.
 
 ## 2 Tools
 
@@ -51,7 +55,7 @@ The project needs these tools on `PATH`, with the sky130A kit under
 | `signoff` | the sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the faults |
 | ngspice   | benches, driven by `signoff` |
 | Magic, netgen, KLayout | DRC, extraction and LVS, driven by `signoff` |
-| Python 3.11 | generators, own checks and the sizing study, with klayout, numpy and Optuna |
+| Python 3.11 or newer, with venv | generators, own checks and the sizing study; klayout, numpy, Optuna and pytest are installed into `.venv` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 in `SIGNOFF OPEN` has failures that all stand in `signoff/pending`, each with
