@@ -136,32 +136,37 @@ unit tests, at the 24 s per run measured before the layout.
      - 3
      - 4.9
    * - clear (``make check-cases``)
-     - ``clear_tt``
-     - 32.8
+     - ``cases/clear_ss_cold``
+     - 22.4
      - 3
-     - 98
+     - 60
    * - read (``make check-cases``, and once in the unit tests)
-     - ``read_tt``
-     - 28.2
+     - ``cases/read_ss_cold``
+     - 19.6
      - 3 and 1
-     - 109
+     - 53
    * - window (``make check-cases``), two pixels
-     - ``window_tt``
-     - 76.9
+     - ``cases/window_ss_cold``
+     - 45.1
      - 3
-     - 231
+     - 116
    * - event-node rest (``make check-rest``, schematic)
      - ``fs_high``
      - 0.25
      - 10
      - 2.5
 
-The clear and read testbenches hold the time step at 0.2 ns for 9 us so
-that the set and clear of the event node are resolved, and the window
-testbench holds two pixels, so the extraction's parasitic capacitors make
-them about 35 to 75 % slower than on the schematic. The pixel adds about
-670 core-seconds, about 5.6 minutes on 2 cores. ``make check-cases`` took
-164 s of wall time with 4 workers.
+The clear, read and window testbenches hold the time step at 0.2 ns so
+that the set and clear of the event node are resolved, and they stop 1 us
+after the last edge that they wait for, 7.5 to 10.0 us into the run at the
+three corners. Their rows give the slowest of the three corners (ss_cold) in
+``make character`` at commit 03b54a6, with eight runs at a time on this
+8-core machine, and their core-seconds are those of the three corners
+(``build/character/cases``, from the times of the run folders). The window
+testbench holds two pixels. The earlier figures of these three testbenches,
+with a fixed 9 us window on the tree of commit 1a6f207, were 32.8, 28.2 and
+76.9 s per run. ``make check-cases`` took 164 s of wall time with 4 workers
+at that commit.
 
 The layout adds the unit tests that run Magic and the kit's KLayout deck on
 the passive primitives and on the mirrored 2 x 2 cluster of pixels (about

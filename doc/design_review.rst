@@ -380,3 +380,56 @@ drawn.
        ``octopus_comparator.area_um2``), and its three offset rows and both
        faults hold on that drawing (``signoff run signoff/octopus.toml`` at commit
        d987a91).
+
+
+4 Findings of the review of the pixel's landing
+===============================================
+
+The review of the pixel's landing, findings 27 to 30, is summarised in the
+table below. Finding 28 concerns the handshake rows of the tile, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 40 38
+
+   * - No.
+     - Title
+     - Fix
+     - Covered by
+   * - 27
+     - The pixel's case benches end before the spike at a crossing
+     - Every bench ends on the events that it waits for, with margin at the
+       nine points, the case check names every case without a figure, and
+       the case and rest checks run at the crossings outside CI.
+     - ``clear.sp``, ``read.sp`` and ``window.sp`` stop on their spikes and
+       line releases and run 1 us on, within a cap of 30 us. ``make
+       character`` at commit 03b54a6 met all 36 cases and all 18 rest runs
+       at the three corners and six crossings, the latest case run ending at
+       11.4 us (fs and 85 °C). The unit tests of ``kapode.checks.cases`` feed
+       it a run whose spike came after the cap, a garbled figure and a
+       missing case, and each fails with its name while the other cases are
+       still judged.
+   * - 28
+     - The 60-sample handshake row does not fit the CI budget
+     - The budget counts 8 cores against the 60 minutes of the
+       specification (finding 41), with a handshake run of 80 core-seconds
+       (finding 48).
+     - Not covered yet. The tile and its handshake bench are not built, and
+       the rows stay in ``signoff/pending``.
+   * - 29
+     - ``make test`` from the README fails on a fresh machine
+     - The Makefile makes the environment as a prerequisite of every target
+       that runs Python.
+     - Every target that runs Python depends on ``.venv/.installed``, which
+       runs ``python3 -m venv .venv`` and ``pip install -e ".[test]"``.
+       ``tests/test_makefile.py`` checks on a dry run of each such target
+       that the environment is made before the first Python command.
+       ``.ci/run`` installs only system packages.
+   * - 30
+     - The pending list omitted parts of the release
+     - The locked list holds ``tile:layout``, ``tile:races``,
+       ``views:verilog``, ``views:datasheet`` and ``stretch:linearity``.
+     - Each is a row of ``signoff/pending`` with its own reason, and the
+       linearity row gives its best figure at ff_hot (0.550) and its cause.
+       ``signoff lock`` passes.

@@ -111,11 +111,11 @@ the ramp is taken out. The parts are set up as follows:
 
 The spike bench (``benches/spike.sp``) drives the pixel with a constant
 photocurrent and stops at its third spike, so it assumes no rate. Its rates
-on the extracted netlist at tt, from ``signoff run signoff/octopus.toml`` at
-commit 204b03d, stand in the last column of the table above. The rate at
-1 nA is the printed linearity times ten times the rate at 100 pA. They lie
-1.2 % above and 4.7 % below the expected rates, inside the 20 % that the
-budget allows.
+on the extracted netlist at tt, from ``signoff sim signoff/octopus.toml dark
+spike`` on the tree of commit 8ec64c0, stand in the last column of the table
+above. The rate at 1 nA is the printed linearity times ten times the rate at
+100 pA. They lie 0.2 % above and 4.6 % below the expected rates, inside the
+20 % that the budget allows.
 
 3 Handshake and rest state
 ==========================
@@ -171,10 +171,24 @@ limit within 20 ms and settles at the DC value (a unit test of the check).
 Four testbenches hold the pixel to the cases of the design review. They
 have no row in the specification, so the own check ``make check-cases``
 runs them on the extracted netlists of the pixel and the bias master at the
-three corners of the specification and judges them. The table below gives
-their figures from ``make check-cases`` on the tree of commit 1a6f207. On
-the schematic (``python -m kapode.checks.cases`` without ``--extracted``)
-the same twelve cases are met as well.
+three corners of the specification and judges them. ``make character`` runs
+the same cases at the six crossings as well (section 7).
+
+The clear, read and window testbenches end on the edges that they wait for.
+Each stops at its spikes and line releases in turn and then runs 1 us on,
+in which a second read or a late set would show, within a cap of 30 us of
+simulated time. The latest end over the nine points is 11.4 us, at fs and
+85 °C, where ``pd`` crosses ``vbot`` later and the comparator lags by
+3.9 us. A run that reaches the cap first leaves the measures of the missing
+edges empty, and the check reports the case as missed with the names of
+those measures and the time at which the run ended. The check judges every
+case of a run, and names each one that has no figure. ``grst.sp`` holds
+``grst`` high for a fixed 200 us and waits for no edge.
+
+The table below gives the figures at the three corners from ``make
+character`` at commit 03b54a6, which equal those of ``make check-cases`` on
+the same tree. On the schematic (``python -m kapode.checks.cases`` without
+``--extracted``) the same twelve cases are met as well.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +222,7 @@ the same twelve cases are met as well.
      - event stored after ``win`` rises
      - 1.10 ns after
      - 1.67 ns after
-     - 0.86 ns after
+     - 0.85 ns after
 
 The read testbench ``read.sp`` plays both edges. It acknowledges the row and
 resets the pixel through 10 kOhm and 1 pF each, with lines loaded by
@@ -347,8 +361,11 @@ to a switching net of the strip above 0.6 fF (``out``).
 ==================================
 
 The rows of the pixel hold on its extracted netlist. The table below gives
-them from ``signoff run signoff/octopus.toml`` at commit 204b03d, with the
-bias master and the pixel extracted.
+them from ``signoff sim signoff/octopus.toml dark spike`` on the tree of
+commit 8ec64c0, with the bias master and the pixel extracted. Both benches
+lower gmin to 1e-15 S, as the rest check does, so that the droop of ``pd``,
+the dark rate and the rate at 100 pA come from the junctions and not from
+the 1.6 pA that the default gmin puts across each of them.
 
 .. list-table::
    :header-rows: 1
@@ -362,17 +379,22 @@ bias master and the pixel extracted.
      - at most 150 nA
      - 86.1 nA
      - 85.6 nA
-     - 113.2 nA
+     - 113.1 nA
+   * - droop of ``pd`` in 100 us, dark (``dark.droop_mv``)
+     - none
+     - 0.197 mV
+     - 0.003 mV
+     - 57.8 mV
    * - spike rate at 100 pA (``spike.f_hz``)
      - none
-     - 905.0 Hz
-     - 807.1 Hz
-     - 1927.0 Hz
+     - 896.1 Hz
+     - 799.2 Hz
+     - 1917.5 Hz
    * - linearity (``spike.linearity``), stretch
      - 0.9 to 1.1
-     - 0.942
-     - 0.951
-     - 0.549
+     - 0.952
+     - 0.960
+     - 0.550
    * - width and height (``pitch_x``, ``pitch_y``)
      - at most 35 um
      - 30.0 um
@@ -380,15 +402,15 @@ bias master and the pixel extracted.
      - 30.0 um
 
 Over 30 mismatch samples at tt the rate at 100 pA has a sigma over mean of
-0.0072 against the limit of 0.03. On the schematic the same row gave
+0.0073 against the limit of 0.03. On the schematic the same row gave
 0.0130, because there each comparator device with several fingers is one
 instance with ``m``, which draws one mismatch for all of its fingers, and
 the extraction draws one per finger.
 
 The supply current is the comparator's two 40 nA branches and the leakage of
 the logic, which brings it to 113 nA at ff_hot. At ff_hot ``pd`` also droops
-by 58.9 mV in the 100 us window of the dark testbench (``dark.droop_mv``),
-which on the C_int of section 2 is a dark current of about 106 pA, mostly the
+by 57.8 mV in the 100 us window of the dark testbench (``dark.droop_mv``),
+which on the C_int of section 2 is a dark current of about 104 pA, mostly the
 photodiode junction at 85 °C. That
 dark current is why the linearity misses at ff_hot. With a dark current I_d
 the ratio is (1 nA + I_d) / (10 (100 pA + I_d)), which stays inside 0.9 only
@@ -416,14 +438,18 @@ at 57 mV/us) adds to each period, so the rate is 0.72 of the expected one at
 All six crossings still spike, and their supply current in the dark stays
 below the 150 nA of the ``dark_current`` row, at most 113.5 nA at fs and
 85 °C. At the three crossings at 85 °C the linearity is about 0.55, for the
-dark current of section 6, as at ff_hot. No crossing breaks the pixel, so
-none is added as a row or listed in ``signoff/pending``.
+dark current of section 6, as at ff_hot. The four cases and the rest check
+are met at all nine points, and the case benches end at most 11.4 us into
+their cap of 30 us. No crossing breaks the pixel, so none is added as a row
+or listed in ``signoff/pending``. These figures are from ``make character``
+at commit 03b54a6.
 
 8 Open items
 ============
 
-The stretch row ``linearity`` misses at ff_hot (0.549) and at every crossing
-at 85 °C, because of the photodiode's dark current (section 6).
+The stretch row ``linearity`` misses at ff_hot (0.550) and at every crossing
+at 85 °C, because of the photodiode's dark current (section 6). It is listed
+in ``signoff/pending`` as ``stretch:linearity``.
 
 The comparator is slow on a fast ramp. In the read testbench at tt, where
 ``pd`` falls at about 57 mV/us, the spike comes 3108 ns after ``pd`` passes
@@ -431,15 +457,9 @@ The comparator is slow on a fast ramp. In the read testbench at tt, where
 the tree of commit 1a6f207). The read and clear testbenches therefore bring
 ``pd`` near ``vbot`` at 100 nA and cross it at 10 nA.
 
-The sign-off benches ``dark.sp`` and ``spike.sp`` keep ngspice's default
-gmin of 1e-12 S, which puts about 1.6 pA across each junction on ``pd``.
-Their ``droop_mv`` at tt and ss_cold is mostly that current, and the rate at
-100 pA reads about 1 % high against the runs of section 7, which lower gmin
-to 1e-15 S.
-
 Six of the 17 channel tracks of the logic strip are unused. The track of
 ``rst_col`` runs the length of the strip, from the column line at the left
 edge to the clear devices at the right end.
 
-.. |spike_100pA| replace:: 905.0 Hz
-.. |spike_1nA| replace:: 8.52 kHz
+.. |spike_100pA| replace:: 896.1 Hz
+.. |spike_1nA| replace:: 8.53 kHz
