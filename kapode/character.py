@@ -658,6 +658,13 @@ def case_cell(verdict, case):
     return form.format(verdict.figures[name])
 
 
+def latest_end(found):
+    """Latest end (us) of the waiting case runs of one point, or None if one has none."""
+    ends = [found[case].figures.get("end_us") if case in found else None
+            for case in cases.WAITING]
+    return None if None in ends else max(ends)
+
+
 def rest_cell(state):
     if state.error:
         return "no figure"
@@ -836,9 +843,8 @@ def report(results, origin):
     for name, point in results.points.items():
         found = {row.case: row for row in results.cases if row.point == name}
         cells = [case_cell(found.get(case), case) for case in cases.CASES]
-        ends = [found[case].figures.get("end_us") if case in found else None
-                for case in cases.WAITING]
-        latest = f"{max(ends):.2f}" if None not in ends else "no figure"
+        end = latest_end(found)
+        latest = f"{end:.2f}" if end is not None else "no figure"
         states = [results.rests[name][start] for start in rest.STARTS]
         rows.append([name, point["process"], _temperature(point), _passives(point), *cells,
                      latest, *(rest_cell(state) for state in states)])

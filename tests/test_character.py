@@ -9,7 +9,7 @@ import xml.etree.ElementTree as ElementTree
 import pytest
 
 from kapode import character
-from kapode.checks import rest
+from kapode.checks import cases, rest
 from kapode.checks.cases import deck
 from kapode.checks.rest import cells
 from kapode.schematic import load_sizes
@@ -502,6 +502,33 @@ def test_whole_run_reports_the_crossings_that_miss(tmp_path, capsys, ratio):
         assert "leakage integral" not in errors and apart not in prose
     assert len(ElementTree.parse(tmp_path / "rate.svg").getroot()
                .findall("{http://www.w3.org/2000/svg}circle[@class='simulated']")) == 10
+
+
+def verdict(case, **figures):
+    return cases.Verdict(case, "tt", True, "met", figures)
+
+
+@pytest.mark.parametrize("ends", [(7.0, 9.5, 8.0), (9.5, 8.0, 7.0), (7.0, 8.0, 9.5)])
+def test_latest_end_of_the_waiting_cases_in_any_order(ends):
+    found = {case: verdict(case, end_us=end) for case, end in zip(cases.WAITING, ends)}
+    found["grst"] = verdict("grst", pd_drop_mv=0.05)
+    assert character.latest_end(found) == 9.5
+
+
+def test_latest_end_needs_every_waiting_case():
+    found = {case: verdict(case, end_us=8.0) for case in cases.WAITING}
+    found["read"] = verdict("read")
+    assert character.latest_end(found) is None
+    del found["read"]
+    assert character.latest_end(found) is None
+
+
+@pytest.mark.parametrize("row, column", [(23.77, 23.76), (23.76, 23.77)])
+def test_read_cell_gives_the_later_release(row, column):
+    read = verdict("read", t_row_release_ns=row, t_col_release_ns=column)
+    assert character.case_cell(read, "read") == "23.77"
+    assert character.case_cell(cases.Verdict("read", "tt", False, "missed", {}), "read") == \
+        "MISSED"
 
 
 # ============================================================================
