@@ -2,9 +2,13 @@
 CI budget
 ==========
 
-CI must finish within 90 minutes on a 2-core machine, which is 10,800
-core-seconds. The budget below is kept as measured seconds per run times the
-runs of each row and fault, with 30 % spare. Each bench also carries a
+CI must finish within the 60 minutes of the specification. The budget counts
+the 8 cores of the project's CI machines, on which a clean-clone ``.ci/run``
+must take at most 46 minutes, leaving 30 % spare for a loaded machine, and
+the time on 2 cores is worked out from rounds of runs. The earlier sections
+below were written against a budget of 90 minutes on 2 cores, which has been
+withdrawn. The budget is kept as measured seconds per run times the runs of
+each row and fault. Each bench also carries a
 ``minutes`` limit in the sign-off configuration, so a slow run fails instead
 of stalling CI.
 
@@ -265,3 +269,53 @@ fit the 24 GiB of a CI machine.
 The clean-clone run of ``.ci/run`` that followed the edge on the schematic,
 at commit b193eb7, took 1964.7 s of wall time (32 min 45 s) and passed. Its
 ``spec`` check took 1108 s by the sign-off report.
+
+7 Clean-clone CI on 8 cores
+===========================
+
+A clean clone of commit e82a2d6 ran ``.ci/run`` with an empty ``HOME`` and
+``CI=true`` on this 8-core machine, with nothing else running, and passed in
+2991 s (49 min 51 s). That is within the 60 minutes of the specification and
+3 min 51 s over the 46 minutes that leave 30 % spare. The table below splits
+it by the times of its build folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall (s)
+     - Worked out for 2 cores (s)
+   * - virtual environment, views, unit tests (508 passed, 2 listed misses),
+       guard and hand-calculation checks
+     - 106
+     - 110
+   * - rest, cases (12 runs, 234 core-seconds), C_int and row line checks
+     - 70
+     - 150
+   * - sign-off ``lock`` to ``drc``
+     - 20
+     - 60
+   * - sign-off ``spec`` (edge pattern 1063 to 1312 s a run, ``reqack`` 47
+       to 54 s)
+     - 1346
+     - 2200
+   * - sign-off ``faults`` (``latch_open`` 452 to 563 s a run, two at a time)
+     - 974
+     - 1600
+   * - ``make check-size`` (240 trials of about 7 core-seconds)
+     - 496
+     - 840
+   * - total
+     - 2991
+     - about 4960
+
+The 2-core column counts rounds. The spec check runs the three edge pattern
+runs in two rounds (1312 s, and 1128 s followed by 1063 s), with the other
+runs of the check, about 450 core-seconds, beside them. The faults check
+gives each of its three faults a share of the cores, which on 2 cores is one
+core, so the three ``latch_open`` runs follow each other. The sizing check
+counts its core-seconds over 2 cores. On 2 cores CI would take about 83
+minutes, over the 60 minutes of the specification, as section 12 of the plan
+(*kapode architecture*) expects of a 2-core machine. On 8 cores the spec and
+faults checks, whose length the edge pattern and its fault set, take 2,320 s
+of the 2,991 s.
