@@ -205,31 +205,6 @@ def run(deck, folder, program=None, stall=STALL_SECONDS):
     return found
 
 
-def run_all(decks, root, workers=1, program=None):
-    """Run named decks, up to workers at once, each in root/name.
-
-    Every run finishes before the first failure, in the order given, is
-    raised, so a rerun finds each folder as its own run left it.
-    """
-    if workers < 1:
-        raise ValueError("at least one worker is needed")
-    program = program or ngspice()
-    names = list(decks)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, decks[name], Path(root) / name, program)
-                   for name in names}
-        outcome = {}
-        failures = []
-        for name in names:
-            try:
-                outcome[name] = futures[name].result()
-            except SpiceError as error:
-                failures.append(error)
-    if failures:
-        raise failures[0]
-    return outcome
-
-
 @dataclass
 class Outcome:
     figures: dict
@@ -259,3 +234,16 @@ def run_timed(named, root, workers=1, program=None):
         futures = {name: pool.submit(timed, text, Path(root) / name, program)
                    for name, text in named.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def run_all(decks, root, workers=1, program=None):
+    """Run named decks, up to workers at once, each in root/name.
+
+    Every run finishes before the first failure, in the order given, is
+    raised, so a rerun finds each folder as its own run left it.
+    """
+    outcome = run_timed(decks, root, workers, program)
+    for name in decks:
+        if outcome[name].error:
+            raise SpiceError(outcome[name].error)
+    return {name: result.figures for name, result in outcome.items()}
