@@ -1027,9 +1027,9 @@ def summary(results):
     for name in results.points:
         found = [row for row in results.cases if row.point == name]
         words = ", ".join(f"{row.case} {'met' if row.met else 'MISSED'}" for row in found)
-        states = ", ".join(f"from {start} {rest_cell(state)} V"
+        states = ", ".join(f"from {start} {rest_cell(state)}"
                            for start, state in results.rests[name].items())
-        lines.append(f"character: own checks {name:<12} {words}; rest {states}")
+        lines.append(f"character: own checks {name:<12} {words}; rest (V) {states}")
     return "\n".join(lines)
 
 
