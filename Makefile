@@ -35,7 +35,7 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint lines check-lines unit signoff test clean character edge
+        check-cases cint check-cint lines check-lines unit signoff test clean character edge ladder
 
 all: schematics layout lef
 
@@ -101,10 +101,11 @@ size: $(SETUP)
 	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs build/sizing \
 	  --sizes sizes/comparator.toml --bias sizes/bias.toml --report doc/sizing.rst
 
-# the study again from its seed, which must give the committed files exactly
+# the study again from its seed, which must give the committed files exactly;
+# at the lowest priority, so that beside the sign-off it takes only idle cores
 check-size: $(SETUP)
 	@rm -rf $(SIZE_CHECK) && mkdir -p $(SIZE_CHECK)
-	$(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs $(SIZE_CHECK)/runs \
+	nice -n 19 $(PYTHON) -m kapode.sizing.study $(SIZE_ARGS) --runs $(SIZE_CHECK)/runs \
 	  --sizes $(SIZE_CHECK)/comparator.toml --bias $(SIZE_CHECK)/bias.toml \
 	  --report $(SIZE_CHECK)/sizing.rst
 	@status=0; \
@@ -185,8 +186,12 @@ test: all
 	$(MAKE) --no-print-directory check-cases || status=1; \
 	$(MAKE) --no-print-directory check-cint || status=1; \
 	$(MAKE) --no-print-directory check-lines || status=1; \
+	mkdir -p build; \
+	( $(MAKE) --no-print-directory check-size > build/check-size.log 2>&1; \
+	  echo $$? > build/check-size.status ) & size=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
-	$(MAKE) --no-print-directory check-size || status=1; \
+	wait $$size; cat build/check-size.log; \
+	test "$$(cat build/check-size.status)" = 0 || { echo "check-size failed"; status=1; }; \
 	exit $$status
 
 clean:
@@ -211,3 +216,13 @@ EDGE_NETLIST ?= schematic
 edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_edge16.spice) $(SETUP)
 	$(PYTHON) -m kapode.edge --netlist $(EDGE_NETLIST) --runs build/edge/$(EDGE_NETLIST) \
 	  --workers $(CHARACTER_WORKERS)
+
+# convergence ladder of the step control of the edge pattern's two parts on
+# the extracted edge at tt, ss_cold and ff_hot, outside make test; its table
+# is doc/ladder.rst, which doc/aer.rst includes
+LADDER_WORKERS ?= $(shell nproc)
+
+ladder: build/extracted/aer_edge16.spice $(SETUP)
+	$(PYTHON) -m kapode.ladder --netlist extracted --runs build/ladder \
+	  --workers $(LADDER_WORKERS) --report doc/ladder.rst \
+	  --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches kapode || echo ' with changes')"

@@ -15,7 +15,6 @@ from pathlib import Path
 # Pattern
 # ============================================================================
 
-HEADER         = "pattern edge16"     # log header
 LOG_NAME       = "edgepattern.log"    # the bench's actions, in the run folder
 EVENTS_NAME    = "edgepattern.events" # every edge, written here from the waveforms
 LINES          = 16                   # request lines
@@ -24,13 +23,32 @@ RESET_LINES    = (0, 1, 2, 4, 8)      # raised under reset
 SWEEP_POINTS   = 8                    # sweep points
 WITHDRAWN_LINE = 3                    # withdrawn request
 SHOWN          = 10                   # messages per failed check
+SLACK          = 0.02                 # ns, between the deck's own measures and the judge's
 
-# the deck's own measure of one hand-over, which the edges must reproduce
-HANDOVER       = (5, 13)              # first fall of ack 5 to first rise of ack 13
-HANDOVER_SLACK = 0.02                 # ns
 
-# cases in bench order
-CASES = ("reset_meet", "chain_1", "chain_2", "chain_3", "chain_4", "sweep", "withdrawn")
+@dataclass(frozen=True)
+class Part:
+    """One part of the pattern, which a deck of its own plays from reset.
+
+    handover: the deck's own measure of one hand-over, from fall number
+    drop_count of ack drop to rise number take_count of ack take, which the
+    edges must reproduce. setup_bit: the address bit whose first settling
+    the deck times against the next rise of req.
+    """
+    header: str
+    cases: tuple
+    handover: tuple
+    setup_bit: int
+
+
+PARTS = {
+    "pattern": Part("pattern edge16", ("reset_meet", "chain_1", "chain_2", "chain_3", "chain_4"),
+                    (5, 1, 13, 1), 0),
+    "sweep":   Part("sweep edge16", ("sweep", "withdrawn"), (6, 2, 7, 1), 1),
+}
+HEADER   = PARTS["pattern"].header
+HEADERS  = {part.header: name for name, part in PARTS.items()}
+HANDOVER = PARTS["pattern"].handover
 
 # ack rises in each chain window
 CHAIN_ORDERS = {
@@ -44,7 +62,11 @@ CHAIN_ORDERS = {
 # Log
 # ============================================================================
 
-SIGNALS = {"ack": LINES, "rst": LINES, "ev": LINES, "grant": 2 * ARBITERS, "latch": 2 * ARBITERS}
+# high and low: an address bit within 10% of its rail, above 90% or below 10% of the supply
+ADDRESS_BITS = 4
+BAND         = 0.1
+SIGNALS = {"ack": LINES, "rst": LINES, "ev": LINES, "grant": 2 * ARBITERS, "latch": 2 * ARBITERS,
+           "high": ADDRESS_BITS, "low": ADDRESS_BITS}
 LEVELS  = ("req", "bus_ack", "rst_n")
 WORDS   = {"case": 3, "done": 3, "read": 3, "point": 6, "timeout": 4, "end": 2} \
           | {signal: 4 for signal in SIGNALS} | {name: 3 for name in LEVELS}
@@ -77,6 +99,11 @@ class Pattern:
     points: list = field(default_factory=list)
     timeouts: list = field(default_factory=list)   # (time, case, what)
     end: int | None = None
+    part: str = "pattern"
+
+    @property
+    def cases(self):
+        return PARTS[self.part].cases
 
     def high(self, signal, index=None):
         """Intervals [rise, fall) in ps; one still high at the end falls at inf."""
@@ -111,13 +138,17 @@ def level(word, where):
     return int(word)
 
 
+def part_of(first, where="the first line"):
+    """The part that a log's first line names."""
+    if first.strip() not in HEADERS:
+        known = " or ".join(f"'{header}'" for header in HEADERS)
+        raise LogError(f"{where} is neither {known} ({first.strip()[:60] or 'empty'})")
+    return HEADERS[first.strip()]
+
+
 def parse(text):
     lines = text.splitlines()
-    if not lines or lines[0].strip() != HEADER:
-        first = lines[0].strip()[:60] if lines else "empty"
-        raise LogError(f"the first line is not '{HEADER}' ({first})")
-
-    pattern = Pattern()
+    pattern = Pattern(part=part_of(lines[0] if lines else ""))
     last = 0
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -285,8 +316,7 @@ def actions(path):
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise LogError(f"cannot read {path}: {error}") from None
-    if not lines or lines[0].strip() != HEADER:
-        raise LogError(f"{path}: the first line is not '{HEADER}'")
+    part = part_of(lines[0] if lines else "", f"{path}: the first line")
 
     events = []
     for number, line in enumerate(lines[1:], 2):
@@ -306,21 +336,24 @@ def actions(path):
         else:
             words = words[1:]
         events.append((seconds * 1e12, " ".join(words)))
-    return events
+    return part, events
 
 
 def timed_out(time, case, what):
     return f"case {case} timed out at {ns(time)} ns waiting for {what}"
 
 
-def derive(folder):
+def derive(folder, expected=None):
     """The event log of a run: the bench's actions and every edge of the waveforms.
 
     A run that timed out is not derived: its waveforms stop in the case that
-    timed out, so it raises TimedOut naming that case.
+    timed out, so it raises TimedOut naming that case. With expected, the
+    bench's log must be of that part.
     """
     folder = Path(folder)
-    events = actions(folder / LOG_NAME)
+    part, events = actions(folder / LOG_NAME)
+    if expected and part != expected:
+        raise LogError(f"{folder / LOG_NAME} is a log of part {part}, not {expected}")
     stopped = [timed_out(time, *words.split()[1:]) for time, words in events
                if words.split()[:1] == ["timeout"] and len(words.split()) == 3]
     if stopped:
@@ -340,6 +373,14 @@ def derive(folder):
         if level:
             address = sum((level_at(times, bits[bit], time) > half) << bit for bit in range(ADDRESS_BITS))
             events.append((time, f"read {address}"))
+    for bit, values in enumerate(bits):
+        high = crossings(times, values, (1 - BAND) * supply)
+        low = [(time, 1 - level) for time, level in crossings(times, values, BAND * supply)]
+        for name, found, start in (("high", high, values[0] > (1 - BAND) * supply),
+                                   ("low", low, values[0] < BAND * supply)):
+            if start:
+                events.append((0.0, f"{name} {bit} 1"))
+            events += [(time, f"{name} {bit} {level}") for time, level in found]
 
     lines = read_raw(folder / RAW_LINES)
     times = vector(lines, "time", RAW_LINES)
@@ -362,12 +403,12 @@ def derive(folder):
     ordered = sorted(events, key=lambda event: (event[0], event[1].split()[0] not in ("case", "point")))
     ending = [event for event in ordered if event[1] == "end"]
     ordered = [event for event in ordered if event[1] != "end"] + ending
-    text = [HEADER] + [f"{time:.3f} {words}" for time, words in first + ordered]
+    text = [PARTS[part].header] + [f"{time:.3f} {words}" for time, words in first + ordered]
     return "\n".join(text) + "\n"
 
 
-def deck_handover(folder):
-    """The hand-over that the deck measured, in ns, from its run log."""
+def deck_figure(folder, name):
+    """A figure that the deck measured itself, in ns, from its run log."""
     path = Path(folder) / "run.log"
     try:
         lines = path.read_text(errors="replace").splitlines()
@@ -375,22 +416,37 @@ def deck_handover(folder):
         raise LogError(f"cannot read {path}: {error}") from None
     for line in lines:
         match = FIGURE.match(line)
-        if match and match.group(1) == "handover_ns":
+        if match and match.group(1) == name:
             try:
                 return float(match.group(2))
             except ValueError:
-                raise LogError(f"{path}: handover_ns is '{match.group(2)}'") from None
-    raise LogError(f"{path} holds no handover_ns")
+                raise LogError(f"{path}: {name} is '{match.group(2)}'") from None
+    raise LogError(f"{path} holds no {name}")
+
+
+def deck_handover(folder):
+    return deck_figure(folder, "handover_ns")
 
 
 def handover(pattern):
-    """First fall of one ack to the first rise of the other, in ns, or None."""
-    drop, take = HANDOVER
+    """The part's hand-over, from a fall of one ack to a rise of the other, in ns, or None."""
+    drop, drop_count, take, take_count = PARTS[pattern.part].handover
     falls = [fall for _, fall in pattern.high("ack", drop) if fall != math.inf]
     rises = [rise for rise, _ in pattern.high("ack", take)]
-    if not falls or not rises:
+    if len(falls) < drop_count or len(rises) < take_count:
         return None
-    return (rises[0] - falls[0]) / 1000
+    return (rises[take_count - 1] - falls[drop_count - 1]) / 1000
+
+
+def first_setup(pattern):
+    """The deck's own set-up measure, in ns, or None: from the first rise of the
+    part's address bit past 90% of the supply to the next rise of req."""
+    bit = PARTS[pattern.part].setup_bit
+    settled = [rise for rise, _ in pattern.high("high", bit) if rise > 0]
+    if not settled:
+        return None
+    requests = [rise for rise, _ in pattern.high("req") if rise > settled[0]]
+    return (requests[0] - settled[0]) / 1000 if requests else None
 
 
 # ============================================================================
@@ -466,6 +522,34 @@ def winners(pattern):
     return found
 
 
+def setups(pattern):
+    """(read, set-up in ps or None, bits not settled) of every read.
+
+    The set-up runs from the last address bit to settle within 10% of the
+    rail that the read gives it, to the rise of req before the read; a bit
+    that settles after req gives a negative set-up. A bit that is not within
+    10% of its rail at the read, or a read with no req rise before it, gives
+    None.
+    """
+    found = []
+    requests = [rise for rise, _ in pattern.high("req")]
+    for time, address in pattern.reads:
+        settled, missing = [], []
+        for bit in range(ADDRESS_BITS):
+            band = "high" if address >> bit & 1 else "low"
+            entered = [rise for rise, fall in pattern.high(band, bit) if rise <= time < fall]
+            if entered:
+                settled.append(entered[0])
+            else:
+                missing.append(bit)
+        before = [rise for rise in requests if rise <= time]
+        if missing or not before:
+            found.append(((time, address), None, missing))
+        else:
+            found.append(((time, address), before[-1] - max(settled), []))
+    return found
+
+
 # ============================================================================
 # Checks
 # ============================================================================
@@ -476,7 +560,7 @@ def check_timeouts(pattern):
 
 def check_cases(pattern):
     failures = []
-    for case in CASES:
+    for case in pattern.cases:
         names = [(kind, time) for time, kind, name in pattern.marks if name == case]
         starts = [time for kind, time in names if kind == "case"]
         stops = [time for kind, time in names if kind == "done"]
@@ -628,11 +712,23 @@ def check_withdrawn(pattern):
     return failures
 
 
+def check_address(pattern):
+    failures = []
+    for (time, address), setup, missing in setups(pattern):
+        if missing:
+            failures.append(f"read of line {address} at {ns(time)} ns: address bits {missing} are not "
+                            f"within {BAND:.0%} of their rails")
+        elif setup is None:
+            failures.append(f"read of line {address} at {ns(time)} ns has no req rise before it")
+    return failures
+
+
 CHECKS = {
     "timeout":     check_timeouts,
     "cases":       check_cases,
     "requests":    check_requests,
     "reads":       check_reads,
+    "address":     check_address,
     "reset":       check_reset,
     "bus_ack":     check_bus_ack,
     "double_ack":  check_double_ack,
@@ -642,6 +738,14 @@ CHECKS = {
     "sweep":       check_sweep,
     "withdrawn":   check_withdrawn,
 }
+
+# checks of the cases that only one part plays
+OWN_CHECKS = {"pattern": ("reset_meet", "chains"), "sweep": ("sweep", "withdrawn")}
+
+
+def checks_of(part):
+    others = {name for own, names in OWN_CHECKS.items() if own != part for name in names}
+    return {name: check for name, check in CHECKS.items() if name not in others}
 
 # ============================================================================
 # Figures
@@ -659,7 +763,7 @@ def figures(pattern):
         if least:
             found[f"{signal}_gap_ns"] = min(least)[0] / 1000
 
-    for case in CASES:
+    for case in pattern.cases:
         span = window(pattern, case)
         if span is None or len(ack_rises(pattern, *span)) < 2:
             continue
@@ -669,6 +773,9 @@ def figures(pattern):
             found[f"gap_{case}_ns"] = min(inside) / 1000
 
     found["reads"] = len(pattern.reads)
+    timed = [setup for _, setup, _ in setups(pattern)]
+    if timed and None not in timed:
+        found["addr_setup_ns"] = min(timed) / 1000
 
     outcomes = winners(pattern)
     sibling = [point.offset for point, winner in outcomes if winner == point.sibling]
@@ -685,7 +792,16 @@ def figures(pattern):
 # ============================================================================
 
 def run_input(arguments):
-    """The event log to judge: a run folder is turned into one, a file is read as one."""
+    """The event log to judge: a run folder is turned into one, a file is read as one.
+
+    --part NAME first requires the log to be of that part, as signoff's post
+    command gives it.
+    """
+    arguments, expected = list(arguments), None
+    if arguments[:1] == ["--part"]:
+        if len(arguments) < 2 or arguments[1] not in PARTS:
+            raise LogError(f"--part takes one of {', '.join(PARTS)}")
+        expected, arguments = arguments[1], arguments[2:]
     if len(arguments) > 1:
         raise LogError("takes at most one argument, a run folder or an event log")
     if arguments:
@@ -695,14 +811,21 @@ def run_input(arguments):
     else:
         raise LogError("no run folder given and SIGNOFF_DIR is not set")
     if path.is_dir():
-        text = derive(path)
+        text = derive(path, expected)
         (path / EVENTS_NAME).write_text(text)
         pattern = parse(text)
         measured, judged = deck_handover(path), handover(pattern)
-        if judged is None or abs(judged - measured) > HANDOVER_SLACK:
+        if judged is None or abs(judged - measured) > SLACK:
             raise LogError(f"the deck measured a hand-over of {measured} ns and the edges give {judged} ns")
+        measured, setup = deck_figure(path, "setup_first_ns"), first_setup(pattern)
+        if setup is None or abs(setup - measured) > SLACK:
+            raise LogError(f"the deck measured a first address set-up of {measured} ns and the edges "
+                           f"give {setup} ns")
         return pattern, judged
-    return read(path), None
+    pattern = read(path)
+    if expected and pattern.part != expected:
+        raise LogError(f"{path} is a log of part {pattern.part}, not {expected}")
+    return pattern, None
 
 
 def main(arguments=None):
@@ -718,7 +841,7 @@ def main(arguments=None):
         return 1
 
     failed = False
-    for name, check in CHECKS.items():
+    for name, check in checks_of(pattern.part).items():
         failures = check(pattern)
         failed |= bool(failures)
         for message in failures[:SHOWN]:

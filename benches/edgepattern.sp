@@ -1,236 +1,62 @@
-* edgepattern.sp : 16-row edge with requesters, receiver and every case
+* edgepattern.sp : 16-row edge, part 1 of its pattern: reset and chains
 * ----------------------------------------------------------------------------
-* The edge runs alone in the row role with row_req tied high, so it holds a
-* read until bus_ack as in a tile. The requesters and the receiver are bench
-* elements that answer by themselves. The control script below plays the cases,
-* each timed from what it sees, and logs its own actions; the waveforms of every
-* line, grant and latch output go to edgepattern.raw, and benches/edgepattern.py
-* judges both.
+* The edge, its loaded lines, requesters and receiver are in edge16_bench.inc.
+* This part plays reset_meet and chain_1 to chain_4; edgesweep.sp plays the
+* sweep and the withdrawn request from a reset of its own, so that the two
+* parts run side by side. The control script plays the cases, each timed from
+* what it sees, and logs its own actions; the waveforms of every line, grant,
+* latch output and address bit go to three raw files, and
+* benches/edgepattern.py judges both.
 
-.param vpu = 0.2
-.option klu trtol=1
+* step control, chosen by the convergence ladder (doc/aer.rst, section 9);
+* make ladder rewrites this line and the tran line's step limit
+.option klu trtol=1 reltol=1e-3
 .include $ROOT/benches/row_line.inc
-
-* smooth steps: at half the supply, at one half for the 0 to 1 nodes, and in
-* time over about 10 ps, so that the solver finds every edge
-.func s(x) {0.5 * (1 + tanh(20 * (x - vdd / 2)))}
-.func b(x) {0.5 * (1 + tanh(20 * (x - 0.5)))}
-.func u(x) {0.5 * (1 + tanh(x / 5e-12))}
-
-* supplies
-Vdd  vdd   0 {vdd}
-Vpu  vpu   0 {vpu}
-Vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-
-* edge alone in the row role
-Xdut vdd 0 vpu rst_n bus_ack req addr0 addr1 addr2 addr3
-+ req_n0 req_n1 req_n2 req_n3 req_n4 req_n5 req_n6 req_n7
-+ req_n8 req_n9 req_n10 req_n11 req_n12 req_n13 req_n14 req_n15
-+ ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7 ack8 ack9 ack10 ack11 ack12 ack13 ack14 ack15
-+ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
-+ vdd col_want col_want col_tree 0 col_go_out 0 aer_edge16
-
-* every line loaded as a row of 16 pixels
-Xreq0  req_n0  req_far0  row_req_line
-Xreq1  req_n1  req_far1  row_req_line
-Xreq2  req_n2  req_far2  row_req_line
-Xreq3  req_n3  req_far3  row_req_line
-Xreq4  req_n4  req_far4  row_req_line
-Xreq5  req_n5  req_far5  row_req_line
-Xreq6  req_n6  req_far6  row_req_line
-Xreq7  req_n7  req_far7  row_req_line
-Xreq8  req_n8  req_far8  row_req_line
-Xreq9  req_n9  req_far9  row_req_line
-Xreq10 req_n10 req_far10 row_req_line
-Xreq11 req_n11 req_far11 row_req_line
-Xreq12 req_n12 req_far12 row_req_line
-Xreq13 req_n13 req_far13 row_req_line
-Xreq14 req_n14 req_far14 row_req_line
-Xreq15 req_n15 req_far15 row_req_line
-
-Xack0  ack0    ack_far0  row_ack_line
-Xack1  ack1    ack_far1  row_ack_line
-Xack2  ack2    ack_far2  row_ack_line
-Xack3  ack3    ack_far3  row_ack_line
-Xack4  ack4    ack_far4  row_ack_line
-Xack5  ack5    ack_far5  row_ack_line
-Xack6  ack6    ack_far6  row_ack_line
-Xack7  ack7    ack_far7  row_ack_line
-Xack8  ack8    ack_far8  row_ack_line
-Xack9  ack9    ack_far9  row_ack_line
-Xack10 ack10   ack_far10 row_ack_line
-Xack11 ack11   ack_far11 row_ack_line
-Xack12 ack12   ack_far12 row_ack_line
-Xack13 ack13   ack_far13 row_ack_line
-Xack14 ack14   ack_far14 row_ack_line
-Xack15 ack15   ack_far15 row_ack_line
-
-Xrst0  rst0    rst_far0  row_rst_line
-Xrst1  rst1    rst_far1  row_rst_line
-Xrst2  rst2    rst_far2  row_rst_line
-Xrst3  rst3    rst_far3  row_rst_line
-Xrst4  rst4    rst_far4  row_rst_line
-Xrst5  rst5    rst_far5  row_rst_line
-Xrst6  rst6    rst_far6  row_rst_line
-Xrst7  rst7    rst_far7  row_rst_line
-Xrst8  rst8    rst_far8  row_rst_line
-Xrst9  rst9    rst_far9  row_rst_line
-Xrst10 rst10   rst_far10 row_rst_line
-Xrst11 rst11   rst_far11 row_rst_line
-Xrst12 rst12   rst_far12 row_rst_line
-Xrst13 rst13   rst_far13 row_rst_line
-Xrst14 rst14   rst_far14 row_rst_line
-Xrst15 rst15   rst_far15 row_rst_line
-
-* requesters at the far ends, each the pixel's row pull-down driven by an
-* event that rises at the time the script writes into its at source. The
-* line reset clears it in about 0.5 ns, as the pixel's event node, by moving
-* clr up to the request count gen, which the script raises with each request
-Vat0    at0   0 1
-Vgen0   gen0  0 1
-Bclr0   0 clr0  I = 1.7e-3 * s(v(rst_far0)) * (v(gen0) - v(clr0))
-Cclr0   clr0  0 1p
-Rclr0   clr0  0 1g
-Bev0    ev0   0 V = {vdd} * u(time - v(at0)) * b(v(gen0) - v(clr0))
-XMrq0   req_far0  ev0  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat1    at1   0 1
-Vgen1   gen1  0 1
-Bclr1   0 clr1  I = 1.7e-3 * s(v(rst_far1)) * (v(gen1) - v(clr1))
-Cclr1   clr1  0 1p
-Rclr1   clr1  0 1g
-Bev1    ev1   0 V = {vdd} * u(time - v(at1)) * b(v(gen1) - v(clr1))
-XMrq1   req_far1  ev1  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat2    at2   0 1
-Vgen2   gen2  0 1
-Bclr2   0 clr2  I = 1.7e-3 * s(v(rst_far2)) * (v(gen2) - v(clr2))
-Cclr2   clr2  0 1p
-Rclr2   clr2  0 1g
-Bev2    ev2   0 V = {vdd} * u(time - v(at2)) * b(v(gen2) - v(clr2))
-XMrq2   req_far2  ev2  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat3    at3   0 1
-Vgen3   gen3  0 1
-Bclr3   0 clr3  I = 1.7e-3 * s(v(rst_far3)) * (v(gen3) - v(clr3))
-Cclr3   clr3  0 1p
-Rclr3   clr3  0 1g
-Vwd3    wd3   0 1
-Bev3    ev3   0 V = {vdd} * u(time - v(at3)) * b(v(gen3) - v(clr3)) * (1 - u(time - v(wd3)))
-XMrq3   req_far3  ev3  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat4    at4   0 1
-Vgen4   gen4  0 1
-Bclr4   0 clr4  I = 1.7e-3 * s(v(rst_far4)) * (v(gen4) - v(clr4))
-Cclr4   clr4  0 1p
-Rclr4   clr4  0 1g
-Bev4    ev4   0 V = {vdd} * u(time - v(at4)) * b(v(gen4) - v(clr4))
-XMrq4   req_far4  ev4  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat5    at5   0 1
-Vgen5   gen5  0 1
-Bclr5   0 clr5  I = 1.7e-3 * s(v(rst_far5)) * (v(gen5) - v(clr5))
-Cclr5   clr5  0 1p
-Rclr5   clr5  0 1g
-Bev5    ev5   0 V = {vdd} * u(time - v(at5)) * b(v(gen5) - v(clr5))
-XMrq5   req_far5  ev5  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat6    at6   0 1
-Vgen6   gen6  0 1
-Bclr6   0 clr6  I = 1.7e-3 * s(v(rst_far6)) * (v(gen6) - v(clr6))
-Cclr6   clr6  0 1p
-Rclr6   clr6  0 1g
-Bev6    ev6   0 V = {vdd} * u(time - v(at6)) * b(v(gen6) - v(clr6))
-XMrq6   req_far6  ev6  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat7    at7   0 1
-Vgen7   gen7  0 1
-Bclr7   0 clr7  I = 1.7e-3 * s(v(rst_far7)) * (v(gen7) - v(clr7))
-Cclr7   clr7  0 1p
-Rclr7   clr7  0 1g
-Bev7    ev7   0 V = {vdd} * u(time - v(at7)) * b(v(gen7) - v(clr7))
-XMrq7   req_far7  ev7  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat8    at8   0 1
-Vgen8   gen8  0 1
-Bclr8   0 clr8  I = 1.7e-3 * s(v(rst_far8)) * (v(gen8) - v(clr8))
-Cclr8   clr8  0 1p
-Rclr8   clr8  0 1g
-Bev8    ev8   0 V = {vdd} * u(time - v(at8)) * b(v(gen8) - v(clr8))
-XMrq8   req_far8  ev8  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat9    at9   0 1
-Vgen9   gen9  0 1
-Bclr9   0 clr9  I = 1.7e-3 * s(v(rst_far9)) * (v(gen9) - v(clr9))
-Cclr9   clr9  0 1p
-Rclr9   clr9  0 1g
-Bev9    ev9   0 V = {vdd} * u(time - v(at9)) * b(v(gen9) - v(clr9))
-XMrq9   req_far9  ev9  0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat10   at10  0 1
-Vgen10  gen10 0 1
-Bclr10  0 clr10 I = 1.7e-3 * s(v(rst_far10)) * (v(gen10) - v(clr10))
-Cclr10  clr10 0 1p
-Rclr10  clr10 0 1g
-Bev10   ev10  0 V = {vdd} * u(time - v(at10)) * b(v(gen10) - v(clr10))
-XMrq10  req_far10 ev10 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat11   at11  0 1
-Vgen11  gen11 0 1
-Bclr11  0 clr11 I = 1.7e-3 * s(v(rst_far11)) * (v(gen11) - v(clr11))
-Cclr11  clr11 0 1p
-Rclr11  clr11 0 1g
-Bev11   ev11  0 V = {vdd} * u(time - v(at11)) * b(v(gen11) - v(clr11))
-XMrq11  req_far11 ev11 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat12   at12  0 1
-Vgen12  gen12 0 1
-Bclr12  0 clr12 I = 1.7e-3 * s(v(rst_far12)) * (v(gen12) - v(clr12))
-Cclr12  clr12 0 1p
-Rclr12  clr12 0 1g
-Bev12   ev12  0 V = {vdd} * u(time - v(at12)) * b(v(gen12) - v(clr12))
-XMrq12  req_far12 ev12 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat13   at13  0 1
-Vgen13  gen13 0 1
-Bclr13  0 clr13 I = 1.7e-3 * s(v(rst_far13)) * (v(gen13) - v(clr13))
-Cclr13  clr13 0 1p
-Rclr13  clr13 0 1g
-Bev13   ev13  0 V = {vdd} * u(time - v(at13)) * b(v(gen13) - v(clr13))
-XMrq13  req_far13 ev13 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat14   at14  0 1
-Vgen14  gen14 0 1
-Bclr14  0 clr14 I = 1.7e-3 * s(v(rst_far14)) * (v(gen14) - v(clr14))
-Cclr14  clr14 0 1p
-Rclr14  clr14 0 1g
-Bev14   ev14  0 V = {vdd} * u(time - v(at14)) * b(v(gen14) - v(clr14))
-XMrq14  req_far14 ev14 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-Vat15   at15  0 1
-Vgen15  gen15 0 1
-Bclr15  0 clr15 I = 1.7e-3 * s(v(rst_far15)) * (v(gen15) - v(clr15))
-Cclr15  clr15 0 1p
-Rclr15  clr15 0 1g
-Bev15   ev15  0 V = {vdd} * u(time - v(at15)) * b(v(gen15) - v(clr15))
-XMrq15  req_far15 ev15 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-
-* receiver, bus_ack follows req about 0.2 ns later through an RC, the address
-* set-up; the script can hold it off (stall) or hold it high between two
-* times (force)
-Breqc  reqc    0 V = {vdd} * s(v(req))
-Rsetup reqc    reqs 1k
-Csetup reqs    0 0.29p
-Vstall stall   0 0
-Vfon   fon     0 1
-Vfoff  foff    0 1
-Bbus   bus_ack 0 V = {vdd} * max(s(v(reqs)) * (1 - v(stall)), u(time - v(fon)) * (1 - u(time - v(foff))))
-
-* idle, nothing requested, acknowledged or reset anywhere
-Bidle idle 0 V = {vdd}
-+ * (1 - s(v(req))) * (1 - s(v(bus_ack))) * (1 - s(v(ev0))) * (1 - s(v(ev1)))
-+ * (1 - s(v(ev2))) * (1 - s(v(ev3))) * (1 - s(v(ev4))) * (1 - s(v(ev5)))
-+ * (1 - s(v(ev6))) * (1 - s(v(ev7))) * (1 - s(v(ev8))) * (1 - s(v(ev9)))
-+ * (1 - s(v(ev10))) * (1 - s(v(ev11))) * (1 - s(v(ev12))) * (1 - s(v(ev13)))
-+ * (1 - s(v(ev14))) * (1 - s(v(ev15))) * (1 - s(v(ack_far0))) * (1 - s(v(ack_far1)))
-+ * (1 - s(v(ack_far2))) * (1 - s(v(ack_far3))) * (1 - s(v(ack_far4))) * (1 - s(v(ack_far5)))
-+ * (1 - s(v(ack_far6))) * (1 - s(v(ack_far7))) * (1 - s(v(ack_far8))) * (1 - s(v(ack_far9)))
-+ * (1 - s(v(ack_far10))) * (1 - s(v(ack_far11))) * (1 - s(v(ack_far12))) * (1 - s(v(ack_far13)))
-+ * (1 - s(v(ack_far14))) * (1 - s(v(ack_far15))) * (1 - s(v(rst_far0))) * (1 - s(v(rst_far1)))
-+ * (1 - s(v(rst_far2))) * (1 - s(v(rst_far3))) * (1 - s(v(rst_far4))) * (1 - s(v(rst_far5)))
-+ * (1 - s(v(rst_far6))) * (1 - s(v(rst_far7))) * (1 - s(v(rst_far8))) * (1 - s(v(rst_far9)))
-+ * (1 - s(v(rst_far10))) * (1 - s(v(rst_far11))) * (1 - s(v(rst_far12))) * (1 - s(v(rst_far13)))
-+ * (1 - s(v(rst_far14))) * (1 - s(v(rst_far15)))
+.include $ROOT/benches/edge16_bench.inc
 
 .control
+* only the vectors that the judge and this script read are kept
+save v(idle) v(req) v(bus_ack) v(rst_n) v(addr0) v(addr1) v(addr2) v(addr3)
+save v(ack_far0) v(rst_far0) v(ev0)
+save v(ack_far1) v(rst_far1) v(ev1)
+save v(ack_far2) v(rst_far2) v(ev2)
+save v(ack_far3) v(rst_far3) v(ev3)
+save v(ack_far4) v(rst_far4) v(ev4)
+save v(ack_far5) v(rst_far5) v(ev5)
+save v(ack_far6) v(rst_far6) v(ev6)
+save v(ack_far7) v(rst_far7) v(ev7)
+save v(ack_far8) v(rst_far8) v(ev8)
+save v(ack_far9) v(rst_far9) v(ev9)
+save v(ack_far10) v(rst_far10) v(ev10)
+save v(ack_far11) v(rst_far11) v(ev11)
+save v(ack_far12) v(rst_far12) v(ev12)
+save v(ack_far13) v(rst_far13) v(ev13)
+save v(ack_far14) v(rst_far14) v(ev14)
+save v(ack_far15) v(rst_far15) v(ev15)
+save v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
+save v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.g12) v(xdut.g13) v(xdut.g14) v(xdut.g15)
+save v(xdut.xtree.gr1_0) v(xdut.xtree.gr1_1) v(xdut.xtree.gr1_2) v(xdut.xtree.gr1_3) v(xdut.xtree.gr1_4) v(xdut.xtree.gr1_5) v(xdut.xtree.gr1_6) v(xdut.xtree.gr1_7)
+save v(xdut.xtree.gr2_0) v(xdut.xtree.gr2_1) v(xdut.xtree.gr2_2) v(xdut.xtree.gr2_3) v(xdut.xtree.gr3_0) v(xdut.xtree.gr3_1) v(xdut.rel_go) v(xdut.xctl.mgo)
+save v(xdut.xtree.xa1_0.l0) v(xdut.xtree.xa1_0.l1) v(xdut.xtree.xa1_1.l0) v(xdut.xtree.xa1_1.l1)
+save v(xdut.xtree.xa1_2.l0) v(xdut.xtree.xa1_2.l1) v(xdut.xtree.xa1_3.l0) v(xdut.xtree.xa1_3.l1)
+save v(xdut.xtree.xa1_4.l0) v(xdut.xtree.xa1_4.l1) v(xdut.xtree.xa1_5.l0) v(xdut.xtree.xa1_5.l1)
+save v(xdut.xtree.xa1_6.l0) v(xdut.xtree.xa1_6.l1) v(xdut.xtree.xa1_7.l0) v(xdut.xtree.xa1_7.l1)
+save v(xdut.xtree.xa2_0.l0) v(xdut.xtree.xa2_0.l1) v(xdut.xtree.xa2_1.l0) v(xdut.xtree.xa2_1.l1)
+save v(xdut.xtree.xa2_2.l0) v(xdut.xtree.xa2_2.l1) v(xdut.xtree.xa2_3.l0) v(xdut.xtree.xa2_3.l1)
+save v(xdut.xtree.xa3_0.l0) v(xdut.xtree.xa3_0.l1) v(xdut.xtree.xa3_1.l0) v(xdut.xtree.xa3_1.l1)
+save v(xdut.xtree.xa4_0.l0) v(xdut.xtree.xa4_0.l1) v(xdut.xctl.xmutex.l0) v(xdut.xctl.xmutex.l1)
+
 * the script's own actions, times in seconds; every edge comes from the waveforms
 echo "pattern edge16" > edgepattern.log
 let limit = 1
+* each case's time-out from its start, the longest that the case took at the
+* nine points with margin (doc/aer.rst, section 9); a run that stalls ends
+* at the first of them
+let wait_reset_meet = 400n
+let wait_chain_1 = 400n
+let wait_chain_2 = 400n
+let wait_chain_3 = 400n
+let wait_chain_4 = 400n
 * request counts, one for each line
 let asked0 = 1
 let asked1 = 1
@@ -253,15 +79,15 @@ while 1
 
   * reset_meet: five lines that meet at every level, raised during the
   * power-up reset, which ends at 10 ns
-  * Steps are held to 0.1 ns. With the 1 ns of the tran alone, a latch of
+  * Steps are held to a limit. With the 1 ns of the tran alone, a latch of
   * the tree was seen to change state in one 0.32 ns step while its inputs
-  * held still (schematic at ff_hot), and the limit costs no run time here.
+  * held still (schematic at ff_hot).
   stop when time > 2n
   tran 1n 20u 0 0.1n
   delete all
   let now = time[length(time) - 1]
   echo "$&now case reset_meet" >> edgepattern.log
-  let limit = now + 400n
+  let limit = now + wait_reset_meet
   let at = time[length(time) - 1] + 0.1n
   let asked0 = asked0 + 1
   alter vat0 dc = $&at
@@ -298,7 +124,7 @@ while 1
   echo "$&now done reset_meet" >> edgepattern.log
 
   * chain_1: x 10, y 11, line 8 waits; x's read lowers bus_ack 20 ns late
-  let limit = time[length(time) - 1] + 400n
+  let limit = time[length(time) - 1] + wait_chain_1
   let at = time[length(time) - 1] + 0.1n
   let asked10 = asked10 + 1
   alter vat10 dc = $&at
@@ -356,7 +182,7 @@ while 1
   * chain_2: x 8 is acknowledged, y 11, line 12 waits
   let now = time[length(time) - 1]
   echo "$&now case chain_2" >> edgepattern.log
-  let limit = now + 400n
+  let limit = now + wait_chain_2
   let at = time[length(time) - 1] + 10p
   let asked12 = asked12 + 1
   alter vat12 dc = $&at
@@ -392,7 +218,7 @@ while 1
   * chain_3: x 12 is acknowledged, y 9, line 5 waits
   let now = time[length(time) - 1]
   echo "$&now case chain_3" >> edgepattern.log
-  let limit = now + 400n
+  let limit = now + wait_chain_3
   let at = time[length(time) - 1] + 10p
   let asked5 = asked5 + 1
   alter vat5 dc = $&at
@@ -428,7 +254,7 @@ while 1
   * chain_4: x 5 is acknowledged, y 13
   let now = time[length(time) - 1]
   echo "$&now case chain_4" >> edgepattern.log
-  let limit = now + 400n
+  let limit = now + wait_chain_4
   let at = time[length(time) - 1] + 1n
   let asked13 = asked13 + 1
   alter vat13 dc = $&at
@@ -453,7 +279,7 @@ while 1
   let now = time[length(time) - 1]
   echo "$&now done chain_4" >> edgepattern.log
 
-  let limit = time[length(time) - 1] + 400n
+  let limit = time[length(time) - 1] + wait_chain_4
   stop when v(idle) > 0.81
   stop when time > $&limit
   resume
@@ -463,118 +289,6 @@ while 1
     echo "$&now timeout chain_4 events" >> edgepattern.log
     break
   end
-
-  * sweep: the sibling of the acknowledged line is requested at the offset
-  * from the predicted fall of its acknowledge, while a line of the other half
-  * waits; the winner is acknowledged next, the loser keeps waiting
-  let now = time[length(time) - 1]
-  echo "$&now case sweep" >> edgepattern.log
-  let limit = now + 600n
-  meas tran bus_first when v(bus_ack) = 0.81 fall=LAST
-  meas tran ack_first when v(ack_far5) = 0.81 fall=LAST
-  let delay = ack_first - bus_first
-  let held = 6
-  let other = 14
-  let at = time[length(time) - 1] + 0.1n
-  let asked6 = asked6 + 1
-  alter vat6 dc = $&at
-  alter vgen6 dc = $&asked6
-  stop when v(ack_far6) > 0.81
-  stop when time > $&limit
-  resume
-  delete all
-  let at = time[length(time) - 1] + 0.5n
-  let asked14 = asked14 + 1
-  alter vat14 dc = $&at
-  alter vgen14 dc = $&asked14
-  let point = 0
-  while point < 8
-    stop when v(bus_ack) > 0.81
-    stop when time > $&limit
-    resume
-    delete all
-    stop when v(bus_ack) < 0.81
-    stop when time > $&limit
-    resume
-    delete all
-    meas tran bus_point$&point when v(bus_ack) = 0.81 fall=LAST
-    let tbus = bus_point$&point
-    let offset = point * 0.2n - 0.6n
-    let sibling = held + 1 - 2 * (held - 2 * floor(held / 2))
-    let at = tbus + delay + offset
-    echo "$&at point $&point $&offset $&sibling $&other" >> edgepattern.log
-    let count = asked$&sibling + 1
-    let asked$&sibling = count
-    alter vat$&sibling dc = $&at
-    alter vgen$&sibling dc = $&count
-    stop when v(ack_far$&sibling) > 0.81
-    stop when v(ack_far$&other) > 0.81
-    stop when time > $&limit
-    resume
-    delete all
-    let previous = held
-    if v(ack_far$&sibling)[length(time) - 1] > 0.81
-      let held = sibling
-    else
-      let held = other
-      let other = sibling
-    end
-    meas tran ack_point$&point when v(ack_far$&previous) = 0.81 fall=LAST
-    let delay = ack_point$&point - tbus
-    let point = point + 1
-    if time[length(time) - 1] > limit
-      break
-    end
-  end
-  stop when v(idle) > 0.81
-  stop when time > $&limit
-  resume
-  delete all
-  let now = time[length(time) - 1]
-  if now > limit
-    echo "$&now timeout sweep events" >> edgepattern.log
-    break
-  end
-  let now = time[length(time) - 1]
-  echo "$&now done sweep" >> edgepattern.log
-
-  * withdrawn: line 3 lets go after the chip request and before bus_ack,
-  * which the receiver raises 5 ns after the chip request
-  let now = time[length(time) - 1]
-  echo "$&now case withdrawn" >> edgepattern.log
-  let limit = now + 400n
-  alter vstall dc = 1
-  let at = time[length(time) - 1] + 0.1n
-  let asked3 = asked3 + 1
-  alter vat3 dc = $&at
-  alter vgen3 dc = $&asked3
-  stop when v(req) > 0.81
-  stop when time > $&limit
-  resume
-  delete all
-  let at = time[length(time) - 1] + 1n
-  alter vwd3 dc = $&at
-  let at = time[length(time) - 1] + 5n
-  alter vfon dc = $&at
-  alter vfoff dc = 1
-  stop when v(req) < 0.81
-  stop when time > $&limit
-  resume
-  delete all
-  let at = time[length(time) - 1] + 10p
-  alter vfoff dc = $&at
-  stop when v(idle) > 0.81
-  stop when time > $&limit
-  resume
-  delete all
-  let now = time[length(time) - 1]
-  if now > limit
-    echo "$&now timeout withdrawn events" >> edgepattern.log
-    break
-  end
-  alter vstall dc = 0
-  let now = time[length(time) - 1]
-  echo "$&now done withdrawn" >> edgepattern.log
 
   break
 end
@@ -597,6 +311,16 @@ meas tran t_drop when v(ack_far5) = 0.81 fall=1
 meas tran t_take when v(ack_far13) = 0.81 rise=1
 let handover_ns = (t_take - t_drop) * 1e9
 echo "handover_ns = $&handover_ns"
+
+* the address set-up of the first read (line 1, so bit 0 rises), measured here
+* to compare with the judge's own: from addr0 within 10% of the supply to req
+* at half of it
+let t_settle = 0
+let t_req = 0
+meas tran t_settle when v(addr0) = 1.458 rise=1
+meas tran t_req when v(req) = 0.81 rise=1
+let setup_first_ns = (t_req - t_settle) * 1e9
+echo "setup_first_ns = $&setup_first_ns"
 .endc
 
 .end

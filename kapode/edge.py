@@ -15,15 +15,18 @@ from kapode.sizing.spice import SpiceError, corners, figures, run
 
 ROOT    = Path(__file__).resolve().parents[1]
 CELLS   = ("aer_arbiter2", "aer_sender", "aer_control", "aer_tree16", "aer_encoder16", "aer_edge16")
-BENCHES = ("reqack", "edgepattern")
-POST    = {"edgepattern": "benches/edgepattern.py"}
+BENCHES = ("reqack", "edgepattern", "edgesweep")
+POST    = {"edgepattern": ("benches/edgepattern.py", "--part", "pattern"),
+           "edgesweep":   ("benches/edgepattern.py", "--part", "sweep")}
 
 # figures of the table, by bench
 SHOWN = {
     "reqack":      ("delay_ns", "stage_line_ns", "stage_sender_ns", "stage_up_ns", "stage_root_ns",
                     "stage_down_ns", "stage_ack_ns"),
     "edgepattern": ("pattern_ok", "ack_gap_ns", "grant_gap_ns", "latch_gap_ns", "reads",
-                    "sweep_sibling_ns", "sweep_other_ns"),
+                    "addr_setup_ns"),
+    "edgesweep":   ("pattern_ok", "ack_gap_ns", "grant_gap_ns", "latch_gap_ns", "reads",
+                    "addr_setup_ns", "sweep_sibling_ns", "sweep_other_ns"),
 }
 
 
@@ -62,10 +65,11 @@ def judged(bench, folder):
     """The figures of one run, with those of its post script."""
     found = figures((Path(folder) / "run.log").read_text())
     if bench in POST:
-        done = subprocess.run([sys.executable, str(ROOT / POST[bench]), str(folder)],
+        script, *options = POST[bench]
+        done = subprocess.run([sys.executable, str(ROOT / script), *options, str(folder)],
                               capture_output=True, text=True)
         if done.returncode != 0:
-            raise SpiceError(f"{folder}: {POST[bench]} failed: {done.stderr.strip()}")
+            raise SpiceError(f"{folder}: {script} failed: {done.stderr.strip()}")
         found |= figures(done.stdout)
     return found
 

@@ -39,12 +39,21 @@ def ps(ns):
     return round(ns * 1000)
 
 
+SETTLE = (0.35, 0.25)   # ns before an ack rise: each set address bit leaves and enters its 10% band
+
+
 def served(events, line, ack, withdraw=False):
-    """One request of a line served at ack (ns), with its leaf and root grants."""
+    """One request of a line served at ack (ns), with its leaf and root grants and its address bits."""
     root = 28 + (line >= 8)
     def at(offset, text):
         events.append((ps(ack + offset), text))
 
+    for bit in range(edgepattern.ADDRESS_BITS):
+        if line >> bit & 1:
+            at(-SETTLE[0], f"low {bit} 0")
+            at(-SETTLE[1], f"high {bit} 1")
+            at(1.05, f"high {bit} 0")
+            at(1.15, f"low {bit} 1")
     at(-0.08, f"latch {line} 1")
     at(-0.08, f"latch {root} 1")
     at(-0.05, f"grant {line} 1")
@@ -65,13 +74,20 @@ def served(events, line, ack, withdraw=False):
         at(1.0, f"ev {line} 0")
 
 
-def pattern_events(reset_order=RESET_ORDER, chains=None, offsets=OFFSETS, wins=lambda offset: offset < 0):
-    """(ps, text) of a full pattern that passes, before sorting."""
-    chains = chains or edgepattern.CHAIN_ORDERS
-    events = [(0, "case reset_meet")]
+def initial(first):
+    """Every signal low at time 0, and every address bit within 10% of ground."""
+    events = [(0, first)]
     events += [(0, f"{level} 0") for level in ("req", "bus_ack", "rst_n")]
     for signal, count in edgepattern.SIGNALS.items():
         events += [(0, f"{signal} {index} 0") for index in range(count)]
+    events += [(0, f"low {bit} 1") for bit in range(edgepattern.ADDRESS_BITS)]
+    return events
+
+
+def pattern_events(reset_order=RESET_ORDER, chains=None):
+    """(ps, text) of part 1, reset_meet and the chains, that passes, before sorting."""
+    chains = chains or edgepattern.CHAIN_ORDERS
+    events = initial("case reset_meet")
 
     # reset_meet
     events += [(ps(2), f"ev {line} 1") for line in reset_order]
@@ -91,38 +107,48 @@ def pattern_events(reset_order=RESET_ORDER, chains=None, offsets=OFFSETS, wins=l
             served(events, line, start + 2 * count + 2)
         start += 2 * len(order)
         events.append((ps(start), f"done {case}"))
-
-    # sweep
-    events.append((ps(54), "case sweep"))
-    held, other = 6, 14
-    events.append((ps(55), f"ev {held} 1"))
-    served(events, held, 56)
-    events.append((ps(56.5), f"ev {other} 1"))
-    for index, offset in enumerate(offsets):
-        time = 58 + 2 * index
-        sibling = held ^ 1
-        events.append((ps(time), f"point {index} {offset} {sibling} {other}"))
-        events.append((ps(time), f"ev {sibling} 1"))
-        if wins(offset):
-            held = sibling
-        else:
-            held, other = other, sibling
-        served(events, held, time + 1)
-    last = 58 + 2 * len(offsets)
-    served(events, other, last + 1)
-    events.append((ps(last + 3), "done sweep"))
-
-    # withdrawn
-    events.append((ps(last + 5), "case withdrawn"))
-    events.append((ps(last + 6), f"ev {edgepattern.WITHDRAWN_LINE} 1"))
-    served(events, edgepattern.WITHDRAWN_LINE, last + 7, withdraw=True)
-    events.append((ps(last + 10), "done withdrawn"))
-    events.append((ps(last + 11), "end"))
+    events.append((ps(start + 3), "end"))
     return events
 
 
-def render(events, header=edgepattern.HEADER):
+HELD, SIBLING, OTHER = 6, 7, 14
+
+
+def sweep_events(offsets=OFFSETS, wins=lambda offset: offset < 0):
+    """(ps, text) of part 2, the sweep from idle at every point and the withdrawn request."""
+    events = initial("case sweep")
+    events.append((ps(10), "rst_n 1"))
+
+    # the calibrating read of the held line alone
+    events.append((ps(12), f"ev {HELD} 1"))
+    served(events, HELD, 13)
+    for index, offset in enumerate(offsets):
+        time = 16 + 7 * index
+        events.append((ps(time), f"ev {HELD} 1"))
+        served(events, HELD, time + 1)
+        events.append((ps(time + 1.5), f"ev {OTHER} 1"))
+        events.append((ps(time + 1.9), f"point {index} {offset} {SIBLING} {OTHER}"))
+        events.append((ps(time + 1.9), f"ev {SIBLING} 1"))
+        first, second = (SIBLING, OTHER) if wins(offset) else (OTHER, SIBLING)
+        served(events, first, time + 3)
+        served(events, second, time + 5)
+    last = 16 + 7 * len(offsets)
+    events.append((ps(last), "done sweep"))
+
+    # withdrawn
+    events.append((ps(last + 1), "case withdrawn"))
+    events.append((ps(last + 2), f"ev {edgepattern.WITHDRAWN_LINE} 1"))
+    served(events, edgepattern.WITHDRAWN_LINE, last + 3, withdraw=True)
+    events.append((ps(last + 6), "done withdrawn"))
+    events.append((ps(last + 7), "end"))
+    return events
+
+
+def render(events, header=None):
     ordered = sorted(events, key=lambda event: event[0])
+    if header is None:
+        part = "sweep" if (0, "case sweep") in events else "pattern"
+        header = edgepattern.PARTS[part].header
     return "\n".join([header] + [f"{time} {text}" for time, text in ordered]) + "\n"
 
 
@@ -209,6 +235,27 @@ def corners(changes, share=0.5):
     return found
 
 
+def band_shape(changes, bit):
+    """(s, V) corners of an address bit that leaves one 10% band and enters the other at its events.
+
+    Each edge is a straight ramp through 10% and 90% of the supply at the two
+    events, so it runs an eighth of their spacing past each.
+    """
+    edges = sorted([(moment, "high", value) for moment, value in changes.get(("high", bit), [])]
+                   + [(moment, "low", value) for moment, value in changes.get(("low", bit), [])])
+    found, level = [(0.0, 0.0)], 0.0
+    leaving = None
+    for moment, band, value in edges:
+        if value == 0:
+            leaving = moment
+        elif leaving is not None:
+            spread = (moment - leaving) / 8 * 1e-12
+            level_to = SUPPLY if band == "high" else 0.0
+            found += [(leaving * 1e-12 - spread, level), (moment * 1e-12 + spread, level_to)]
+            level, leaving = level_to, None
+    return found
+
+
 def sample(shapes, stop):
     """Vectors on one time grid that holds every corner of every shape."""
     grid = sorted({0.0, stop} | {moment for shape in shapes.values() for moment, _ in shape})
@@ -240,16 +287,10 @@ def write_run(folder, events, extra=None):
     arbiters |= {name: corners(changes.get(("latch", index), []), LATCH)
                  for index, name in enumerate(latches)}
 
-    # bus and address bits
+    # bus and address bits, each bit a ramp between the edges of its 10% bands
     bus = {f"v({name})": corners(changes.get((name, None), [])) for name in ("req", "bus_ack", "rst_n")}
     assert [rise for rise, _ in pattern.high("bus_ack")] == [moment for moment, _ in pattern.reads]
-    bits = [[] for _ in range(edgepattern.ADDRESS_BITS)]
-    for moment, address in pattern.reads:
-        rise, fall = next(span for span in pattern.high("ack", address) if span[0] <= moment < span[1])
-        for bit in range(edgepattern.ADDRESS_BITS):
-            if address >> bit & 1:
-                bits[bit] += [(rise, 1), (fall, 0)]
-    bus |= {f"v(addr{bit})": corners(sorted(edges)) for bit, edges in enumerate(bits)}
+    bus |= {f"v(addr{bit})": band_shape(changes, bit) for bit in range(edgepattern.ADDRESS_BITS)}
 
     # raw files
     stop = pattern.end * 1e-12
@@ -261,7 +302,7 @@ def write_run(folder, events, extra=None):
         (folder / name).write_bytes(raw_bytes(sample(shapes, stop)))
 
     # actions in seconds
-    actions = [edgepattern.HEADER]
+    actions = [edgepattern.PARTS[pattern.part].header]
     for line in text.splitlines()[1:]:
         moment, keyword, *words = line.split()
         if keyword == "point":
@@ -270,19 +311,30 @@ def write_run(folder, events, extra=None):
             actions.append(" ".join([f"{int(moment) * 1e-12:G}", keyword, *words]))
     (folder / edgepattern.LOG_NAME).write_text("\n".join(actions) + "\n")
 
-    (folder / "run.log").write_text(f"handover_ns = {edgepattern.handover(pattern):e}\n")
+    (folder / "run.log").write_text(f"handover_ns = {edgepattern.handover(pattern):e}\n"
+                                    f"setup_first_ns = {edgepattern.first_setup(pattern):e}\n")
     return folder
 
 
+PART_EVENTS = {"pattern": pattern_events, "sweep": sweep_events}
+
+
 @pytest.fixture(scope="module")
-def valid_run(tmp_path_factory):
-    return write_run(tmp_path_factory.mktemp("valid") / "run", pattern_events())
+def valid_runs(tmp_path_factory):
+    return {part: write_run(tmp_path_factory.mktemp(part) / "run", events())
+            for part, events in PART_EVENTS.items()}
 
 
 @pytest.fixture
-def run(tmp_path, valid_run):
-    """A copy of the valid run folder that a test may change."""
-    return Path(shutil.copytree(valid_run, tmp_path / "run"))
+def run(tmp_path, valid_runs):
+    """A copy of the valid run folder of part 1 that a test may change."""
+    return Path(shutil.copytree(valid_runs["pattern"], tmp_path / "run"))
+
+
+@pytest.fixture
+def sweep_run(tmp_path, valid_runs):
+    """A copy of the valid run folder of part 2 that a test may change."""
+    return Path(shutil.copytree(valid_runs["sweep"], tmp_path / "sweep_run"))
 
 
 # ============================================================================
@@ -293,15 +345,34 @@ def test_valid_pattern_passes(tmp_path, capsys):
     values, errors = outcome(tmp_path, capsys, render(pattern_events()))
     assert errors == ""
     assert values["pattern_ok"] == 1
-    assert values["reads"] == 28
+    assert values["reads"] == 17
     assert values["ack_gap_ns"] == pytest.approx(1.0)
     assert values["grant_gap_ns"] == pytest.approx(0.95)
     assert values["latch_gap_ns"] == pytest.approx(0.92)
     assert values["gap_reset_meet_ns"] == pytest.approx(1.0)
     assert values["gap_chain_4_ns"] == pytest.approx(1.0)
-    assert "gap_withdrawn_ns" not in values
+    assert values["addr_setup_ns"] == pytest.approx(0.35)
+    assert "sweep_sibling_ns" not in values
+
+
+def test_valid_sweep_passes(tmp_path, capsys):
+    values, errors = outcome(tmp_path, capsys, render(sweep_events()))
+    assert errors == ""
+    assert values["pattern_ok"] == 1
+    assert values["reads"] == 2 + 3 * len(OFFSETS)
+    assert values["ack_gap_ns"] == pytest.approx(1.0)
+    assert values["gap_sweep_ns"] == pytest.approx(1.0)
+    assert "gap_withdrawn_ns" not in values and "gap_reset_meet_ns" not in values
+    assert values["addr_setup_ns"] == pytest.approx(0.35)
     assert values["sweep_sibling_ns"] == pytest.approx(-0.2)
     assert values["sweep_other_ns"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("events, missing", [(pattern_events, "sweep"), (sweep_events, "chain_1")])
+def test_part_judges_its_own_cases(tmp_path, capsys, events, missing):
+    # neither part is failed for the cases of the other
+    values, errors = outcome(tmp_path, capsys, render(events()))
+    assert values["pattern_ok"] == 1 and missing not in errors
 
 
 def test_constants():
@@ -310,26 +381,43 @@ def test_constants():
     assert {offset < 0 for offset in OFFSETS} == {True, False}
 
 
-def test_signoff_route(tmp_path, capsys, run):
-    done = script(folder=run)
+@pytest.mark.parametrize("part", PART_EVENTS)
+def test_signoff_route(tmp_path, capsys, valid_runs, part):
+    done = script("--part", part, folder=valid_runs[part])
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0] == "pattern_ok = 1"
-    assert_same_figures(tmp_path, capsys, done.stdout)
+    assert_same_figures(tmp_path, capsys, done.stdout, part)
 
 
-def test_folder_route(tmp_path, capsys, run):
+@pytest.mark.parametrize("part", PART_EVENTS)
+def test_folder_route(tmp_path, capsys, valid_runs, part):
+    run = Path(shutil.copytree(valid_runs[part], tmp_path / "run"))
     assert edgepattern.main([str(run)]) == 0
     captured = capsys.readouterr()
     assert captured.err == ""
     assert captured.out.splitlines()[0] == "pattern_ok = 1"
     assert edgepattern.read(run / edgepattern.EVENTS_NAME).end is not None
-    assert_same_figures(tmp_path, capsys, captured.out)
+    assert_same_figures(tmp_path, capsys, captured.out, part)
 
 
-def assert_same_figures(tmp_path, capsys, output):
+@pytest.mark.parametrize("given, logged", [("sweep", "pattern"), ("pattern", "sweep")])
+def test_part_must_match(valid_runs, given, logged):
+    done = script("--part", given, folder=valid_runs[logged])
+    assert done.returncode != 0 and "pattern_ok" not in done.stdout
+    assert f"is a log of part {logged}, not {given}" in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [["--part"], ["--part", "nokit"]])
+def test_part_garbled(valid_runs, arguments):
+    done = script(*arguments, folder=valid_runs["pattern"])
+    assert done.returncode != 0 and "pattern_ok" not in done.stdout
+    assert "--part takes one of pattern, sweep" in done.stderr
+
+
+def assert_same_figures(tmp_path, capsys, output, part="pattern"):
     """The folder route's figures against the event-log route's, within 1 ps."""
     folder = values_of(output)
-    values, errors = outcome(tmp_path, capsys, render(pattern_events()))
+    values, errors = outcome(tmp_path, capsys, render(PART_EVENTS[part]()))
     assert errors == "" and values["pattern_ok"] == 1
     assert folder.pop("handover_judged_ns") == pytest.approx(1.0, abs=1e-3)
     assert folder.keys() == values.keys()
@@ -374,7 +462,7 @@ def test_overlap_threshold(tmp_path, capsys, signal, first, second, overlap, pas
 
 def test_request_never_acknowledged(tmp_path, capsys):
     events = pattern_events()
-    events.append((event_time(events, "case withdrawn") + 500, "ev 4 1"))
+    events.append((event_time(events, "done chain_4") + 500, "ev 4 1"))
     values, errors = outcome(tmp_path, capsys, render(events))
     assert values["pattern_ok"] == 0
     assert "line 4 is requested 2 times and acknowledged 1 times" in errors
@@ -413,7 +501,7 @@ def test_wrong_chain_order(tmp_path, capsys):
 
 
 def test_missing_case(tmp_path, capsys):
-    events = [event for event in pattern_events() if event[1] not in ("case withdrawn", "done withdrawn")]
+    events = [event for event in sweep_events() if event[1] not in ("case withdrawn", "done withdrawn")]
     values, errors = outcome(tmp_path, capsys, render(events))
     assert values["pattern_ok"] == 0
     assert "case withdrawn never starts" in errors
@@ -455,9 +543,10 @@ def test_run_that_timed_out_names_case(run, capsys, route):
         " waiting for events"]
 
 
-def test_deck_ends_its_log_after_the_loop():
+@pytest.mark.parametrize("name", ["edgepattern.sp", "edgesweep.sp"])
+def test_deck_ends_its_log_after_the_loop(name):
     # the end line is written outside the loop of cases, so a timeout's break reaches it too
-    deck = (ROOT / "benches" / "edgepattern.sp").read_text().splitlines()
+    deck = (ROOT / "benches" / name).read_text().splitlines()
     depth, ends, timeouts = 0, [], []
     for number, line in enumerate(deck):
         words = line.split()
@@ -474,7 +563,7 @@ def test_deck_ends_its_log_after_the_loop():
 
 
 def test_sweep_never_flips(tmp_path, capsys):
-    values, errors = outcome(tmp_path, capsys, render(pattern_events(wins=lambda offset: True)))
+    values, errors = outcome(tmp_path, capsys, render(sweep_events(wins=lambda offset: True)))
     assert values["pattern_ok"] == 0
     assert "sweep never lets the waiting line win" in errors
     assert "sweep_other_ns" not in values
@@ -505,7 +594,7 @@ def test_arbiter_gap_least(signal, first, second):
 
 @pytest.mark.parametrize("offsets", [OFFSETS, OFFSETS[::-1]])
 def test_sweep_figures_either_order(tmp_path, capsys, offsets):
-    values, errors = outcome(tmp_path, capsys, render(pattern_events(offsets=offsets)))
+    values, errors = outcome(tmp_path, capsys, render(sweep_events(offsets=offsets)))
     assert values["pattern_ok"] == 1, errors
     assert values["sweep_sibling_ns"] == pytest.approx(-0.2)
     assert values["sweep_other_ns"] == pytest.approx(0.0)
@@ -526,7 +615,7 @@ def test_missing_log(tmp_path, route):
 GARBLED = {
     "keyword":   lambda time: f"{time} grnt 3 1",
     "fields":    lambda time: f"{time} ack 3",
-    "time":      lambda time: f"{time}.5 ack 3 0",
+    "time":      lambda time: f"{time}ps ack 3 0",
     "value":     lambda time: f"{time} ack 3 x",
     "line":      lambda time: f"{time} ack 16 0",
     "grant":     lambda time: f"{time} grant 32 0",
@@ -563,7 +652,7 @@ def test_no_end_names_last_case(tmp_path):
     path.write_text(render(events))
     done = script(str(path))
     assert done.returncode != 0 and "pattern_ok" not in done.stdout
-    assert "stopped in case withdrawn" in done.stderr
+    assert "stopped in case chain_4" in done.stderr
 
 
 # ============================================================================
@@ -650,7 +739,8 @@ def test_actions(tmp_path):
     path = tmp_path / "edgepattern.log"
     path.write_text("pattern edge16\n2.1E-09 case reset_meet\n5.37E-08 point 0 -5E-10 7 14\n"
                     "4.5E-07 timeout chain_1 wait\n4.5E-07 end \n")
-    found = edgepattern.actions(path)
+    part, found = edgepattern.actions(path)
+    assert part == "pattern"
     assert [text for _, text in found] == ["case reset_meet", "point 0 -500 7 14", "timeout chain_1 wait", "end"]
     assert [moment for moment, _ in found] == pytest.approx([2100, 53700, 450000, 450000])
 
@@ -663,21 +753,39 @@ def test_actions(tmp_path):
 # Hand-over against the deck
 # ============================================================================
 
-def test_builder_handover():
-    pattern = edgepattern.parse(render(pattern_events()))
-    drop, take = edgepattern.HANDOVER
-    assert pattern.high("ack", drop)[0][1] < pattern.high("ack", take)[0][0]
+@pytest.mark.parametrize("part", PART_EVENTS)
+def test_builder_handover(part):
+    pattern = edgepattern.parse(render(PART_EVENTS[part]()))
+    drop, drop_count, take, take_count = edgepattern.PARTS[part].handover
+    assert pattern.high("ack", drop)[drop_count - 1][1] < pattern.high("ack", take)[take_count - 1][0]
     assert edgepattern.handover(pattern) == pytest.approx(1.0)
+    assert edgepattern.first_setup(pattern) == pytest.approx(0.35)
+
+
+def test_sweep_handover_by_hand():
+    # part 2: the second fall of line 6's acknowledge is at point 0 (16 + 2 ns), and the
+    # sibling wins there, rising 1 ns later
+    pattern = edgepattern.parse(render(sweep_events()))
+    assert pattern.high("ack", 6)[1][1] == ps(18)
+    assert pattern.high("ack", 7)[0][0] == ps(19)
+
+
+SETUP = "setup_first_ns = 3.500000e-01\n"
 
 
 @pytest.mark.parametrize("text, error", [
-    ("handover_ns = 1.010000e+00\n", None),
-    ("handover_ns = 1.030000e+00\n", "measured a hand-over of 1.03 ns"),
-    ("handover_ns = 9.700000e-01\n", "measured a hand-over of 0.97 ns"),
-    ("Note: no handover measured\n", "holds no handover_ns"),
-    (None,                           "cannot read"),
+    ("handover_ns = 1.010000e+00\n" + SETUP, None),
+    ("handover_ns = 1.030000e+00\n" + SETUP, "measured a hand-over of 1.03 ns"),
+    ("handover_ns = 9.700000e-01\n" + SETUP, "measured a hand-over of 0.97 ns"),
+    ("Note: no handover measured\n" + SETUP, "holds no handover_ns"),
+    ("handover_ns = 1.0\nsetup_first_ns = 3.600000e-01\n", None),
+    ("handover_ns = 1.0\nsetup_first_ns = 3.800000e-01\n", "first address set-up of 0.38 ns"),
+    ("handover_ns = 1.0\nsetup_first_ns = 1.750000e-01\n", "first address set-up of 0.175 ns"),
+    ("handover_ns = 1.0\nsetup_first_ns = -3.500000e-01\n", "first address set-up of -0.35 ns"),
+    ("handover_ns = 1.0\n",                  "holds no setup_first_ns"),
+    (None,                                     "cannot read"),
 ])
-def test_deck_handover(run, text, error):
+def test_deck_measures(run, text, error):
     if text is None:
         (run / "run.log").unlink()
     else:
@@ -688,6 +796,80 @@ def test_deck_handover(run, text, error):
     else:
         assert done.returncode != 0 and "pattern_ok" not in done.stdout
         assert len(done.stderr.strip().splitlines()) == 1 and error in done.stderr
+
+
+# ============================================================================
+# Address set-up
+# ============================================================================
+
+def read_of(events, line):
+    """The ack rise (ps) of the only read of a line."""
+    rises = [moment for moment, text in events if text == f"ack {line} 1"]
+    assert len(rises) == 1
+    return rises[0]
+
+
+def settle(events, line, bit, before):
+    """The events with the bit of a line's read entering its band `before` ps ahead of req."""
+    ack = read_of(events, line)
+    return move(events, f"high {bit} 1", ack + ps(0.1) - before, old=ack - ps(SETTLE[1]))
+
+
+def test_setup_bit_after_req(tmp_path, capsys):
+    # line 2's bit 1 enters its band 50 ps after req rises
+    events = settle(pattern_events(), 2, 1, -50)
+    values, errors = outcome(tmp_path, capsys, render(events))
+    assert values["pattern_ok"] == 1, errors
+    assert values["addr_setup_ns"] == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("before", [199, 201])
+def test_setup_just_past_limit(tmp_path, capsys, before):
+    events = settle(pattern_events(), 4, 2, before)
+    values, _ = outcome(tmp_path, capsys, render(events))
+    assert values["addr_setup_ns"] == pytest.approx(before / 1000)
+
+
+@pytest.mark.parametrize("first, second", [(300, 250), (250, 300)])
+def test_setup_least_either_order(tmp_path, capsys, first, second):
+    events = settle(settle(pattern_events(), 1, 0, first), 9, 3, second)
+    values, _ = outcome(tmp_path, capsys, render(events))
+    assert values["addr_setup_ns"] == pytest.approx(0.25)
+
+
+def test_setup_last_bit_counts(tmp_path, capsys):
+    # line 13 sets bits 0, 2 and 3: the latest of them sets its set-up
+    events = settle(settle(pattern_events(), 13, 2, 320), 13, 3, 180)
+    values, _ = outcome(tmp_path, capsys, render(events))
+    assert values["addr_setup_ns"] == pytest.approx(0.18)
+
+
+def test_setup_bit_never_settles(tmp_path, capsys):
+    ack = read_of(pattern_events(), 4)
+    events = [event for event in pattern_events() if event != (ack - ps(SETTLE[1]), "high 2 1")]
+    values, errors = outcome(tmp_path, capsys, render(events))
+    assert values["pattern_ok"] == 0
+    assert "addr_setup_ns" not in values
+    assert "read of line 4 at 18.300 ns: address bits [2] are not within 10% of their rails" in errors
+
+
+def test_setup_low_bit_must_settle(tmp_path, capsys):
+    # bit 0 of line 1 is still out of its low band at the read of line 2
+    events = pattern_events()
+    fall = read_of(events, 1) + ps(1.15)
+    events = move(events, "low 0 1", read_of(events, 2) + ps(0.5), old=fall)
+    values, errors = outcome(tmp_path, capsys, render(events))
+    assert values["pattern_ok"] == 0 and "addr_setup_ns" not in values
+    assert "read of line 2 at 16.300 ns: address bits [0] are not within 10% of their rails" in errors
+
+
+def test_setup_from_waveforms(tmp_path, capsys):
+    # the folder route finds a late bit from its ramp as the log route does
+    events = settle(pattern_events(), 2, 1, 120)
+    folder = write_run(tmp_path / "run", events)
+    assert edgepattern.main([str(folder)]) == 0
+    values = values_of(capsys.readouterr().out)
+    assert values["addr_setup_ns"] == pytest.approx(0.12, abs=1e-3)
 
 
 # ============================================================================
