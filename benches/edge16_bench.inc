@@ -11,7 +11,9 @@
 
 * smooth steps: at half the supply, and at one half for the 0 to 1 nodes; in
 * time over about 50 ps (10 to 90%), no faster than the edge's own gates, so
-* that the bench's sources do not set the time step
+* that the bench's sources do not set the time step. The control scripts
+* write every time at least 0.1 ns ahead, where u is still below 0.1%, so
+* that no source jumps when it is written.
 .func s(x) {0.5 * (1 + tanh(20 * (x - vdd / 2)))}
 .func b(x) {0.5 * (1 + tanh(20 * (x - 0.5)))}
 .func u(x) {0.5 * (1 + tanh(x / 25e-12))}

@@ -135,7 +135,7 @@ while 1
   delete all
   let now = time[length(time) - 1]
   echo "$&now case chain_1" >> edgepattern.log
-  let at = time[length(time) - 1] + 10p
+  let at = time[length(time) - 1] + 0.1n
   let asked8 = asked8 + 1
   alter vat8 dc = $&at
   alter vgen8 dc = $&asked8
@@ -147,7 +147,7 @@ while 1
   stop when time > $&limit
   resume
   delete all
-  let at = time[length(time) - 1] + 10p
+  let at = time[length(time) - 1] + 0.1n
   alter vfon dc = $&at
   let at = at + 20n
   alter vfoff dc = $&at
@@ -183,7 +183,7 @@ while 1
   let now = time[length(time) - 1]
   echo "$&now case chain_2" >> edgepattern.log
   let limit = now + wait_chain_2
-  let at = time[length(time) - 1] + 10p
+  let at = time[length(time) - 1] + 0.1n
   let asked12 = asked12 + 1
   alter vat12 dc = $&at
   alter vgen12 dc = $&asked12
@@ -219,7 +219,7 @@ while 1
   let now = time[length(time) - 1]
   echo "$&now case chain_3" >> edgepattern.log
   let limit = now + wait_chain_3
-  let at = time[length(time) - 1] + 10p
+  let at = time[length(time) - 1] + 0.1n
   let asked5 = asked5 + 1
   alter vat5 dc = $&at
   alter vgen5 dc = $&asked5

@@ -193,7 +193,7 @@ while 1
   stop when time > $&limit
   resume
   delete all
-  let at = time[length(time) - 1] + 10p
+  let at = time[length(time) - 1] + 0.1n
   alter vfoff dc = $&at
   stop when v(idle) > 0.81
   stop when time > $&limit
