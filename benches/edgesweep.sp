@@ -3,9 +3,11 @@
 * The edge, its loaded lines, requesters and receiver are in edge16_bench.inc;
 * edgepattern.sp plays part 1. This part starts from a reset of its own.
 *
-* sweep: line 6 is read while line 14, in the other half, waits; line 7, the
-* sibling of line 6, is requested at an offset from the predicted fall of
-* line 6's acknowledge, so that it comes before or after the tree hands over.
+* sweep: line 6 is read while line 14 or 15, in the other half, waits (14 at
+* the even points, 15 at the odd ones, so that every line of the edge is
+* requested in one part or the other); line 7, the sibling of line 6, is
+* requested at an offset from the predicted fall of line 6's acknowledge, so
+* that it comes before or after the tree hands over.
 * The winner is read next and the loser after it. The edge returns to idle
 * before every point, so each point is judged on its own: the point nearest
 * the hand-over may change its winner between step controls without moving
@@ -81,7 +83,6 @@ let asked14 = 1
 let asked15 = 1
 let held = 6
 let sibling = 7
-let other = 14
 
 while 1
 
@@ -133,10 +134,12 @@ while 1
     stop when time > $&limit
     resume
     delete all
+    let other = 14 + point - 2 * floor(point / 2)
     let at = time[length(time) - 1] + 0.5n
-    let asked14 = asked14 + 1
-    alter vat14 dc = $&at
-    alter vgen14 dc = $&asked14
+    let count = asked$&other + 1
+    let asked$&other = count
+    alter vat$&other dc = $&at
+    alter vgen$&other dc = $&count
     stop when v(bus_ack) > 0.81
     stop when time > $&limit
     resume

@@ -511,76 +511,106 @@ On the schematic, with the same sizes, ``delay_ns`` is 2.012, 2.437 and
 8 Edge pattern
 ==============
 
-The ``edgepattern`` testbench runs ``aer_edge16`` alone in the row role with
-every line loaded as in ``reqack``. Each line has a requester at its far end,
-the pixel's row pull-down driven by a bench event. The event rises at a time
+The edge pattern runs ``aer_edge16`` alone in the row role with every line
+loaded as in ``reqack``. Each line has a requester at its far end, the
+pixel's row pull-down driven by a bench event. The event rises at a time
 that the control script writes into the line's ``at`` source, and the line
 reset clears it about 0.5 ns later, as the pixel's event node is cleared.
-The receiver raises ``bus_ack`` about 0.2 ns after ``req`` (the address
-set-up, an RC) and lowers it as ``req`` falls, unless the script holds it
-off or holds it high. The control script plays the cases below, each timed
-from what it sees, and logs its own actions in ``edgepattern.log``. The
-time step is held to 0.1 ns (section 12). The
-waveforms of every line end, grant, latch output, ``req``, ``bus_ack``,
-``rst_n`` and address bit go to three raw files, and
-``benches/edgepattern.py`` judges them.
+The receiver raises ``bus_ack`` about 0.2 ns after ``req`` (an RC) and
+lowers it as ``req`` falls, unless the script holds it off or holds it
+high. The edge, its lines, requesters and receiver are in
+``benches/edge16_bench.inc``. Every source of the bench rises over about
+50 ps (10 to 90 %), no faster than the edge's own gates, and every time
+that a script writes lies at least 0.1 ns ahead, so that no source of the
+bench sets the time step.
+
+The pattern is played in two parts, each a deck of its own that starts from
+the power-up reset, so that the runs of both parts share one round of the
+spec check: ``benches/edgepattern.sp`` (bench ``edgepattern``, the
+specification's row ``edge_pattern``) plays ``reset_meet`` and the four
+chains, and ``benches/edgesweep.sp`` (bench ``edgesweep``, the project's row
+``edge_sweep``) plays the sweep and the withdrawn request. The
+specification's row takes no ``at`` list, so the parts are two benches
+rather than two points of one row. Each control script plays its cases,
+each timed from what it sees, and logs its own actions in
+``edgepattern.log``. The decks save only the vectors that the judge and the
+control script read, and write the waveforms of every line end, grant,
+latch output, ``req``, ``bus_ack``, ``rst_n`` and address bit to three raw
+files; ``benches/edgepattern.py --part pattern`` or ``--part sweep`` judges
+them, and refuses a log of the other part.
 
 The cases are listed in the table below. Levels are counted from the
 leaves, so level 1 pairs neighbouring lines and level 4 is the root. Every
-line of the edge is requested at least once.
+line of the edge is requested in one of the two parts, lines 3, 6, 7, 14
+and 15 in part 2 only.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
+     - Part
      - Lines
      - What happens
    * - ``reset_meet``
+     - 1
      - 0, 1, 2, 4, 8
      - Raised together while ``rst_n`` is low, so they meet at every level;
        each is read once after ``rst_n`` rises and none before.
    * - ``chain_1``
+     - 1
      - 10, 11, waiting 8
      - Line 11 reaches level 1 while 10 is acknowledged, then 10 while 11
        is, with 8 waiting at level 2; the receiver lowers ``bus_ack`` 20 ns
        late on the first read and 11 requests during that hold.
    * - ``chain_2``
+     - 1
      - 8, 11, waiting 12
      - the same at level 2, with 12 waiting at level 3
    * - ``chain_3``
+     - 1
      - 12, 9, waiting 5
      - the same at level 3, with 5 waiting at the root
    * - ``chain_4``
+     - 1
      - 5, 13
      - the same at the root
    * - ``sweep``
-     - 6, 7, 14, 15
-     - The sibling of the acknowledged line is requested at eight offsets
-       from -0.6 to 0.8 ns, 0.2 ns apart, from the predicted fall of its
-       acknowledge, while a line of the other half waits; the winner starts
-       the next point.
+     - 2
+     - 6, 7, waiting 14 or 15
+     - From idle at every point, line 6 is read while a line of the other
+       half waits (14 at the even points, 15 at the odd ones), and line 7, the sibling of line 6, is requested at eight
+       offsets from -0.6 to 0.8 ns, 0.2 ns apart, from the predicted fall of
+       line 6's acknowledge. The winner is read next and the loser after
+       it, and the edge returns to idle before the next point.
    * - ``withdrawn``
+     - 2
      - 3
      - The requester lets go 1 ns after ``req`` rises and the receiver
        answers 5 ns after it, so the edge must hold the address and read it
        once.
 
-The prediction of the sweep is the time from ``bus_ack`` falling to the
-acknowledge falling at the read before, so the offsets follow the corner.
-The sibling reaches its leaf arbiter while the tree is handing over, which
-is the case of the second review's stale grant (finding 12). A greedy tree
-serves the sibling first for early offsets and the waiting line first for
-late ones.
+The prediction of the sweep is the time from ``bus_ack`` falling to line
+6's acknowledge falling, timed first on a read of line 6 alone and then at
+every point for the next, so the offsets follow the corner. The sibling
+reaches its leaf arbiter while the tree is handing over, which is the case
+of the second review's stale grant (finding 12). A greedy tree serves the
+sibling first for early offsets and the waiting line first for late ones.
+Before this commit the winner of a point started the next one, so a point
+that changed its winner between two step controls changed every later
+point; now each point starts from idle and is judged on its own.
 
-``pattern_ok`` is 1 only when every check below passes. Each wait of the
-deck has a limit in simulated time (400 ns a case, 600 ns for the sweep); a
+``pattern_ok`` is 1 only when every check of its part below passes. Each
+wait of a deck has a time-out in simulated time, set for each case from the
+longest that the case took at the nine points, with margin (section 12); a
 wait past it logs a timeout naming its case and ends the log, and the script
-then prints ``pattern_ok = 0`` with that case named. A missing raw file or an
-unreadable log fails the run.
+then prints ``pattern_ok = 0`` with that case named. A missing raw file or
+an unreadable log fails the run.
 
 - Each line is acknowledged exactly once for each request, after it.
 - At each ``bus_ack`` rise exactly one line acknowledge is high and the
   address is that line's, and every acknowledge holds exactly one read.
+- At each read every address bit is within 10 % of the rail that the read
+  gives it.
 - No acknowledge rises before ``rst_n`` or while ``bus_ack`` is high.
 - No two line acknowledges are high together at the far ends of the lines.
 - No two grants of one arbiter, and no two latch outputs ahead of its filter,
@@ -592,14 +622,32 @@ unreadable log fails the run.
   ``xdut.xctl.mgo`` and ``xdut.xctl.xmutex.l0`` and ``.l1``. On the
   extracted edge they are read under their flat names (``xdut.xtree_gr1_0``),
   which the edge labels in its top cell.
-- The acknowledges of each chain rise in the greedy order (chain_1: 11, 10,
-  8; chain_2: 11, 8, 12; chain_3: 9, 12, 5; chain_4: 13, 5).
-- The sweep shows both outcomes, so it crossed the hand-over.
-- Every case starts and ends.
+- Part 1: the acknowledges of each chain rise in the greedy order (chain_1:
+  11, 10, 8; chain_2: 11, 8, 12; chain_3: 9, 12, 5; chain_4: 13, 5).
+- Part 2: every sweep point has one winner, and the sweep shows both
+  outcomes, so it crossed the hand-over; the withdrawn line is read once.
+- Every case of the part starts and ends.
 
-The script also compares one hand-over, from the first fall of the
-acknowledge of line 5 to the first rise of that of line 13, with the deck's
-own ``meas`` of it, and fails when they differ by more than 20 ps.
+Each deck also measures one hand-over with ``meas`` (part 1: the first fall
+of line 5's acknowledge to the first rise of line 13's; part 2: the second
+fall of line 6's to the first rise of line 7's) and one address set-up
+(part 1: ``addr0`` past 90 % of the supply to the next ``req`` rise; part 2:
+``addr1``), and the script fails the run when its own crossings differ from
+either by more than 20 ps.
+
+8.1 Address set-up
+------------------
+
+The judge reads the address at the ``bus_ack`` rise, which the bench
+receiver places about 0.2 ns after ``req``. A receiver that latches the
+address on ``req`` itself, as bundled data allows, needs the address to
+settle before ``req`` rises. For every read the script takes the time from
+the last address bit to settle within 10 % of the rail that the read gives
+it, to the ``req`` rise before the read (at half the supply), and prints the
+least as ``addr_setup_ns``; a bit that settles after ``req`` gives a
+negative figure. The project's rows ``addr_setup`` (part 1) and
+``addr_setup_sweep`` (part 2) hold it at 0.2 ns or more at every corner on
+the extracted edge (section 9).
 
 9 Rows after extraction
 =======================

@@ -71,6 +71,7 @@ RUNGS = (
 class Run:
     figures: dict = field(default_factory=dict)
     reads: list = field(default_factory=list)     # (point or -1, address) in order
+    siblings: dict = field(default_factory=dict)  # point to the line that it requests at its offset
     seconds: float = 0.0                          # wall
     core: float = 0.0                             # user and system
     memory: float = 0.0                           # GB, largest resident set
@@ -117,19 +118,21 @@ def measured(deck, folder, program):
 
 
 def reads_of(path):
-    """(sweep point or -1, address) of every read of an event log, in order."""
+    """(sweep point or -1, address) of every read of an event log, in order, and
+    the sibling that each sweep point requests."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise LadderError(f"cannot read {path}: {error}") from None
-    found, point = [], -1
+    found, siblings, point = [], {}, -1
     for line in lines[1:]:
         words = line.split()
         if words[1:2] == ["point"]:
             point = int(words[2])
+            siblings[point] = int(words[4])
         elif words[1:2] == ["read"]:
             found.append((point, int(words[2])))
-    return found
+    return found, siblings
 
 
 def one(bench, corner, rung, cells, root, program, netlist="extracted"):
@@ -139,7 +142,7 @@ def one(bench, corner, rung, cells, root, program, netlist="extracted"):
         deck = controlled(edge.deck(bench, corner, cells, netlist), rung)
         result.seconds, result.core, result.memory = measured(deck, folder, program)
         result.figures = edge.judged(bench, folder)
-        result.reads = reads_of(folder / "edgepattern.events")
+        result.reads, result.siblings = reads_of(folder / "edgepattern.events")
     except (LadderError, SpiceError, OSError, ValueError) as error:
         result.error = str(error)
     return result
@@ -155,16 +158,17 @@ def gaps(figures):
             if name.endswith("_ns") and name not in OUTCOMES}
 
 
-def handover_points(reads):
-    """Sweep points next to a change of winner, from the first read after each point."""
-    first = {}
+def handover_points(reads, siblings):
+    """Sweep points next to a change of winner, sibling or waiting line, from
+    the first read after each point."""
+    won = {}
     for point, address in reads:
-        if point >= 0 and point not in first:
-            first[point] = address
-    points = sorted(first)
+        if point >= 0 and point not in won:
+            won[point] = address == siblings.get(point)
+    points = sorted(won)
     near = set()
     for before, after in zip(points, points[1:]):
-        if first[before] != first[after]:
+        if won[before] != won[after]:
             near |= {before, after}
     return near
 
@@ -184,7 +188,7 @@ def compare(reference, candidate):
         for point, address in run.reads:
             segments.setdefault(point, {"reference": [], "run": []})[kind].append(address)
     changed = [point for point, pair in sorted(segments.items()) if pair["reference"] != pair["run"]]
-    near = handover_points(reference.reads)
+    near = handover_points(reference.reads, reference.siblings)
     for point in changed:
         mine, theirs = segments[point]["run"], segments[point]["reference"]
         swapped = (len(mine) == len(theirs) >= 2 and mine[:2] == theirs[1::-1]

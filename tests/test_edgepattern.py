@@ -111,7 +111,7 @@ def pattern_events(reset_order=RESET_ORDER, chains=None):
     return events
 
 
-HELD, SIBLING, OTHER = 6, 7, 14
+HELD, SIBLING, OTHER = 6, 7, 14    # the waiting line is 14 at even points and 15 at odd ones
 
 
 def sweep_events(offsets=OFFSETS, wins=lambda offset: offset < 0):
@@ -126,10 +126,11 @@ def sweep_events(offsets=OFFSETS, wins=lambda offset: offset < 0):
         time = 16 + 7 * index
         events.append((ps(time), f"ev {HELD} 1"))
         served(events, HELD, time + 1)
-        events.append((ps(time + 1.5), f"ev {OTHER} 1"))
-        events.append((ps(time + 1.9), f"point {index} {offset} {SIBLING} {OTHER}"))
+        other = OTHER + index % 2
+        events.append((ps(time + 1.5), f"ev {other} 1"))
+        events.append((ps(time + 1.9), f"point {index} {offset} {SIBLING} {other}"))
         events.append((ps(time + 1.9), f"ev {SIBLING} 1"))
-        first, second = (SIBLING, OTHER) if wins(offset) else (OTHER, SIBLING)
+        first, second = (SIBLING, other) if wins(offset) else (other, SIBLING)
         served(events, first, time + 3)
         served(events, second, time + 5)
     last = 16 + 7 * len(offsets)

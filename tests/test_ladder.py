@@ -25,13 +25,16 @@ FINEST = ladder.RUNGS[0]
 CHEAP  = Rung("cheap", 7, 0.1e-9, 3e-3)
 
 # reads of part 2: calibration, then three reads a point, the sibling (7) winning below zero
-OFFSETS = (-600, -400, -200, 0, 200, 400, 600, 800)
+# against line 14 or 15, which wait at the even and the odd points
+OFFSETS  = (-600, -400, -200, 0, 200, 400, 600, 800)
+SIBLINGS = {point: 7 for point in range(len(OFFSETS))}
 
 
 def sweep_reads(flipped=()):
     reads = [(-1, 6)]
     for point, offset in enumerate(OFFSETS):
-        first, second = (7, 14) if (offset < 0) != (point in flipped) else (14, 7)
+        other = 14 + point % 2
+        first, second = (7, other) if (offset < 0) != (point in flipped) else (other, 7)
         reads += [(point, first), (point, second)]
         if point + 1 < len(OFFSETS):
             reads.append((point, 6))
@@ -42,7 +45,7 @@ def a_run(reads=None, **figures):
     found = {"pattern_ok": 1, "reads": 26, "ack_gap_ns": 4.0, "latch_gap_ns": 0.1,
              "addr_setup_ns": 1.2, "sweep_sibling_ns": -0.2, "sweep_other_ns": 0.0}
     found.update(figures)
-    return Run(figures=found, reads=sweep_reads() if reads is None else reads)
+    return Run(figures=found, reads=sweep_reads() if reads is None else reads, siblings=dict(SIBLINGS))
 
 
 # ============================================================================
@@ -105,7 +108,7 @@ def test_outcomes_are_not_gaps():
 
 def test_gap_judged_once():
     found = ladder.compare(a_run(), Run(figures={"pattern_ok": 1, "reads": 26, "ack_gap_ns": 4.0},
-                                        reads=sweep_reads()))
+                                        reads=sweep_reads(), siblings=dict(SIBLINGS)))
     assert any("latch_gap_ns is judged in only one" in message for message in found)
 
 
@@ -148,8 +151,10 @@ def test_failed_run_fails(which):
 
 
 def test_handover_points():
-    assert ladder.handover_points(sweep_reads()) == {2, 3}
-    assert ladder.handover_points([(-1, 1), (-1, 2)]) == set()
+    # the waiting line alternates between 14 and 15, which is no change of winner
+    assert ladder.handover_points(sweep_reads(), SIBLINGS) == {2, 3}
+    assert ladder.handover_points(sweep_reads(flipped=(6,)), SIBLINGS) == {2, 3, 5, 6, 7}
+    assert ladder.handover_points([(-1, 1), (-1, 2)], {}) == set()
 
 
 # ============================================================================
@@ -199,7 +204,7 @@ def test_reads_of(tmp_path):
     path = tmp_path / "edgepattern.events"
     path.write_text("sweep edge16\n0.000 req 0\n12.0 case sweep\n14.3 read 6\n20.1 point 0 -600 7 14\n"
                     "22.3 read 7\n25.0 read 14\n30.0 end\n")
-    assert ladder.reads_of(path) == [(-1, 6), (0, 7), (0, 14)]
+    assert ladder.reads_of(path) == ([(-1, 6), (0, 7), (0, 14)], {0: 7})
     with pytest.raises(LadderError, match="cannot read"):
         ladder.reads_of(tmp_path / "missing.events")
 
