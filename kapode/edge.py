@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -31,6 +32,15 @@ SHOWN = {
 
 
 PROBE = re.compile(r"xdut\.([A-Za-z0-9_.]+)")
+
+# the time-out of each wait of the pattern decks: the longest span at the
+# points run, times the margin, rounded up to a step
+MARGIN  = 1.5
+STEP_NS = 10
+WAITS = {
+    "edgepattern": ("reset_meet", "chain_1", "chain_2", "chain_3", "chain_4", "idle"),
+    "edgesweep":   ("calibrate", "point", "withdrawn"),
+}
 
 
 def cells_text(folder, netlist="schematic"):
@@ -81,6 +91,71 @@ def one(bench, name, corner, cells, root, netlist="schematic"):
     return judged(bench, folder)
 
 
+def spans(bench, text):
+    """The span (ns) of each wait of a pattern deck's event log that its time-out bounds.
+
+    Part 1: reset_meet and chain_2 to chain_4 from their case line to their
+    done line, chain_1 from the done line of reset_meet (where its time-out
+    is set), and idle from the done line of chain_4 to the end. Part 2:
+    calibrate from the case line of the sweep to the start of its first
+    point, point the longest point from its start (0.1 ns before line 6 is
+    requested) to the start of the next or to the sweep's done line, and
+    withdrawn from its case line to its done line.
+    """
+    marks, requests = {}, []
+    for number, line in enumerate(text.splitlines()[1:], 2):
+        words = line.split()
+        try:
+            moment = float(words[0]) / 1000
+        except (IndexError, ValueError):
+            raise SpiceError(f"event log line {number} has no time: {line!r}") from None
+        if words[1:2] in (["case"], ["done"]):
+            marks[(words[1], words[2])] = moment
+        elif words[1:2] == ["end"]:
+            marks[("end", "")] = moment
+        elif words[1:] == ["ev", "6", "1"]:
+            requests.append(moment)
+
+    def mark(kind, case):
+        if (kind, case) not in marks:
+            raise SpiceError(f"the {bench} event log has no {kind} line of {case or 'the run'}")
+        return marks[(kind, case)]
+
+    if bench == "edgepattern":
+        found = {"reset_meet": mark("done", "reset_meet") - mark("case", "reset_meet"),
+                 "chain_1": mark("done", "chain_1") - mark("done", "reset_meet")}
+        for case in ("chain_2", "chain_3", "chain_4"):
+            found[case] = mark("done", case) - mark("case", case)
+        found["idle"] = mark("end", "") - mark("done", "chain_4")
+        return found
+    if bench == "edgesweep":
+        if len(requests) != 9:
+            raise SpiceError(f"the edgesweep event log requests line 6 {len(requests)} times, not 9")
+        starts = [moment - 0.1 for moment in requests[1:]] + [mark("done", "sweep")]
+        return {"calibrate": starts[0] - mark("case", "sweep"),
+                "point": max(after - before for before, after in zip(starts, starts[1:])),
+                "withdrawn": mark("done", "withdrawn") - mark("case", "withdrawn")}
+    raise SpiceError(f"bench {bench} has no waits")
+
+
+def timeouts(found):
+    """The time-out (ns) of each wait: its longest span over the points, with margin.
+
+    found maps a point to the spans of one run there.
+    """
+    if not found:
+        raise SpiceError("no run gave its spans")
+    names = set.union(*(set(spans) for spans in found.values()))
+    limits = {}
+    for name in sorted(names):
+        missing = [point for point, spans in found.items() if name not in spans]
+        if missing:
+            raise SpiceError(f"no span of {name} at {', '.join(missing)}")
+        longest = max(spans[name] for spans in found.values())
+        limits[name] = STEP_NS * math.ceil(MARGIN * longest / STEP_NS - 1e-9)
+    return limits
+
+
 def table(results):
     lines = []
     for bench in results:
@@ -127,6 +202,23 @@ def main(argv=None):
             failed.append(f"{bench} at {name}: {error}")
             results[bench][name] = {}
     print(table(results))
+
+    # spans of the pattern decks' waits, and the time-outs that they give
+    for bench in (name for name in args.benches if name in WAITS):
+        found = {}
+        for name in points:
+            path = Path(args.runs) / f"{bench}_{name}" / "edgepattern.events"
+            try:
+                found[name] = spans(bench, path.read_text())
+            except (OSError, SpiceError) as error:
+                failed.append(f"{bench} at {name}: no spans: {error}")
+        if len(found) < len(points):
+            continue
+        print(f"\n{bench} spans (ns) " + " ".join(f"{wait:>11}" for wait in WAITS[bench]))
+        for name, values in found.items():
+            print(f"{name:<18} " + " ".join(f"{values[wait]:>11.1f}" for wait in WAITS[bench]))
+        limits = timeouts(found)
+        print(f"{'time-out':<18} " + " ".join(f"{limits[wait]:>11}" for wait in WAITS[bench]))
     for message in failed:
         print(f"kapode.edge: {message}", file=sys.stderr)
     return 1 if failed else 0
