@@ -36,6 +36,8 @@ GAP_PCT = 5         # this share of the reference, whichever is larger
 # winners, which the reads compare
 OUTCOMES = ("sweep_sibling_ns", "sweep_other_ns")
 
+USAGE  = "usage.txt"     # wall s, core s and GB of a run, in its folder
+
 OPTION = re.compile(r"^\.option\s+klu\s+trtol=(\S+)\s+reltol=(\S+)\s*$", re.MULTILINE)
 TRAN   = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.MULTILINE)
 
@@ -60,6 +62,8 @@ RUNGS = (
     Rung("finest", 1, 0.02e-9, 1e-3),
     Rung("t1",     1, 0.1e-9,  1e-3),
     Rung("t1_s05", 1, 0.05e-9, 1e-3),
+    Rung("t1_s2",  1, 0.2e-9,  1e-3),
+    Rung("t1_s4",  1, 0.4e-9,  1e-3),
     Rung("t3",     3, 0.1e-9,  1e-3),
     Rung("t3_r3",  3, 0.1e-9,  3e-3),
     Rung("t7",     7, 0.1e-9,  1e-3),
@@ -114,7 +118,26 @@ def measured(deck, folder, program):
     seconds = time.monotonic() - start
     if process.returncode != 0:
         raise LadderError(f"{folder}: ngspice exited with {process.returncode}")
-    return seconds, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1e6
+    found = (seconds, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1e6)
+    (folder / USAGE).write_text(" ".join(f"{value:.4f}" for value in found) + "\n")
+    return found
+
+
+def reused(deck, folder):
+    """(wall s, core s, GB) of an earlier run of the same deck in the folder, or None."""
+    folder = Path(folder)
+    try:
+        if (folder / "run.sp").read_text() != deck:
+            return None
+        words = (folder / USAGE).read_text().split()
+    except OSError:
+        return None
+    if len(words) != 3:
+        raise LadderError(f"{folder / USAGE} does not hold three figures")
+    try:
+        return tuple(float(word) for word in words)
+    except ValueError:
+        raise LadderError(f"{folder / USAGE} holds a figure that is not a number") from None
 
 
 def reads_of(path):
@@ -135,12 +158,14 @@ def reads_of(path):
     return found, siblings
 
 
-def one(bench, corner, rung, cells, root, program, netlist="extracted"):
+def one(bench, corner, rung, cells, root, program, netlist="extracted", reuse=False):
+    """One run of the ladder; with reuse, an earlier run of the same deck in its folder stands."""
     folder = Path(root) / f"{bench}_{corner['name']}_{rung.name}"
     result = Run()
     try:
         deck = controlled(edge.deck(bench, corner, cells, netlist), rung)
-        result.seconds, result.core, result.memory = measured(deck, folder, program)
+        earlier = reused(deck, folder) if reuse else None
+        result.seconds, result.core, result.memory = earlier or measured(deck, folder, program)
         result.figures = edge.judged(bench, folder)
         result.reads, result.siblings = reads_of(folder / "edgepattern.events")
     except (LadderError, SpiceError, OSError, ValueError) as error:
@@ -297,6 +322,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--rungs", nargs="+", help="rungs to run after the finest, all by default")
     parser.add_argument("--report", help="RST file for the table")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep each earlier run whose folder holds the same deck and its usage")
     parser.add_argument("--run", default="an unnamed commit", help="what the report names the run by")
     args = parser.parse_args(argv)
 
@@ -319,7 +346,7 @@ def main(argv=None):
     jobs = [(bench, name, rung) for rung in rungs for name in CORNERS for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         futures = {(bench, name, rung.name): pool.submit(one, bench, named[name], rung, cells,
-                                                         args.runs, program, args.netlist)
+                                                         args.runs, program, args.netlist, args.reuse)
                    for bench, name, rung in jobs}
     results = {key: future.result() for key, future in futures.items()}
 

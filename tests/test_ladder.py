@@ -243,3 +243,22 @@ def test_one_keeps_its_error(tmp_path):
     program = fake(tmp_path, "import sys\nsys.exit(3)\n")
     result = ladder.one("edgepattern", corner, CHEAP, "", tmp_path, program, "schematic")
     assert "exited with 3" in result.error and result.figures == {}
+
+
+def test_reused_only_for_the_same_deck(tmp_path):
+    program = fake(tmp_path, "pass\n")
+    ladder.measured(DECK, tmp_path / "run", program)
+    found = ladder.reused(DECK, tmp_path / "run")
+    assert found is not None and len(found) == 3
+    assert ladder.reused(DECK.replace("0.1n", "0.2n"), tmp_path / "run") is None
+    assert ladder.reused(DECK, tmp_path / "missing") is None
+
+
+@pytest.mark.parametrize("text, error", [("1.0 2.0\n", "three figures"), ("1.0 fast 0.5\n", "not a number")])
+def test_reused_refuses_garbled_usage(tmp_path, text, error):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text(DECK)
+    (folder / ladder.USAGE).write_text(text)
+    with pytest.raises(LadderError, match=error):
+        ladder.reused(DECK, folder)
