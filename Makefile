@@ -219,10 +219,11 @@ edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_ed
 
 # convergence ladder of the step control of the edge pattern's two parts on
 # the extracted edge at tt, ss_cold and ff_hot, outside make test; its table
-# is doc/ladder.rst, which doc/aer.rst includes
+# is doc/ladder.rst, which doc/aer.rst includes. A run of the same deck left in
+# build/ladder stands with its usage; remove build/ladder for a fresh ladder.
 LADDER_WORKERS ?= $(shell nproc)
 
 ladder: build/extracted/aer_edge16.spice $(SETUP)
 	$(PYTHON) -m kapode.ladder --netlist extracted --runs build/ladder \
-	  --workers $(LADDER_WORKERS) --report doc/ladder.rst \
+	  --workers $(LADDER_WORKERS) --report doc/ladder.rst --reuse \
 	  --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches kapode || echo ' with changes')"

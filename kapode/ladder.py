@@ -80,6 +80,7 @@ class Run:
     core: float = 0.0                             # user and system
     memory: float = 0.0                           # GB, largest resident set
     error: str = ""
+    reused: bool = False                          # an earlier run of the same deck
 
 
 # ============================================================================
@@ -165,6 +166,7 @@ def one(bench, corner, rung, cells, root, program, netlist="extracted", reuse=Fa
     try:
         deck = controlled(edge.deck(bench, corner, cells, netlist), rung)
         earlier = reused(deck, folder) if reuse else None
+        result.reused = earlier is not None
         result.seconds, result.core, result.memory = earlier or measured(deck, folder, program)
         result.figures = edge.judged(bench, folder)
         result.reads, result.siblings = reads_of(folder / "edgepattern.events")
@@ -299,6 +301,10 @@ def report(results, rungs, benches, names, run, workers):
     best = cheapest(results, rungs)
     chosen = (f"The cheapest rung that matches it at every corner in both parts is ``{best.name}`` "
               f"({best.describe()})." if best else "No rung but the finest matches it.")
+    kept = sum(run.reused for run in results.values())
+    if kept:
+        chosen += (f" {kept} of the {len(results)} runs were kept from an earlier invocation of "
+                   f"the same decks, with the usage measured then.")
     return "\n".join([
         ".. Written by make ladder (kapode/ladder.py) from its runs; do not edit.", "",
         f"Ladder run of {run}: each part of the edge pattern on the extracted edge at each corner "

@@ -262,3 +262,11 @@ def test_reused_refuses_garbled_usage(tmp_path, text, error):
     (folder / ladder.USAGE).write_text(text)
     with pytest.raises(LadderError, match=error):
         ladder.reused(DECK, folder)
+
+
+def test_report_counts_kept_runs():
+    results = results_of({"finest": 900, "a": 300, "b": 200, "bad": 100}, flipped=(5,))
+    for key in list(results)[:5]:
+        results[key].reused = True
+    text = ladder.report(results, RUNGS, ladder.BENCHES, ladder.CORNERS, "commit abc1234", 8)
+    assert "5 of the 24 runs were kept from an earlier invocation" in text
