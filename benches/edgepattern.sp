@@ -79,11 +79,12 @@ while 1
 
   * reset_meet: five lines that meet at every level, raised during the
   * power-up reset, which ends at 10 ns
-  * Steps are held to a limit. With the 1 ns of the tran alone, a latch of
+  * Steps are held to 0.4 ns, the cheapest limit that the ladder accepts
+  * (doc/aer.rst, section 12). With the 1 ns of the tran alone, a latch of
   * the tree was seen to change state in one 0.32 ns step while its inputs
-  * held still (schematic at ff_hot).
+  * held still (schematic at ff_hot, an older deck).
   stop when time > 2n
-  tran 1n 20u 0 0.1n
+  tran 1n 20u 0 0.4n
   delete all
   let now = time[length(time) - 1]
   echo "$&now case reset_meet" >> edgepattern.log

@@ -86,10 +86,10 @@ let sibling = 7
 
 while 1
 
-  * power-up reset, which ends at 10 ns; steps are held to a limit, as in
+  * power-up reset, which ends at 10 ns; steps are held to 0.4 ns, as in
   * part 1
   stop when time > 12n
-  tran 1n 20u 0 0.1n
+  tran 1n 20u 0 0.4n
   delete all
 
   * sweep, calibrating read of line 6 alone
