@@ -49,14 +49,15 @@ save v(xdut.xtree.xa4_0.l0) v(xdut.xtree.xa4_0.l1) v(xdut.xctl.xmutex.l0) v(xdut
 * the script's own actions, times in seconds; every edge comes from the waveforms
 echo "pattern edge16" > edgepattern.log
 let limit = 1
-* each case's time-out from its start, the longest that the case took at the
-* nine points with margin (doc/aer.rst, section 9); a run that stalls ends
-* at the first of them
-let wait_reset_meet = 400n
-let wait_chain_1 = 400n
-let wait_chain_2 = 400n
-let wait_chain_3 = 400n
-let wait_chain_4 = 400n
+* each wait's time-out from where it is set, 1.5 times the longest span of
+* that wait at the nine points, rounded up to 10 ns (make edge prints both;
+* doc/aer.rst, section 8); a run that stalls ends at the first of them
+let wait_reset_meet = 250n
+let wait_chain_1 = 190n
+let wait_chain_2 = 140n
+let wait_chain_3 = 150n
+let wait_chain_4 = 100n
+let wait_idle = 40n
 * request counts, one for each line
 let asked0 = 1
 let asked1 = 1
@@ -280,14 +281,14 @@ while 1
   let now = time[length(time) - 1]
   echo "$&now done chain_4" >> edgepattern.log
 
-  let limit = time[length(time) - 1] + wait_chain_4
+  let limit = time[length(time) - 1] + wait_idle
   stop when v(idle) > 0.81
   stop when time > $&limit
   resume
   delete all
   let now = time[length(time) - 1]
   if now > limit
-    echo "$&now timeout chain_4 events" >> edgepattern.log
+    echo "$&now timeout chain_4 idle" >> edgepattern.log
     break
   end
 

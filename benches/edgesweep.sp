@@ -59,11 +59,12 @@ save v(xdut.xtree.xa4_0.l0) v(xdut.xtree.xa4_0.l1) v(xdut.xctl.xmutex.l0) v(xdut
 echo "sweep edge16" > edgepattern.log
 let limit = 1
 * time-outs from the start of the calibrating read, of each point and of
-* the withdrawn case, the longest that each took at the nine points with
-* margin (doc/aer.rst, section 9); a run that stalls ends at the first of them
-let wait_calibrate = 400n
-let wait_point = 400n
-let wait_withdrawn = 400n
+* the withdrawn case, 1.5 times the longest span of each at the nine points,
+* rounded up to 10 ns (make edge prints both; doc/aer.rst, section 8); a run
+* that stalls ends at the first of them
+let wait_calibrate = 50n
+let wait_point = 150n
+let wait_withdrawn = 50n
 * request counts, one for each line
 let asked0 = 1
 let asked1 = 1

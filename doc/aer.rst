@@ -600,11 +600,55 @@ that changed its winner between two step controls changed every later
 point; now each point starts from idle and is judged on its own.
 
 ``pattern_ok`` is 1 only when every check of its part below passes. Each
-wait of a deck has a time-out in simulated time, set for each case from the
-longest that the case took at the nine points, with margin (section 12); a
-wait past it logs a timeout naming its case and ends the log, and the script
-then prints ``pattern_ok = 0`` with that case named. A missing raw file or
-an unreadable log fails the run.
+wait of a deck has a time-out in simulated time, counted from where the deck
+sets it: 1.5 times the longest span of that wait at the nine points, rounded
+up to 10 ns (table below). A wait past it logs a timeout naming its case and
+ends the log, and the script then prints ``pattern_ok = 0`` with that case
+named, so a run that stalls ends at the first time-out after the stall
+rather than 400 ns after the start of its case, as before. A missing raw
+file or an unreadable log fails the run.
+
+The spans come from runs at the chosen step control at tt, ss_cold and
+ff_hot (the ladder's rung ``t1_s4``, section 12) and from ``python -m
+kapode.edge --netlist extracted --benches edgepattern edgesweep --points``
+at the six crossings on the tree of commit f2b8895 with the decks' earlier
+0.1 ns limit; ``make edge`` prints the same table for the points that it
+runs. The slowest point is ss_cold everywhere (ss_cold_low gives the same
+spans, as the edge holds no passive device of the kit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait, from where it is set
+     - Longest span (ns), at ss_cold or ss_cold_low
+     - Time-out (ns)
+   * - part 1, ``reset_meet``, from its start
+     - 162.6
+     - 250
+   * - part 1, ``chain_1``, from the end of ``reset_meet``
+     - 120.3
+     - 190
+   * - part 1, ``chain_2``, from its start
+     - 91.2
+     - 140
+   * - part 1, ``chain_3``, from its start
+     - 94.3
+     - 150
+   * - part 1, ``chain_4``, from its start
+     - 65.4
+     - 100
+   * - part 1, idle after ``chain_4``
+     - 25.0
+     - 40
+   * - part 2, the calibrating read, from the start of the sweep
+     - 32.1
+     - 50
+   * - part 2, each sweep point, from idle
+     - 97.6
+     - 150
+   * - part 2, ``withdrawn``, from its start
+     - 30.7
+     - 50
 
 - Each line is acknowledged exactly once for each request, after it.
 - At each ``bus_ack`` rise exactly one line acknowledge is high and the
@@ -862,32 +906,55 @@ later point of another pair is won by the sibling again.
 12 Simulation
 =============
 
-The edge pattern is simulated with ``trtol=1`` and its steps held to 0.1 ns.
-Without the step limit, ngspice took up to the 1 ns of the deck's ``tran``,
-and in the schematic run at ff_hot a level-1 latch of the tree changed state
-within one step from 83.75 to 84.07 ns while both of its inputs held still,
-which the judge reported as a double acknowledge in case ``chain_1``. Runs
-of the same deck outside sign-off with a 0.25 ns and a 0.1 ns limit passed,
-with margins within 5 ps of each other (``ack_gap_ns`` 0.783 and 0.779,
-``grant_gap_ns`` 0.110 and 0.109), and took 378 s and 386 s against 415 s
-without the limit, on one thread each. The limit costs no run time because
-the steps are set by the edges, so it is part of the deck.
+The step control of the edge pattern was chosen by a convergence ladder,
+``make ladder`` (``kapode/ladder.py``), outside CI. It runs each part of the
+pattern on the extracted edge at tt, ss_cold and ff_hot under each rung of
+step control, each run in its own folder on one thread, with the decks of
+``make edge``. The finest rung, ``trtol=1`` with a 0.02 ns step limit and
+``reltol=1e-3``, is the reference. A rung is accepted when, at all three
+corners and in both parts, the judge passes, the reads are the same and in
+the same order (only the sweep point next to the reference's hand-over may
+change its winner, which swaps the two reads of that point), and every gap
+that the judge prints (``ack_gap_ns``, ``grant_gap_ns``, ``latch_gap_ns``,
+the case gaps, ``addr_setup_ns`` and the hand-over) lies within 10 ps or
+5 % of the reference, whichever is larger. The cheapest accepted rung, by
+its core-seconds over the six runs, is used in sign-off.
+
+Rungs at ``trtol=3`` and ``trtol=7`` read the same addresses in the same
+order at every corner, but moved ``addr_setup_ns`` by 32 to 51 ps (the
+address bits settle into their 10 % bands slowly, and a coarse step lands
+late on that tail) and ``latch_gap_ns`` by up to 30 ps, past the 5 % of the
+smaller gaps at tt and ff_hot, so none of them is accepted; at ss_cold,
+where the gaps are larger, they matched. At ``trtol=1`` no judged gap moved
+more than 28 ps (``addr_setup_ns`` at ss_cold, 3 % of it). Every rung at ``trtol=1`` matched, from a 0.05 ns to a 0.4 ns step
+limit. The step limit costs little at ``trtol=1``: the 0.4 ns limit saves
+about 20 % against the 0.1 ns limit that the deck held before (406 against
+505 core-seconds for part 1 at ss_cold). The decks therefore use
+``trtol=1``, ``reltol=1e-3`` and a 0.4 ns step limit. Without any limit, an
+older deck on the schematic at ff_hot let a level-1 latch change state
+within one step from 83.75 to 84.07 ns while its inputs held still, which is
+why a limit stays; the ladder has no rung above 0.4 ns.
+
+At the chosen rung a run of part 1 took 406 core-seconds at ss_cold and one
+of part 2 657, against about 400 for each in the plan's target; part 2 holds
+26 reads, and a read cycle of the extracted edge takes about 31 ns at
+ss_cold, most of it in the release of the request line through its pull-up
+and in the fall of the acknowledge after ``bus_ack``. No accepted rung brings
+part 2 within 400 core-seconds; a third part, splitting the sweep's points,
+would. Every run held 1.93 to 2.03 GB, most of it the kit's model cards of
+the 2,312 transistors, which ngspice holds for each instance (an operating
+point of the edge alone takes 1.9 GB).
+
+.. include:: ladder.rst
 
 An earlier comparison at tt, with the sizes of commit 463c653 and no step
-limit, ran the same deck at a 50 ps and a 10 ps limit. All three read the
+limit, ran an older deck at a 50 ps and a 10 ps limit. All three read the
 same addresses in the same order, the margins agreed within 20 ps, and the
 absolute times drifted by up to 0.41 ns at the last read, mostly in the slow
 rise of a released line through its pull-up. The plan asks for every line
 edge within 0.1 ns in its strict comparison of the tile's handshake bench;
 the edge pattern does not meet that in absolute time, only in the gaps that
 its checks use.
-
-A run of the edge pattern reads 28 addresses. In the ``signoff sim`` runs of
-section 9, with three extracted and three schematic runs sharing this 8-core
-machine on one thread each, it took 819 s at tt, 956 s at ss_cold and 743 s
-at ff_hot on the extracted edge, and 408, 460 and 374 s on the schematic.
-``reqack`` took 33 to 44 s on the extracted edge. ``doc/budget.rst`` gives
-the CI share.
 
 13 Open items
 =============
