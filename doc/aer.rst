@@ -611,9 +611,11 @@ file or an unreadable log fails the run.
 The spans come from runs at the chosen step control at tt, ss_cold and
 ff_hot (the ladder's rung ``t1_s4``, section 12) and from ``python -m
 kapode.edge --netlist extracted --benches edgepattern edgesweep --points``
-at the six crossings on the tree of commit f2b8895 with the decks' earlier
-0.1 ns limit; ``make edge`` prints the same table for the points that it
-runs. The slowest point is ss_cold everywhere (ss_cold_low gives the same
+at the six crossings, one invocation whose runs took the decks of commit
+1bac0ad (part 1, and part 2 at sf_cold, with the earlier 0.1 ns limit) and
+of commit f2b8895 (the other runs of part 2, with the 0.4 ns limit), all
+with the earlier 400 ns time-outs; ``make edge`` prints the same table for
+the points that it runs. The slowest point is ss_cold everywhere (ss_cold_low gives the same
 spans, as the edge holds no passive device of the kit).
 
 .. list-table::
@@ -696,16 +698,13 @@ the extracted edge (section 9).
 9 Rows after extraction
 =======================
 
-Both rows of the edge are met on the extracted netlist of ``aer_edge16`` at
-every corner. The figures of this section and of section 7 come from
-``signoff sim signoff/octopus.toml edgepattern reqack``, once on the
-extracted edge and once with ``--schematic``, on the tree of commit 241903e
-as it was before the deck's hand-over measures got zero defaults and a
-``may_fail`` entry, which act only on a run that timed out.
-The first table gives the edge pattern's margins on the extracted edge, each
-the shortest time from one acknowledge falling to another rising at the far
-ends of the lines, or from one output of an arbiter falling to the other
-rising.
+Every row of the edge is met on the extracted netlist of ``aer_edge16`` at
+every corner. The figures of this section come from the spec check of the
+clean-clone run of ``.ci/run`` at commit e7fb2cb (``doc/budget.rst``,
+section 4); ``req_ack`` is given in section 7. The table gives the pattern's
+margins, each the shortest time from one acknowledge falling to another
+rising at the far ends of the lines, or from one output of an arbiter
+falling to the other rising, and the address set-up of section 8.1.
 
 .. list-table::
    :header-rows: 1
@@ -714,65 +713,88 @@ rising.
      - tt
      - ss_cold
      - ff_hot
-   * - ``pattern_ok``
+   * - ``edge_pattern`` (part 1), ``pattern_ok``
      - 1
      - 1
      - 1
-   * - ``ack_gap_ns``, whole pattern
-     - 3.954
-     - 5.366
-     - 3.141
-   * - ``gap_reset_meet_ns``
-     - 4.307
+   * - part 1, ``ack_gap_ns``
+     - 3.953
+     - 5.369
+     - 3.142
+   * - part 1, ``gap_reset_meet_ns``
+     - 4.302
      - 5.907
-     - 3.428
-   * - ``gap_chain_1_ns``
+     - 3.432
+   * - part 1, ``gap_chain_1_ns``
      - 4.010
-     - 5.437
-     - 3.190
-   * - ``gap_chain_2_ns``
-     - 3.954
-     - 5.366
-     - 3.141
-   * - ``gap_chain_3_ns``
+     - 5.436
+     - 3.193
+   * - part 1, ``gap_chain_2_ns``
+     - 3.953
+     - 5.369
+     - 3.142
+   * - part 1, ``gap_chain_3_ns``
      - 4.460
-     - 5.830
+     - 5.838
      - 3.604
-   * - ``gap_chain_4_ns``
-     - 5.591
-     - 7.366
-     - 4.488
-   * - ``gap_sweep_ns``
-     - 4.059
-     - 5.510
-     - 3.229
-   * - ``grant_gap_ns``, any arbiter
-     - 0.305
-     - 0.430
+   * - part 1, ``gap_chain_4_ns``
+     - 5.590
+     - 7.352
+     - 4.490
+   * - part 1, ``grant_gap_ns``, any arbiter
+     - 0.306
+     - 0.428
      - 0.228
-   * - ``latch_gap_ns``, any arbiter
+   * - part 1, ``latch_gap_ns``, any arbiter
      - 0.263
      - 0.348
+     - 0.216
+   * - ``addr_setup`` (part 1), ``addr_setup_ns``
+     - 0.690
+     - 0.890
+     - 0.546
+   * - ``edge_sweep`` (part 2), ``pattern_ok``
+     - 1
+     - 1
+     - 1
+   * - part 2, ``ack_gap_ns`` (all in the sweep)
+     - 4.306
+     - 5.833
+     - 3.435
+   * - part 2, ``grant_gap_ns``
+     - 0.372
+     - 0.522
+     - 0.283
+   * - part 2, ``latch_gap_ns``
+     - 0.264
+     - 0.348
      - 0.215
-   * - ``sweep_sibling_ns``, latest offset won by the sibling
-     - 0.0
-     - 0.0
-     - 0.0
-   * - ``sweep_other_ns``, earliest offset won by the waiting line
-     - 0.2
-     - 0.2
+   * - part 2, ``sweep_sibling_ns``, latest offset won by the sibling
      - -0.2
+     - 0.0
+     - -0.2
+   * - part 2, ``sweep_other_ns``, earliest offset won by the waiting line
+     - 0.0
+     - 0.2
+     - 0.0
+   * - ``addr_setup_sweep`` (part 2), ``addr_setup_ns``
+     - 0.716
+     - 0.921
+     - 0.567
 
-Every run read 28 addresses. The withdrawn case has a single acknowledge
-and so no gap. The grant gap is the greedy hand-over inside one arbiter: the
-old grant falls as its filter output rises, and the new one rises one gate
-later. At ff_hot the sweep's pairs change outcome twice, because after a
-point won by the waiting line the next point pairs lines 14 and 15 with a
-line of the lower half, whose paths differ on the wires. ``req_ack`` is given
-in section 7.
+Part 1 read 17 addresses and part 2 26 at every corner. The withdrawn case
+has a single acknowledge and so no gap. The grant gap is the greedy
+hand-over inside one arbiter: the old grant falls as its filter output
+rises, and the new one rises one gate later. With each sweep point from
+idle, the sweep changes outcome exactly once at every corner: the sibling
+wins the early points and the waiting line every later one. At the six
+crossings (the ``python -m kapode.edge`` runs of section 8, at a 0.1 or a
+0.4 ns step limit) both parts passed, the least address set-up was
+0.544 ns (ff_hot_high, part 1), and the sweep changed outcome exactly once,
+between -0.4 and 0.4 ns.
 
-On the schematic the edge pattern is met at every corner as well, with the
-margins below. The wiring slows the acknowledge of a new line more than the
+On the schematic the edge pattern, as one deck at commit 241903e, was met at
+every corner as well, with the margins below. The wiring slows the acknowledge of a new line more than the
 release of the old one, so the extracted gaps are three to five times the
 schematic's.
 
@@ -817,17 +839,29 @@ fails with ``pattern_ok`` 0 at each corner.
 
 The check that gave 0 is the timeout of case ``chain_1``. In the faulted run
 at tt (a ``signoff sim`` of the edge pattern on the patched tree of commit
-241903e), line 8 requests at 124.8 ns while line 10 is acknowledged. The
-level-2 arbiter of lines 8 to 11 raises ``l0`` for line 8 at once, pulls
-``l1`` down and moves its grant from line 10 to line 8. Line 8 latches after
-``bus_ack`` falls and its acknowledge rises at 157.8 ns, while that of line
-10 stays high until 175.2 ns. The chain's next acknowledge never comes, so
-the deck's wait in ``chain_1`` ends at 518.6 ns and the judge gives
-``pattern_ok`` 0 with the case named.
+241903e, with the whole pattern in one deck), line 8 requests at 124.8 ns
+while line 10 is acknowledged. The level-2 arbiter of lines 8 to 11 raises
+``l0`` for line 8 at once, pulls ``l1`` down and moves its grant from line
+10 to line 8. Line 8 latches after ``bus_ack`` falls and its acknowledge
+rises at 157.8 ns, while that of line 10 stays high until 175.2 ns. The
+chain's next acknowledge never comes, so the wait ends at the case's
+time-out and the judge gives ``pattern_ok`` 0 with the case named.
 The judge stops at the timeout, so it does not report the overlap of the two
-acknowledges that the waveforms show. The deck's own hand-over measures then
-find nothing; they are listed in the bench's ``may_fail`` and keep their
-zeros, so the run is judged by its timeout rather than voided.
+acknowledges that the waveforms show. The deck's own hand-over and set-up
+measures then find nothing; they are listed in the bench's ``may_fail`` and
+keep their zeros, so the run is judged by its timeout rather than voided.
+
+The fault targets ``spec:edge_pattern``, so signoff runs part 1 alone under
+it. Its time-out in ``chain_1`` is now 190 ns from the end of
+``reset_meet`` (section 8), so a stalled run at ss_cold ends at 354.7 ns
+instead of 564.7 ns: three such runs of part 1 on the faulted extracted edge
+(the netlist that signoff's faults check left in a clean-clone run at commit
+1fa534d, whose layout is unchanged since) took 252 to 257 s each at the
+chosen step control, against 423 to 436 s for three good runs of part 1 in
+the same round (seven runs at once, with a faulted run of part 2). Part 2 catches the fault as well, without
+a stall: a run of it on the same netlist at ss_cold read line 7 while line
+14 or 15 was acknowledged at the sweep's late points, and the judge gave
+``pattern_ok`` 0 for double acknowledges and unread acknowledges (554 s).
 
 The pending row ``tile:latch_open_handshake`` stays until the tile's
 handshake bench exists, which the fault will target as well.
@@ -835,11 +869,13 @@ handshake bench exists, which the fault will target as well.
 11 Crossings
 ============
 
-``make edge`` runs both benches at the six crossings of the plan as well,
-outside CI, on the schematic or with ``EDGE_NETLIST=extracted`` on the
-extracted edge. The runs below were made with ``python -m kapode.edge
---points`` for the six crossings on clones of commit 241903e, and every run
-read its 28 addresses. The edge holds no passive device of the kit, so the
+``make edge`` runs the edge benches at the six crossings of the plan as
+well, outside CI, on the schematic or with ``EDGE_NETLIST=extracted`` on the
+extracted edge. The runs of the two parts of the pattern at the crossings
+are given in sections 8 and 9. The runs
+below, of ``reqack`` and of the pattern when it was one deck of 28 reads,
+were made with ``python -m kapode.edge --points`` for the six crossings on
+clones of commit 241903e, and every run read its 28 addresses. The edge holds no passive device of the kit, so the
 crossings with low and high passives give the figures of ss_cold and ff_hot,
 and on the extracted edge they equal those of the ``signoff sim`` runs of
 section 9 to the last digit printed, which checks the bench set-up of
@@ -974,3 +1010,11 @@ The following stay open after this step.
   ``col_tree`` links, are first exercised by the tile's handshake bench.
 - On a timeout the edge pattern judge reports the timeout alone, not the
   other checks that the partial waveforms fail.
+- Part 2 of the pattern takes 657 core-seconds at ss_cold at the chosen step
+  control, against the plan's target of about 400 for each part (section
+  12); a third part, splitting the sweep's points, would meet it.
+- On the schematic at ff_hot the address set-up was 0.091 ns in part 1 and
+  0.103 ns in part 2 (one run of each deck on the tree just before commit
+  9c104ce, with the 0.1 ns limit and requests written 10 ps ahead, one
+  thread each), under the 0.2 ns of the rows, which hold on the extracted
+  edge only. The margin there comes from the layout's longer request path.

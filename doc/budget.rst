@@ -4,280 +4,136 @@ CI budget
 
 CI must finish within the 60 minutes of the specification. The budget counts
 the 8 cores of the project's CI machines, on which a clean-clone ``.ci/run``
-must take at most 46 minutes, leaving 30 % spare for a loaded machine, and
-the time on 2 cores is worked out from rounds of runs. The earlier sections
-below were written against a budget of 90 minutes on 2 cores, which has been
-withdrawn. The budget is kept as measured seconds per run times the runs of
-each row and fault. Each bench also carries a
-``minutes`` limit in the sign-off configuration, so a slow run fails instead
-of stalling CI.
+must take at most 46 minutes, leaving 30 % spare for a loaded machine; the
+time on 2 cores is worked out from rounds of runs and given as a figure.
+The budget is kept as measured seconds per run times the runs of each row
+and fault, counted in rounds on 8 cores at the ss_cold time. Every figure
+below names the run that gave it; all were taken on this 8-core machine.
 
-1 Seconds per run
-=================
-
-The seconds per run were measured on the extracted netlists that
-``signoff run signoff/octopus.toml`` left at commit 17c8cda. Each deck was run
-three times with ``ngspice -b run.sp`` in its run folder, on one thread, and
-the mean is given. Most of the time is spent reading the kit's models.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Run folder
-     - Seconds per run
-     - ``minutes`` limit
-   * - offset
-     - ``spec/offset/tt`` (typical, no mismatch)
-     - 0.54
-     - 2
-   * - offset
-     - ``spec/offset/tt_sample_7`` (typical, mismatch)
-     - 0.58
-     - 2
-   * - offset
-     - ``spec/offset/ff_hot``
-     - 0.46
-     - 2
-   * - gain
-     - ``spec/gain/tt``
-     - 0.57
-     - 2
-   * - gain
-     - ``spec/gain/ff_hot``
-     - 0.50
-     - 2
-
-2 Runs per row and fault
-========================
-
-The rows of the release run the counts below, and the core-seconds are the
-runs times the seconds per run of section 1. The offset rows
-``offset_sigma`` and ``offset_band`` share the same 60 mismatch samples.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Runs
-     - Core-seconds
-   * - ``offset_sigma``, ``offset_band`` (60 samples at tt)
-     - 60
-     - 35
-   * - ``offset_systematic`` (three corners)
-     - 3
-     - 1.6
-   * - ``gain`` (three corners, stretch)
-     - 3
-     - 1.7
-
-The other checks were timed as wall seconds in the report of the same run
-(``build/signoff/octopus/report.json``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Wall seconds
-   * - ``drc`` (KLayout deck and Magic, two cells)
-     - 8.5
-   * - ``lvs`` and ``pex`` (two cells)
-     - 2.4
-   * - ``faults``: ``narrow_input_device`` (rebuild, extraction, three
-       offset runs) and ``guard_ring_removed`` (rebuild, own check)
-     - 5.1
-   * - ``spec`` (the 69 runs above, spread over the cores)
-     - 6.5
-
-3 Sizing study check
-====================
-
-``make check-size`` runs the sizing study again from its seed (240 trials)
-and compares its three files with the committed ones. Each trial draws the
-comparator and runs five ngspice decks in parallel: one at each corner
-(about 0.4 s each) and two mismatch decks of 32 buffers (about 2.8 s each,
-most of it spent reading the kit's models for each of the 480 instances).
-These run times were taken with ``ngspice -b`` in the run folders of one
-trial. A trial costs about 7 core-seconds.
-
-Run under ``taskset -c 0,1`` on this 8-core machine, so on 2 cores, at
-commit 5134d22, ``make check-size`` took 845 s of wall time (14 min 5 s)
-and found the committed files equal. This is the largest share of CI.
-
-4 Pixel benches and checks
+1 How runs share the cores
 ==========================
 
-The pixel benches run on the extracted netlists of the pixel and the bias
-master. Their seconds per run were measured with ``ngspice -b run.sp`` once
-in a copy of each run folder, on one thread, on this 8-core machine while
-other simulations may have shared it. The ``dark``
-and ``spike`` folders are those of ``signoff run signoff/octopus.toml`` on
-the tree of commit 204b03d, the others those of ``make check-cases`` at
-commit 1a6f207. The read testbench also runs once on the schematic in the
-unit tests, at the 24 s per run measured before the layout.
+signoff runs the runs of its spec check from one queue over the 8 cores and
+starts the faults check when the spec check has ended. A check therefore
+lasts at least as long as its slowest run, and at least its core-seconds
+over 8 cores, which the plan counts at 1.4 times for a loaded machine. The
+faults check gives each of its three faults a third of the cores, two of
+eight, so the three faulted runs of ``latch_open`` go two at a time.
+``make test`` runs ``make check-size`` under ``nice -n 19`` beside the
+sign-off, so that the sizing study takes the cores that the spec and faults
+checks leave idle.
+
+Seconds per run are the wall seconds of one ngspice run on one thread. For
+the two parts of the edge pattern, which set the length of the spec check,
+they are the slowest of three runs at ss_cold with seven or eight runs in
+parallel.
+For the other benches they are the slowest run of the bench in the spec
+check of the clean-clone run of section 4, where eight runs share the
+machine.
+
+2 Seconds per run and runs per row
+==================================
+
+The edge pattern runs in two parts at the step control that the convergence
+ladder accepted (``trtol=1``, a 0.4 ns limit; ``doc/aer.rst``, section 12).
+Its seconds per run come from three rounds at ss_cold, each with seven or
+eight runs in parallel: the ladder's run of each part at commit 1bac0ad, and
+two timing rounds of ``kapode.ladder`` runs of the rung ``t1_s4``, one at
+commit f2b8895 (two runs of each part, beside four crossing runs) and one on
+the tree of commit e7fb2cb (three good and three stalled runs of part 1, and
+a faulted run of part 2; the decks of the good runs differ from those of the
+first round only in their time-outs). The stalled runs are those of part 1 on the faulted
+extracted edge of ``latch_open``. The other figures come from the clean-clone run at commit e7fb2cb.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench or check
-     - Run folder
+   * - Bench (rows)
+     - Runs in the spec check
      - Seconds per run
-     - Runs in CI
-     - Core-seconds
-   * - dark (row ``dark_current``)
-     - ``dark/tt``, ``dark/ff_hot``
-     - 1.65
+     - Core-seconds in the spec check
+     - ``minutes`` limit
+   * - ``edgesweep`` (``edge_sweep``, ``addr_setup_sweep``)
      - 3
-     - 5.0
-   * - spike (rows ``spike_spread`` and ``linearity``)
-     - ``spike/tt_sample_7``, ``spike/ss_cold``
-     - 6.8
+     - 657 at ss_cold (605, 619 and 657; 659 in the spec check)
+     - 1,853
+     - 28
+   * - ``edgepattern`` (``edge_pattern``, ``addr_setup``)
+     - 3
+     - 436 at ss_cold (423, 432 and 436; 381 to 408 in the other rounds,
+       423 in the spec check)
+     - 1,171
+     - 19
+   * - ``edgepattern``, stalled (``latch_open``)
+     - 3 in the faults check
+     - 257 at ss_cold (252 to 257); 181 to 232 in the faults check
+     - 606 in the faults check
+     - 19
+   * - ``reqack`` (``req_ack``)
+     - 3
+     - 31
+     - 86
+     - 3
+   * - ``spike`` (``spike_spread``, ``linearity``)
      - 33
-     - 223
-   * - grst (``make check-cases``)
-     - ``grst_tt``
-     - 1.6
+     - 5
+     - 98
      - 3
-     - 4.9
-   * - clear (``make check-cases``)
-     - ``cases/clear_ss_cold``
-     - 22.4
+   * - ``offset`` (``offset_sigma``, ``offset_band``, ``offset_systematic``)
+     - 63
+     - 1
+     - 28
+     - 2
+   * - ``dark`` (``dark_current``)
      - 3
-     - 60
-   * - read (``make check-cases``, and once in the unit tests)
-     - ``cases/read_ss_cold``
-     - 19.6
-     - 3 and 1
-     - 53
-   * - window (``make check-cases``), two pixels
-     - ``cases/window_ss_cold``
-     - 45.1
+     - 1
      - 3
-     - 116
-   * - event-node rest (``make check-rest``, schematic)
-     - ``fs_high``
-     - 0.25
-     - 10
-     - 2.5
+     - 2
+   * - ``gain`` (``gain``)
+     - 3
+     - under 1
+     - under 1
+     - 2
 
-The clear, read and window testbenches hold the time step at 0.2 ns so
-that the set and clear of the event node are resolved, and they stop 1 us
-after the last edge that they wait for, 7.5 to 10.0 us into the run at the
-three corners. Their rows give the slowest of the three corners (ss_cold) in
-``make character`` at commit 03b54a6, with eight runs at a time on this
-8-core machine, and their core-seconds are those of the three corners
-(``build/character/cases``, from the times of the run folders). The window
-testbench holds two pixels. The earlier figures of these three testbenches,
-with a fixed 9 us window on the tree of commit 1a6f207, were 32.8, 28.2 and
-76.9 s per run. ``make check-cases`` took 164 s of wall time with 4 workers
-at that commit.
+Each ``minutes`` limit of the edge pattern is 2.5 times the slower of the
+good and the stalled run at ss_cold: 2.5 times 436 s is 18.2 minutes, so 19,
+and 2.5 times 657 s is 27.4 minutes, so 28. A stalled run of part 1 ends at
+its ``chain_1`` time-out, 354.7 ns into the pattern at ss_cold, in well under
+the good run's time, so the limit never stops it before it prints
+``pattern_ok = 0``. A faulted run of part 2 on the same netlist reads to its
+end and took 554 s (``doc/aer.rst``, section 10), under the good run's. Each
+edge pattern run held 1.93 to 1.94 GB.
 
-The layout adds the unit tests that run Magic and the kit's KLayout deck on
-the passive primitives and on the mirrored 2 x 2 cluster of pixels (about
-45 s on one core), and sign-off's DRC, LVS and extraction of the pixel.
-``signoff run signoff/octopus.toml`` on the tree of commit 204b03d took
-85.9 s of wall time on 8 cores, with 336 core-seconds of user and system
-time, of which its ``drc`` check took 18 s.
+The spec check holds about 3,240 core-seconds: at 1.4 times over 8 cores,
+about 570 s, which is less than its slowest run, part 2 at ss_cold. It
+therefore lasts about one part 2 run, and took 680 s in the clean-clone run.
 
-5 Whole sign-off run
-====================
-
-``signoff run signoff/octopus.toml`` at commit 5134d22 took 23.2 s of wall
-time on 6 cores of this machine, with 67 core-seconds of user and system
-time, which is about 35 s on 2 cores. At commit 17c8cda it took 15.2 s of
-wall time on 8 cores, with 55 core-seconds.
-
-With the pixel on the schematic, a clean-clone run of ``.ci/run`` at
-commit bcbaf26, with an empty ``HOME`` and under ``taskset -c 0,1``, took
-1198.5 s of wall time (19 min 59 s) and passed, against the 60 minutes
-allowed. By the times of its build folders, the sizing check took about
-14 min 30 s, sign-off about 1 min 40 s (its ``spec`` check 95.3 s by the
-report), the pixel checks about 2 min 20 s, and the virtual environment,
-the views and the unit tests the rest. The earlier run at commit 1cf40e3,
-before the pixel, took 16 min 22 s.
-
-With the pixel extracted, a clean-clone run of ``.ci/run`` at commit
-d41f177, with an empty ``HOME`` and under ``taskset -c 0,1``, took 1454.6 s
-of wall time (24 min 15 s) and passed. By the times of its build folders, the
-virtual environment and the views took about 35 s, the unit tests 90 s
-(88.0 s by pytest), the rest and cases checks about 3 min 20 s together,
-the C_int check 65 s, sign-off 2 min 36 s (its ``spec`` check 149 s by the report) and
-the sizing check 15 min 4 s. Other simulations shared the machine during part
-of that run, on other cores.
-
-The handshake bench is not built yet. Its first run on an extracted netlist
-will be timed before the write pattern is extended, and added to this table.
-
-6 AER edge benches
+3 The other checks
 ==================
 
-The edge benches run on the extracted netlist of ``aer_edge16`` (2,312
-transistor fingers and its wiring capacitors). The seconds per run below are
-wall times of the runs of ``signoff sim signoff/octopus.toml edgepattern
-reqack`` on the tree of commit 241903e (before the zero defaults of the
-deck's hand-over measures), from the times of their run folders,
-with three extracted and three schematic runs sharing this 8-core machine on
-one thread each. The faulted runs are those of ``signoff run --only faults``
-on the tree before that commit, at the same sizes, with a deck that had no
-step limit yet, and of ``signoff sim`` at tt on the patched tree of that
-commit. A faulted run ends at the timeout of case ``chain_1``, about 520 ns
-into the pattern.
+The views, unit tests and own checks run before the sign-off, each with the
+machine to itself. The sign-off's ``lock``, ``lef``, ``rebuilt``, ``lvs``,
+``pex`` and ``drc`` checks took 0.3, 1.9, 2.2, 6.8, 6.8 and 9.9 s in the
+report of the clean-clone run at commit e7fb2cb, its ``spec`` check 680.4 s
+and its ``faults`` check 385.9 s. The faults check rebuilt and extracted the
+patched layouts and ran the three faulted edge pattern runs in two rounds
+(193 s at tt and 232 s at ss_cold, then 181 s at ff_hot), beside the offset
+runs of ``narrow_input_device`` and the own check of ``guard_ring_removed``.
 
-.. list-table::
-   :header-rows: 1
+``make check-size`` runs 240 trials of about 7 core-seconds (five ngspice
+decks each). Beside the sign-off, under ``nice -n 19``, it took 409 s of wall
+time in the clean-clone run and ended during the spec check. Alone
+after that run, with its 8 workers and nothing else running, it took
+311 s in the clone's folder and gave the committed files again.
 
-   * - Bench
-     - Corner
-     - Seconds per run
-     - Runs in CI
-     - ``minutes`` limit
-   * - reqack (row ``req_ack``)
-     - tt, ss_cold, ff_hot
-     - 33 to 44
-     - 3
-     - 3
-   * - edgepattern (row ``edge_pattern``)
-     - tt
-     - 819
-     - 1
-     - 40
-   * - edgepattern
-     - ss_cold
-     - 956
-     - 1
-     - 40
-   * - edgepattern
-     - ff_hot
-     - 743
-     - 1
-     - 40
-   * - edgepattern, fault ``latch_open``
-     - tt, ss_cold, ff_hot
-     - 263 to 570 (396 at tt with the step limit)
-     - 3
-     - 40
-
-The three edge pattern runs take about 2,500 core-seconds and the three
-faulted runs about 1,400. On 2 cores the sign-off run's ``spec`` check
-takes two rounds of edge pattern runs, about 1,800 s with ss_cold in the
-first round, and the faults check about 1,000 s, so with 30 % spare the edge
-adds about 3,700 s, or 62 minutes, to the sign-off run. The edge pattern's
-``minutes`` limit is 2.5 times its ss_cold time, to leave room for a loaded
-CI machine. Each extracted run holds about 3 GB of memory, so two at a time
-fit the 24 GiB of a CI machine.
-
-The clean-clone run of ``.ci/run`` that followed the edge on the schematic,
-at commit b193eb7, took 1964.7 s of wall time (32 min 45 s) and passed. Its
-``spec`` check took 1108 s by the sign-off report.
-
-7 Clean-clone CI on 8 cores
+4 Clean-clone CI on 8 cores
 ===========================
 
-A clean clone of commit e82a2d6 ran ``.ci/run`` with an empty ``HOME`` and
+A clean clone of commit e7fb2cb ran ``.ci/run`` with an empty ``HOME`` and
 ``CI=true`` on this 8-core machine, with nothing else running, and passed in
-2991 s (49 min 51 s). That is within the 60 minutes of the specification and
-3 min 51 s over the 46 minutes that leave 30 % spare. The table below splits
-it by the times of its build folders.
+1166 s (19 min 26 s), against the 46 minutes that leave 30 % spare. The
+table splits it by the times of its build folders; the 2-core column is
+worked out from rounds.
 
 .. list-table::
    :header-rows: 1
@@ -285,37 +141,59 @@ it by the times of its build folders.
    * - Step
      - Wall (s)
      - Worked out for 2 cores (s)
-   * - virtual environment, views, unit tests (508 passed, 2 listed misses),
-       guard and hand-calculation checks
-     - 106
-     - 110
-   * - rest, cases (12 runs, 234 core-seconds), C_int and row line checks
-     - 70
+   * - ``.ci/run`` set-up and the virtual environment
+     - 13
+     - 15
+   * - views, unit tests (590 passed, 2 listed misses), guard and
+       hand-calculation checks
+     - 48
+     - 55
+   * - rest, cases, C_int and row line checks
+     - 38
      - 150
    * - sign-off ``lock`` to ``drc``
-     - 20
+     - 30
      - 60
-   * - sign-off ``spec`` (edge pattern 1063 to 1312 s a run, ``reqack`` 47
-       to 54 s)
-     - 1346
-     - 2200
-   * - sign-off ``faults`` (``latch_open`` 452 to 563 s a run, two at a time)
-     - 974
-     - 1600
-   * - ``make check-size`` (240 trials of about 7 core-seconds)
-     - 496
-     - 840
+   * - sign-off ``spec`` (edge pattern runs 370 to 659 s)
+     - 680
+     - 1,690
+   * - sign-off ``faults``
+     - 386
+     - 650
+   * - ``make check-size``, beside the sign-off
+     - (409, beside)
+     - 740 after the sign-off
    * - total
-     - 2991
-     - about 4960
+     - 1166
+     - about 3,360
 
-The 2-core column counts rounds. The spec check runs the three edge pattern
-runs in two rounds (1312 s, and 1128 s followed by 1063 s), with the other
-runs of the check, about 450 core-seconds, beside them. The faults check
-gives each of its three faults a share of the cores, which on 2 cores is one
-core, so the three ``latch_open`` runs follow each other. The sizing check
-counts its core-seconds over 2 cores. On 2 cores CI would take about 83
-minutes, over the 60 minutes of the specification, as section 12 of the plan
-(*kapode architecture*) expects of a 2-core machine. On 8 cores the spec and
-faults checks, whose length the edge pattern and its fault set, take 2,320 s
-of the 2,991 s.
+On 2 cores the spec check packs its six edge pattern runs into two queues of
+three (659, 423 and 370 s; 609, 585 and 378 s) with the other runs of the
+check, about 215 core-seconds, beside them: about 1,690 s. The faults check
+gives each fault one core, so the three ``latch_open`` runs follow each
+other, 606 s with the rebuild beside the offset runs of
+``narrow_input_device``. The sizing check finds few idle cores on 2 cores,
+so most of its 1,680 core-seconds (840 s) come after the sign-off. On 2
+cores CI would take about 56 minutes, within the 60 minutes of the
+specification but over the 46 that leave 30 % spare; the plan (*kapode
+architecture*, section 12) expects a 2-core machine to miss the limit once
+the tile's handshake rows are switched on.
+
+With the sizing check after the sign-off, as before, the same run would
+take about 1166 + 311 = 1477 s (24 min 37 s); beside it, CI took 1166 s, so
+running it beside the sign-off saves about 5 minutes on 8 cores. On 2 cores
+it saves about 100 s, the idle time at the end of the spec check.
+
+5 Earlier runs
+==============
+
+The clean-clone runs before the edge pattern was split, on the same
+machine: at commit e82a2d6, 2991 s (49 min 51 s), with a spec check of
+1346 s (edge pattern 1063 to 1312 s a run) and a faults check of 974 s
+(``latch_open`` 452 to 563 s a run); at commit 1fa534d, 2026 s (33 min
+46 s), with a spec check of 939 s (edge pattern 725 to 910 s a run) and a
+faults check of 620 s (302 to 351 s a run). Then the whole pattern ran in one
+deck of 28 reads at ``trtol=1`` with a 0.1 ns limit, saved every node (3.1 GB
+a run) and waited 400 ns for each case before a time-out, and the sizing
+check ran after the sign-off. Earlier budgets, against 90 minutes on 2
+cores, are withdrawn.

@@ -433,3 +433,110 @@ built yet.
      - Each is a row of ``signoff/pending`` with its own reason, and the
        linearity row gives its best figure at ff_hot (0.550) and its cause.
        ``signoff lock`` passes.
+
+
+5 Findings of the reviews of the AER edge's landing and of the revised budget
+===============================================================================
+
+Findings 41 to 50 are summarised in the table below. Findings 31 to 40, of
+the review of the revised plan, concern the tile's benches, which are not
+built yet, and are not entered here. Findings 44 and 46 (resistance on the
+edge) belong to the compact sender and tree, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 40 38
+
+   * - No.
+     - Title
+     - Fix
+     - Covered by
+   * - 41
+     - CI had been allowed 90 minutes against the specification's 60
+     - The budget counts 8 cores with 30 % spare (46 minutes measured on a
+       clean clone); the 2-core time is given as a figure.
+     - ``doc/budget.rst`` is rewritten against 60 minutes on 8 cores. The
+       clean-clone run of commit e7fb2cb took 1166 s (19 min 26 s) on this 8-core machine;
+       its 2-core figure, worked out from rounds, is about 56 minutes.
+   * - 42
+     - The edge pattern's cost was put on its step limit
+     - A convergence ladder at three corners chooses the step control; the
+       bench's sources are no faster than the circuit's; only judged vectors
+       are saved; a run holds at most 2 GB.
+     - ``make ladder`` (``kapode/ladder.py``) ran seven rungs and the
+       reference on both parts of the pattern at tt, ss_cold and ff_hot
+       (``doc/ladder.rst``, included in ``doc/aer.rst`` section 12). Every
+       rung at ``trtol=1`` matched the reference; ``trtol=3`` and ``7`` moved
+       ``addr_setup_ns`` by up to 51 ps and ``latch_gap_ns`` by up to 30 ps
+       and were refused. The decks use the cheapest accepted rung,
+       ``trtol=1`` with a 0.4 ns limit. Every bench source rises over about
+       50 ps, every written time lies 0.1 ns ahead, and the decks save 120
+       vectors. A run held 1.93 to 2.03 GB (1.94 GB or less at the chosen
+       rung). The target of 250 core-seconds a run at ss_cold is not met:
+       406 for part 1 and 657 for part 2 at ss_cold in the ladder.
+   * - 43
+     - The slowest run sets the length of each check
+     - The budget counts rounds at the ss_cold time, and the sizing check
+       runs beside the sign-off.
+     - ``make test`` runs ``make check-size`` under ``nice -n 19`` beside
+       ``signoff run``; ``doc/budget.rst`` gives rounds at the ss_cold times
+       and both totals.
+   * - 44
+     - The delay row was signed off without wire and poly resistance
+     - Compact senders and tree, and the delay row on ``aer_edge16_rc``.
+     - Not covered yet: the compact sender and tree and ``aer_edge16_rc``
+       are the next step of the edge.
+   * - 45
+     - The address set-up to the chip request was never measured
+     - Every read's set-up from the last address bit to ``req`` is printed,
+       and the rows ``addr_setup`` hold it at 0.2 ns or more.
+     - ``benches/edgepattern.py`` prints ``addr_setup_ns`` for each part,
+       fails a read whose bits are not within 10 % of their rails, and
+       checks its first set-up against the deck's own ``meas``. The
+       project's rows ``addr_setup`` and ``addr_setup_sweep`` are met at
+       every corner on the extracted edge (least 0.546 ns in part 1 and 0.567 ns in part 2, both at ff_hot). On the schematic at
+       ff_hot the set-up was 0.091 ns (part 1), so the margin on the layout
+       comes from the request's longer path, not from gate count alone.
+   * - 46
+     - Resistance on the whole 16-row edge would sink the pattern benches
+     - The delay row moves to ``aer_edge16_rc``; the pattern stays on
+       capacitance.
+     - Not covered yet, as finding 44. The edge pattern stays on the
+       capacitance-only extraction of ``aer_edge16``.
+   * - 47
+     - The cheaper step control failed the plan's own ladder
+     - The sweep returns to idle before each point, long patterns are split
+       into parts, and the budget uses the control that the ladder accepts.
+     - ``benches/edgesweep.sp`` starts every sweep point from idle, so a
+       point is judged on its own. The pattern is split into two benches
+       (the specification's row takes no ``at`` list), whose six runs share
+       one round of the spec check. The budget uses ``trtol=1`` with a
+       0.4 ns limit.
+   * - 48
+     - The handshake run cannot meet 100 core-seconds as planned
+     - Start pixels near ``vbot``; target 80 core-seconds on mismatch
+       samples before the row is switched on.
+     - Not covered yet: the tile and its handshake bench are not built.
+   * - 49
+     - A stalled run outlasts a limit set from good runs
+     - Each case's time-out from the event that it waits for; one stalled
+       run timed at ss_cold; ``minutes`` from the slower of good and
+       stalled.
+     - Each wait of both pattern decks has its own time-out, 1.5 times the
+       longest span of that wait at the nine points, rounded up to 10 ns
+       (``make edge`` prints the spans and the time-outs). A stalled run of part 1 at
+       ss_cold now ends at its ``chain_1`` time-out, 354.7 ns into the
+       pattern (564.7 ns before), and took 252 to 257 s in a round of seven
+       runs, against 423 to 436 s for good runs of part 1. The ``minutes``
+       limits, 19 for part 1 and 28 for part 2, are 2.5 times the slower of
+       the good and the stalled run at ss_cold. In the clean-clone run the
+       three faulted runs took 181 to 232 s and the faults check 386 s.
+   * - 50
+     - The spare is spent by spread and load
+     - Seconds per run as the slowest of three with eight in parallel; the
+       spec check at 1.4 times its core-seconds over 8 cores; the sizing
+       check under ``nice -n 19``; the 2-core figure from rounds.
+     - ``doc/budget.rst`` gives the edge pattern's seconds per run as the
+       slowest of three runs at ss_cold with eight runs in parallel, counts
+       the spec check as in the plan, and works out the 2-core figure from
+       rounds. ``make check-size`` runs under ``nice -n 19``.

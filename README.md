@@ -17,12 +17,13 @@ These commands are used from the root of a clone.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every schematic (`build/schematics/`), layout (`build/gds/`) and LEF view (`build/lef/`) from source |
-| `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and the sizing study again from its seed |
+| `make test` | runs the unit tests, the own checks, `signoff run signoff/octopus.toml` whole, and beside it, at the lowest priority, the sizing study again from its seed |
 | `make size` | runs the comparator sizing study and rewrites `sizes/comparator.toml`, `sizes/bias.toml` and `doc/sizing.rst` |
 | `make cint` | computes the pixel's integration capacitance from the sizes and the extracted layout, and rewrites `doc/cint.rst` |
 | `make lines` | computes the row line ladders of 16 pixels from the extracted pixel, and rewrites `benches/row_line.inc` |
 | `make character` | runs the pixel characterisation outside `make test` (rate sweep, dark rate, event aging, crossings, and the cases and rest check at the three corners and six crossings), and rewrites `doc/character.rst` and `doc/rate.svg` |
-| `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge |
+| `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge, and prints the spans of the pattern decks' waits and the time-outs that they give |
+| `make ladder` | runs the convergence ladder of the edge pattern's step control on the extracted edge at tt, ss_cold and ff_hot, outside `make test`, and rewrites `doc/ladder.rst` |
 
 The own checks are these, each also run by `make test`.
 
@@ -68,7 +69,7 @@ its reason.
 | `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), comparator sizing (`sizing/`), own checks (`checks/`) |
 | `schematics/` | SPICE templates, one per cell, filled from `sizes/`; the AER tree, encoder and edges are written by `kapode/aer.py` |
 | `sizes/` | device sizes tables |
-| `benches/` | ngspice decks, the edge pattern judge and the row line ladders |
+| `benches/` | ngspice decks, the edge pattern's two parts and their judge, and the row line ladders |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
 | `doc/` | pixel, comparator and AER edge datasheets, sizing report, design review, CI budget |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
