@@ -15,7 +15,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -24,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kapode import edge
-from kapode.sizing.spice import SPICEINIT, SpiceError, corners, ngspice
+from kapode.sizing.spice import SpiceError, corners, ngspice, prepare
 
 BENCHES = ("edgepattern", "edgesweep")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -103,13 +102,7 @@ def controlled(text, rung):
 
 def measured(deck, folder, program):
     """Run a deck in its own folder: (wall s, core s, largest resident set in GB)."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    folder, environment = prepare(deck, folder)
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen([program, "-b", "run.sp"], cwd=folder, env=environment,

@@ -172,20 +172,24 @@ def ngspice():
     return path
 
 
-def run(deck, folder, program=None, stall=STALL_SECONDS):
-    """Run one deck in batch in its own folder and return its figures.
-
-    A deck that bounds its own run in simulated time can pass stall=None.
-    """
-    program = program or ngspice()
+def prepare(deck, folder):
+    """An empty run folder with the deck and the start-up file: (folder, environment) for ngspice."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder, dict(os.environ, OMP_NUM_THREADS="1")
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+def run(deck, folder, program=None, stall=STALL_SECONDS):
+    """Run one deck in batch in its own folder and return its figures.
+
+    A deck that bounds its own run in simulated time can pass stall=None.
+    """
+    program = program or ngspice()
+    folder, environment = prepare(deck, folder)
     try:
         done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=stall)
