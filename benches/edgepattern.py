@@ -46,9 +46,7 @@ PARTS = {
                     (5, 1, 13, 1), 0),
     "sweep":   Part("sweep edge16", ("sweep", "withdrawn"), (6, 2, 7, 1), 1),
 }
-HEADER   = PARTS["pattern"].header
-HEADERS  = {part.header: name for name, part in PARTS.items()}
-HANDOVER = PARTS["pattern"].handover
+HEADERS = {part.header: name for name, part in PARTS.items()}
 
 # ack rises in each chain window
 CHAIN_ORDERS = {

@@ -845,6 +845,16 @@ def test_setup_last_bit_counts(tmp_path, capsys):
     assert values["addr_setup_ns"] == pytest.approx(0.18)
 
 
+def test_setup_read_without_req(tmp_path, capsys):
+    # the first req rise of the log is missing, so the first read has none before it
+    events = pattern_events()
+    first = min(moment for moment, text in events if text == "req 1")
+    events = [event for event in events if event != (first, "req 1")]
+    values, errors = outcome(tmp_path, capsys, render(events))
+    assert values["pattern_ok"] == 0 and "addr_setup_ns" not in values
+    assert "read of line 0 at 12.300 ns has no req rise before it" in errors
+
+
 def test_setup_bit_never_settles(tmp_path, capsys):
     ack = read_of(pattern_events(), 4)
     events = [event for event in pattern_events() if event != (ack - ps(SETTLE[1]), "high 2 1")]
