@@ -463,7 +463,7 @@ edge) belong to the compact sender and tree, which are not drawn yet.
      - A convergence ladder at three corners chooses the step control; the
        bench's sources are no faster than the circuit's; only judged vectors
        are saved; a run holds at most 2 GB.
-     - ``make ladder`` (``kapode/ladder.py``) ran seven rungs and the
+     - ``make ladder`` (``kapode/ladder.py``) ran eight rungs and the
        reference on both parts of the pattern at tt, ss_cold and ff_hot
        (``doc/ladder.rst``, included in ``doc/aer.rst`` section 12). Every
        rung at ``trtol=1`` matched the reference; ``trtol=3`` and ``7`` moved
