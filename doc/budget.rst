@@ -184,6 +184,16 @@ take about 1166 + 311 = 1477 s (24 min 37 s); beside it, CI took 1166 s, so
 running it beside the sign-off saves about 5 minutes on 8 cores. On 2 cores
 it saves about 100 s, the idle time at the end of the spec check.
 
+A second clean clone, of commit d140e14 (the same benches and decks, with
+the documentation and two small fixes of the judge's tests and of the
+sweep bench's ``may_fail`` list), passed in 1387 s (23 min 7 s) the same
+way: spec check 789 s, with the edge pattern runs 420 to 508 s (part 1) and
+655 to 765 s (part 2), 16 to 20 % slower than in the run above; faults check
+490 s, with the faulted runs 227 to 286 s; ``make check-size`` beside the
+sign-off 467 s. The same decks on the same machine thus took up to a fifth
+longer from one run to the next, which the 30 % spare and the ``minutes``
+limits (2.2 times the slowest run of that second clone) absorb.
+
 5 Earlier runs
 ==============
 
