@@ -186,7 +186,7 @@ test: all
 	$(MAKE) --no-print-directory check-cases || status=1; \
 	$(MAKE) --no-print-directory check-cint || status=1; \
 	$(MAKE) --no-print-directory check-lines || status=1; \
-	mkdir -p build; \
+	mkdir -p build; rm -f build/check-size.status; \
 	( $(MAKE) --no-print-directory check-size > build/check-size.log 2>&1; \
 	  echo $$? > build/check-size.status ) & size=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \

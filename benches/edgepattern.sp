@@ -8,7 +8,7 @@
 * latch output and address bit go to three raw files, and
 * benches/edgepattern.py judges both.
 
-* step control, chosen by the convergence ladder (doc/aer.rst, section 9);
+* step control, chosen by the convergence ladder (doc/aer.rst, section 12);
 * make ladder rewrites this line and the tran line's step limit
 .option klu trtol=1 reltol=1e-3
 .include $ROOT/benches/row_line.inc

@@ -17,7 +17,7 @@
 * withdrawn: line 3 lets go after the chip request and before bus_ack, which
 * the receiver raises 5 ns after the chip request.
 
-* step control, chosen by the convergence ladder (doc/aer.rst, section 9);
+* step control, chosen by the convergence ladder (doc/aer.rst, section 12);
 * make ladder rewrites this line and the tran line's step limit
 .option klu trtol=1 reltol=1e-3
 .include $ROOT/benches/row_line.inc
@@ -82,7 +82,6 @@ let asked12 = 1
 let asked13 = 1
 let asked14 = 1
 let asked15 = 1
-let held = 6
 let sibling = 7
 
 while 1

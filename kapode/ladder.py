@@ -243,7 +243,8 @@ def verdicts(results, rungs):
 
 def cheapest(results, rungs):
     """The accepted rung with the fewest core-seconds over its runs, or None."""
-    passed = [rung for rung in rungs[1:] if not verdicts(results, rungs)[rung.name]]
+    verdict = verdicts(results, rungs)
+    passed = [rung for rung in rungs[1:] if not verdict[rung.name]]
     if not passed:
         return None
     return min(passed, key=lambda rung: (sum(run.core for (_, _, name), run in results.items()
