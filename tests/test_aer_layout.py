@@ -10,7 +10,7 @@ from kapode import tech
 from kapode.cells import aer
 from kapode.layout import cmos, new_layout
 from kapode.layout.block import logic_block
-from kapode.layout.compose import NEAR, Item, _free_y, _route_channel, compose
+from kapode.layout.compose import NEAR, Item, _free_y, _legalise, _route_channel, compose
 from kapode.layout.draw import LayoutError, layer
 from kapode.layout.logic import Break, Gate
 
@@ -181,8 +181,70 @@ def test_sender_lines_sit_on_the_pixel_lines():
         (side, y), = block.pins[net]
         assert side == "right"
         assert y + block.origin == pytest.approx(fp.ROW_LINES[line])
-    assert block.vss_y + block.origin == pytest.approx(0.0)
-    assert block.vdd_y + block.origin == pytest.approx(fp.PITCH_Y)
+    assert block.box.bottom + block.origin >= 0.0
+    assert block.box.top + block.origin <= fp.PITCH_Y + 1e-9
+    assert [cell.name for cell in layout.each_cell()] == ["aer_sender"]
+
+
+def test_sender_gates_run_on_short_poly():
+    layout = new_layout()
+    block = aer.sender_block(layout, aer.library())
+    poly = kdb.Region(block.cell.begin_shapes_rec(layer(layout, "poly"))).merged()
+    tallest = max(piece.bbox().height() for piece in poly.each()) * layout.dbu
+    # the rows sit about 12.5 um apart; the strip of the first drawing ran 29 um
+    assert tallest < 13.0
+
+
+def test_split_parts_share_their_inner_nets_on_the_right():
+    layout = new_layout()
+    fets = fets_of(INVERTERS, "top")
+    items, shared = aer.split_items(layout, fets, "xpair", 2, ["in", "out"], ["in"],
+                                    {"in": "a", "out": "b", "cell": "pair"}, want=10.0)
+    assert shared == {"mid"}
+    assert [item.name for item in items] == ["xpair_a", "xpair_b"]
+    first, second = (item.block for item in items)
+    assert [side for side, _ in first.pins["in"]] == ["left"]
+    assert [side for side, _ in first.pins["mid"]] == ["right"]
+    assert [side for side, _ in second.pins["mid"]] == ["right"]
+    assert items[0].net("mid") == items[1].net("mid") == "xpair_mid"
+    assert items[0].net("in") == "a" and items[1].net("out") == "b"
+    assert all(item.late for item in items)
+    assert sum(len(item.block.devices) for item in items) == len(fets)
+
+
+@pytest.mark.parametrize("parts", [0, 5])
+def test_split_into_too_many_or_no_parts_fails(parts):
+    with pytest.raises(LayoutError, match="cannot make"):
+        aer.split_items(new_layout(), fets_of(INVERTERS, "top"), "xpair", parts,
+                        ["in", "out"], ["in"], {"in": "a", "out": "b"}, want=0.0)
+
+
+def test_flipped_arbiter_faces_its_children_left():
+    layout = new_layout()
+    found = aer.library()
+    plain = aer.arbiter_block(layout, found)
+    flipped = aer.flipped_arbiter_block(layout, found)
+    for net in aer.ARBITER_LEFT:
+        assert {side for side, _ in plain.pins[net]} == {"left"}
+        assert {side for side, _ in flipped.pins[net]} == {"right"}
+    for net in aer.ARBITER_RIGHT:
+        assert {side for side, _ in flipped.pins[net]} == {"left"}
+    assert sorted(device[0] for device in flipped.devices) == \
+        sorted(device[0] for device in plain.devices)
+
+
+def test_late_items_are_placed_after_the_others():
+    layout = new_layout()
+    block = logic_block(layout, "pair", fets_of(INVERTERS, "top"), left=["in"], right=["out"])
+    early = Item(block, "early", {}, want=50.0)
+    late = Item(block, "late", {}, want=50.0, late=True)
+    _legalise([late, early])
+    assert early.bottom + block.box.height / 2 == pytest.approx(50.0, abs=0.01)
+    height = block.box.height
+    assert late.bottom + height <= early.bottom or late.bottom >= early.bottom + height
+    early, late = Item(block, "early", {}, want=50.0), Item(block, "late", {}, want=50.0)
+    _legalise([late, early])
+    assert late.bottom + block.box.height / 2 == pytest.approx(50.0, abs=0.01)
 
 
 def test_edge_labels_the_probed_nets_in_its_top_cell():
@@ -205,3 +267,29 @@ def test_senders_abut_at_the_pitch():
     assert senders == pytest.approx([origin, 2 * fp.PITCH_Y - origin,
                                      2 * fp.PITCH_Y + origin, 4 * fp.PITCH_Y - origin])
     assert tech.DBU == layout.dbu and isinstance(cell, kdb.Cell)
+
+
+def test_edge16_is_at_most_150_um_wide():
+    layout = new_layout()
+    assert aer.edge(layout, 16).dbbox().width() <= 150.0
+
+
+def test_rc_cell_places_the_edge_and_labels_its_ports():
+    layout = new_layout()
+    top = aer.edge_rc(layout, 4)
+    assert top.name == "aer_edge4_rc"
+    assert [inst.cell.name for inst in top.each_inst()] == ["aer_edge4"]
+    texts = set()
+    for metal in ("met1", "met2", "met3", "met4"):
+        texts |= {shape.text_string for shape in top.shapes(layer(layout, f"{metal}_label")).each()}
+        assert top.shapes(layer(layout, f"{metal}_pin")).size() >= \
+            top.shapes(layer(layout, f"{metal}_label")).size()
+    assert texts == set(aer.ports_of(aer.library(4), "aer_edge4"))
+
+
+def test_rc_cell_of_an_edge_without_a_pin_fails(monkeypatch):
+    def bare(layout, size):
+        return layout.create_cell(f"aer_edge{size}")
+    monkeypatch.setattr(aer, "edge", bare)
+    with pytest.raises(LayoutError, match="no pin for"):
+        aer.edge_rc(new_layout(), 4)

@@ -39,6 +39,7 @@ class Item:
     want: float = 0.0             # centre it is placed near, when y is None
     mirror: bool = False
     origin_y: float = None        # fixed origin of its frame, in place of y
+    late: bool = False            # placed after the others of its column
     x: float = 0.0
     bottom: float = 0.0
 
@@ -74,7 +75,10 @@ class Composite:
 
 
 def _legalise(items):
-    """Bottoms of a column's items, each as near its wanted centre as it fits."""
+    """Bottoms of a column's items, each as near its wanted centre as it fits.
+
+    Items are placed in the order of their centres, the late ones after the rest.
+    """
     taken = []
     for item in items:
         if item.origin_y is not None:
@@ -84,7 +88,8 @@ def _legalise(items):
         if item.y is not None:
             item.bottom = item.y
             taken.append((item.y, round(item.y + item.block.box.height, 3)))
-    for item in sorted((item for item in items if item.y is None), key=lambda item: item.want):
+    for item in sorted((item for item in items if item.y is None),
+                       key=lambda item: (item.late, item.want)):
         height = item.block.box.height
         low = _grid(item.want - height / 2)
         candidates = [low] + [round(top + BLOCK_GAP, 3) for _, top in taken] + \
