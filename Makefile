@@ -10,9 +10,12 @@ SETUP    = $(VENV)/.installed
 CELLS      = octopus_comparator octopus_bias octopus_pixel
 AER_CELLS  = aer_arbiter2 aer_sender aer_control
 AER_BUILT  = aer_tree16 aer_encoder16 aer_edge16 aer_tree4 aer_encoder4 aer_edge4
+# the 16-row edge alone in a top cell that is extracted with resistance; no LEF
+RC_CELLS   = aer_edge16_rc
 SCHEMATICS = $(CELLS:%=build/schematics/%.spice) $(AER_CELLS:%=build/schematics/%.spice) \
-             $(AER_BUILT:%=build/schematics/%.spice)
-LAYOUTS    = $(CELLS:%=build/gds/%.gds) $(AER_CELLS:%=build/gds/%.gds) $(AER_BUILT:%=build/gds/%.gds)
+             $(AER_BUILT:%=build/schematics/%.spice) $(RC_CELLS:%=build/schematics/%.spice)
+LAYOUTS    = $(CELLS:%=build/gds/%.gds) $(AER_CELLS:%=build/gds/%.gds) $(AER_BUILT:%=build/gds/%.gds) \
+             $(RC_CELLS:%=build/gds/%.gds)
 LEFS       = $(CELLS:%=build/lef/%.lef) $(AER_CELLS:%=build/lef/%.lef) $(AER_BUILT:%=build/lef/%.lef)
 GUARDED    = build/gds/octopus_comparator.gds
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,7 +38,7 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint lines check-lines unit signoff test clean character edge ladder
+        check-cases cint check-cint lines check-lines unit signoff test clean character edge ladder rc
 
 all: schematics layout lef
 
@@ -79,7 +82,7 @@ layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml) \
               $(wildcard schematics/aer_*.spice) | $(SETUP)
-	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT)
+	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT) $(RC_CELLS)
 
 lef: $(LEFS)
 
@@ -216,6 +219,20 @@ EDGE_NETLIST ?= schematic
 edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_edge16.spice) $(SETUP)
 	$(PYTHON) -m kapode.edge --netlist $(EDGE_NETLIST) --runs build/edge/$(EDGE_NETLIST) \
 	  --workers $(CHARACTER_WORKERS)
+
+# the edges with resistance at ss_cold, outside make test: reqack4 on aer_edge4
+# with capacitance only and with resistance, and reqack, the edge pattern and
+# the edge sweep on aer_edge16 extracted with resistance; doc/aer.rst,
+# section 7, compares them with the sign-off runs. Each run of signoff sim
+# extracts into its own folder under build/rc.
+RC_CORNER ?= ss_cold
+
+rc: all
+	@mkdir -p build/rc
+	$(SIGNOFF) sim --out build/rc/c signoff/octopus.toml reqack4 --corner $(RC_CORNER) \
+	  | tee build/rc/c.txt
+	$(SIGNOFF) sim -D edge_parasitics=rc --out build/rc/rc signoff/octopus.toml \
+	  reqack4 reqack edgepattern edgesweep --corner $(RC_CORNER) | tee build/rc/rc.txt
 
 # convergence ladder of the step control of the edge pattern's two parts on
 # the extracted edge at tt, ss_cold and ff_hot, outside make test; its table

@@ -14,7 +14,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # the largest gate that the generated trees use
 FAN_IN = 4
 
-CELL = re.compile(r"^aer_(tree|encoder|edge)(\d+)$")
+CELL = re.compile(r"^aer_(tree|encoder|edge)(\d+)(_rc)?$")
 
 
 class NetlistError(ValueError):
@@ -198,11 +198,21 @@ def edge(size, sizes):
     return "\n".join(lines) + "\n"
 
 
+def edge_rc(size):
+    """The top cell that holds one edge alone, extracted with resistance."""
+    ports = edge_ports(size)
+    return "\n".join([f".subckt aer_edge{size}_rc {ports}", f"Xedge {ports} aer_edge{size}",
+                      f".ends aer_edge{size}_rc"]) + "\n"
+
+
 def netlist(cell, sizes_path=None):
     match = CELL.match(cell)
-    if not match:
+    if not match or (match.group(3) and match.group(1) != "edge"):
         raise NetlistError(f"no generator for {cell}")
     kind, size = match.group(1), int(match.group(2))
+    if match.group(3):
+        inputs_of(size)
+        return edge_rc(size)
     if kind == "tree":
         return tree(size)
     if sizes_path is None:

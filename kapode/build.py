@@ -23,6 +23,7 @@ GENERATORS = {
     "aer_encoder16":      partial(aer.encoder, size=16),
     "aer_edge4":          partial(aer.edge, size=4),
     "aer_edge16":         partial(aer.edge, size=16),
+    "aer_edge16_rc":      partial(aer.edge_rc, size=16),
 }
 
 

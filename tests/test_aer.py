@@ -157,3 +157,18 @@ def test_written_netlist_says_it_is_generated(tmp_path):
     out = tmp_path / "aer_tree4.spice"
     aer.build("aer_tree4", None, out)
     assert "written by kapode.aer" in out.read_text().splitlines()[0]
+
+
+def test_rc_top_cell_holds_one_edge_with_the_edge_ports():
+    text = aer.netlist("aer_edge16_rc")
+    lines = text.splitlines()
+    assert lines[0] == f".subckt aer_edge16_rc {aer.edge_ports(16)}"
+    assert lines[1] == f"Xedge {aer.edge_ports(16)} aer_edge16"
+    assert lines[-1] == ".ends aer_edge16_rc"
+
+
+@pytest.mark.parametrize("cell", ["aer_tree16_rc", "aer_encoder4_rc", "aer_edge12_rc",
+                                  "aer_edge16_rcx"])
+def test_rc_cells_other_than_an_edge_are_refused(cell):
+    with pytest.raises(aer.NetlistError):
+        aer.netlist(cell)
