@@ -50,13 +50,13 @@ XMG0A g0   f0_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.finge
 XMG0B g0   gp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG0C g0   rp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG0D gc   f0_n vdd vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
-XMG0E gd   gp_n gc  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
-XMG0F g0   rp_n gd  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
+XMG0E gd   rp_n gc  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
+XMG0F g0   gp_n gd  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 XMG1A g1   f1_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG1B g1   gp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG1C g1   rp_n vss vss sky130_fd_pr__nfet_01v8 W={ngr.w} L={ngr.l} m={ngr.fingers}
 XMG1D ge   f1_n vdd vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
-XMG1E gf   gp_n ge  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
-XMG1F g1   rp_n gf  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
+XMG1E gf   rp_n ge  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
+XMG1F g1   gp_n gf  vdd sky130_fd_pr__pfet_01v8 W={p3.w} L={p3.l} m={p3.fingers}
 
 .ends aer_arbiter2

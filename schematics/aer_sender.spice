@@ -51,11 +51,16 @@ XMQ6 q2     rclr_n vss vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.finge
 XMQ7 lat_n  lat   vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
 XMQ8 lat_n  rclr_n vdd vdd sky130_fd_pr__pfet_01v8 W={p.w} L={p.l} m={p.fingers}
 
-* line acknowledge, the first stage also selects the encoder row
-XMA1 sel_n  lat   vss vss sky130_fd_pr__nfet_01v8 W={na.w} L={na.l} m={na.fingers}
-XMA2 sel_n  lat   vdd vdd sky130_fd_pr__pfet_01v8 W={pa.w} L={pa.l} m={pa.fingers}
-XMA3 ack    sel_n vss vss sky130_fd_pr__nfet_01v8 W={nd.w} L={nd.l} m={nd.fingers}
-XMA4 ack    sel_n vdd vdd sky130_fd_pr__pfet_01v8 W={pd.w} L={pd.l} m={pd.fingers}
+* line acknowledge
+XMA1 ack_n  lat   vss vss sky130_fd_pr__nfet_01v8 W={na.w} L={na.l} m={na.fingers}
+XMA2 ack_n  lat   vdd vdd sky130_fd_pr__pfet_01v8 W={pa.w} L={pa.l} m={pa.fingers}
+XMA3 ack    ack_n vss vss sky130_fd_pr__nfet_01v8 W={nd.w} L={nd.l} m={nd.fingers}
+XMA4 ack    ack_n vdd vdd sky130_fd_pr__pfet_01v8 W={pd.w} L={pd.l} m={pd.fingers}
+
+* encoder select, apart from the acknowledge, so that the wire to the
+* encoder's gates does not slow the line
+XME1 sel_n  lat   vss vss sky130_fd_pr__nfet_01v8 W={na.w} L={na.l} m={na.fingers}
+XME2 sel_n  lat   vdd vdd sky130_fd_pr__pfet_01v8 W={pa.w} L={pa.l} m={pa.fingers}
 
 * line reset, the C-element of the latch and a bus_ack that rose after it
 XMC1 c_n    lat     c1  vss sky130_fd_pr__nfet_01v8 W={n2.w} L={n2.l} m={n2.fingers}
