@@ -93,9 +93,11 @@ def outside(fets, others):
 # Blocks
 # ============================================================================
 
-def arbiter_block(layout, found, name="aer_arbiter2", left=ARBITER_LEFT, right=ARBITER_RIGHT):
-    return logic_block(layout, name, cmos.flatten(found, "aer_arbiter2"),
-                       left=left, right=right)
+def arbiter_block(layout, found, name="aer_arbiter2", left=ARBITER_LEFT, right=ARBITER_RIGHT,
+                  reverse=False):
+    """Every drawing of the arbiter, with its devices laid in netlist order or reversed."""
+    fets = cmos.flatten(found, "aer_arbiter2")
+    return logic_block(layout, name, fets[::-1] if reverse else fets, left=left, right=right)
 
 
 def flipped_arbiter_block(layout, found):
@@ -104,8 +106,8 @@ def flipped_arbiter_block(layout, found):
     The devices are laid in the reverse order, so that each port's track
     stays short at the side that it leaves by.
     """
-    return logic_block(layout, "aer_arbiter2_flipped", cmos.flatten(found, "aer_arbiter2")[::-1],
-                       left=ARBITER_RIGHT, right=ARBITER_LEFT)
+    return arbiter_block(layout, found, "aer_arbiter2_flipped", left=ARBITER_RIGHT,
+                         right=ARBITER_LEFT, reverse=True)
 
 
 def packed_arbiter_block(layout, found):
