@@ -221,26 +221,36 @@ edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_ed
 	  --workers $(CHARACTER_WORKERS)
 
 # the edges with resistance at ss_cold, outside make test: reqack4 on aer_edge4
-# with capacitance only and with resistance, and reqack, the edge pattern and
-# the edge sweep on aer_edge16 extracted with resistance; doc/aer.rst,
-# section 7, compares them with the sign-off runs. Each run of signoff sim
-# extracts into its own folder under build/rc.
+# with capacitance only and with resistance, and the edge pattern and the edge
+# sweep on aer_edge16 extracted with resistance; doc/aer.rst, section 7,
+# compares them with the sign-off runs. build/rc/octopus_rc.toml is the
+# configuration with both edges extracted with resistance and every bench's
+# minutes raised to 600, because a pattern run on the RC netlist takes many
+# times as long. Each run of signoff sim extracts into its own folder.
 RC_CORNER ?= ss_cold
 
-rc: all
+build/rc/octopus_rc.toml: signoff/octopus.toml
 	@mkdir -p build/rc
+	sed -e 's/^edge_parasitics = "c"$$/edge_parasitics = "rc"/' -e 's/^minutes = .*/minutes = 600/' \
+	  $< > $@
+	@grep -q '^edge_parasitics = "rc"$$' $@ || { echo "$@: the edges are not set to rc"; exit 1; }
+
+rc: all build/rc/octopus_rc.toml
 	$(SIGNOFF) sim --out build/rc/c signoff/octopus.toml reqack4 --corner $(RC_CORNER) \
 	  | tee build/rc/c.txt
-	$(SIGNOFF) sim -D edge_parasitics=rc --out build/rc/rc signoff/octopus.toml \
-	  reqack4 reqack edgepattern edgesweep --corner $(RC_CORNER) | tee build/rc/rc.txt
+	$(SIGNOFF) sim --out build/rc/rc build/rc/octopus_rc.toml reqack4 edgepattern edgesweep \
+	  --corner $(RC_CORNER) | tee build/rc/rc.txt
 
 # convergence ladder of the step control of the edge pattern's two parts on
 # the extracted edge at tt, ss_cold and ff_hot, outside make test; its table
 # is doc/ladder.rst, which doc/aer.rst includes. A run of the same deck left in
 # build/ladder stands with its usage; remove build/ladder for a fresh ladder.
+# LADDER_RUNGS names the rungs to run after the finest, all of them by default.
 LADDER_WORKERS ?= $(shell nproc)
+LADDER_RUNGS   ?=
 
 ladder: build/extracted/aer_edge16.spice $(SETUP)
 	$(PYTHON) -m kapode.ladder --netlist extracted --runs build/ladder \
 	  --workers $(LADDER_WORKERS) --report doc/ladder.rst --reuse \
+	  $(if $(LADDER_RUNGS),--rungs $(LADDER_RUNGS)) \
 	  --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches kapode || echo ' with changes')"
