@@ -220,26 +220,35 @@ edge: schematics $(if $(filter extracted,$(EDGE_NETLIST)),build/extracted/aer_ed
 	$(PYTHON) -m kapode.edge --netlist $(EDGE_NETLIST) --runs build/edge/$(EDGE_NETLIST) \
 	  --workers $(CHARACTER_WORKERS)
 
-# the edges with resistance at ss_cold, outside make test: reqack4 on aer_edge4
-# with capacitance only and with resistance, and the edge pattern and the edge
-# sweep on aer_edge16 extracted with resistance; doc/aer.rst, section 7,
-# compares them with the sign-off runs. build/rc/octopus_rc.toml is the
-# configuration with both edges extracted with resistance and every bench's
-# minutes raised to 600, because a pattern run on the RC netlist takes many
-# times as long. Each run of signoff sim extracts into its own folder.
+# the edges with resistance at ss_cold, outside make test: reqack4 on aer_edge4,
+# and the edge pattern's two parts on aer_edge16, each extracted with
+# capacitance only and with resistance; doc/aer.rst, section 7, compares them.
+# build/rc/octopus_rc.toml is the configuration with every bench's minutes
+# raised to 600 and the two pattern decks taken from build/rc, where their
+# trtol is RC_TRTOL: on the RC netlist a pattern run at the sign-off trtol of 1
+# had not ended its first case after 25 minutes. Each run of signoff sim
+# extracts into its own folder.
 RC_CORNER ?= ss_cold
+RC_TRTOL  ?= 7
+RC_DECKS   = edgepattern edgesweep
 
-build/rc/octopus_rc.toml: signoff/octopus.toml
+build/rc/octopus_rc.toml: signoff/octopus.toml $(RC_DECKS:%=benches/%.sp)
 	@mkdir -p build/rc
-	sed -e 's/^edge_parasitics = "c"$$/edge_parasitics = "rc"/' -e 's/^minutes = .*/minutes = 600/' \
-	  $< > $@
-	@grep -q '^edge_parasitics = "rc"$$' $@ || { echo "$@: the edges are not set to rc"; exit 1; }
+	for deck in $(RC_DECKS); do \
+	  sed 's/^\.option klu trtol=1 /.option klu trtol=$(RC_TRTOL) /' benches/$$deck.sp \
+	    > build/rc/$$deck.sp; \
+	  grep -q '^\.option klu trtol=$(RC_TRTOL) ' build/rc/$$deck.sp || \
+	    { echo "build/rc/$$deck.sp: no trtol line was rewritten"; exit 1; }; \
+	done
+	sed -e 's#^deck    = "benches/\(edgepattern\|edgesweep\)\.sp"#deck    = "build/rc/\1.sp"#' \
+	  -e 's/^minutes = .*/minutes = 600/' $< > $@
+	@test "$$(grep -c '^deck    = "build/rc/' $@)" = 2 || { echo "$@: the pattern decks were not replaced"; exit 1; }
 
 rc: all build/rc/octopus_rc.toml
-	$(SIGNOFF) sim --out build/rc/c signoff/octopus.toml reqack4 --corner $(RC_CORNER) \
-	  | tee build/rc/c.txt
-	$(SIGNOFF) sim --out build/rc/rc build/rc/octopus_rc.toml reqack4 edgepattern edgesweep \
-	  --corner $(RC_CORNER) | tee build/rc/rc.txt
+	$(SIGNOFF) sim --out build/rc/c build/rc/octopus_rc.toml reqack4 $(RC_DECKS) \
+	  --corner $(RC_CORNER) | tee build/rc/c.txt
+	$(SIGNOFF) sim -D edge_parasitics=rc --out build/rc/rc build/rc/octopus_rc.toml reqack4 \
+	  $(RC_DECKS) --corner $(RC_CORNER) | tee build/rc/rc.txt
 
 # convergence ladder of the step control of the edge pattern's two parts on
 # the extracted edge at tt, ss_cold and ff_hot, outside make test; its table

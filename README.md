@@ -23,7 +23,8 @@ These commands are used from the root of a clone.
 | `make lines` | computes the row line ladders of 16 pixels from the extracted pixel, and rewrites `benches/row_line.inc` |
 | `make character` | runs the pixel characterisation outside `make test` (rate sweep, dark rate, event aging, crossings, and the cases and rest check at the three corners and six crossings), and rewrites `doc/character.rst` and `doc/rate.svg` |
 | `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge, and prints the spans of the pattern decks' waits and the time-outs that they give |
-| `make ladder` | runs the convergence ladder of the edge pattern's step control on the extracted edge at tt, ss_cold and ff_hot, outside `make test`, and rewrites `doc/ladder.rst` |
+| `make ladder` | runs the convergence ladder of the edge pattern's step control on the extracted edge at tt, ss_cold and ff_hot, outside `make test`, and rewrites `doc/ladder.rst`; `LADDER_RUNGS` names the rungs to run after the finest |
+| `make rc` | runs, outside `make test` at ss_cold, the 4-input edge's request-to-acknowledge bench with capacitance only and with resistance, and the edge pattern's two parts on the 16-input edge extracted with resistance, each `signoff sim` in its own folder under `build/rc` |
 
 The own checks are these, each also run by `make test`.
 
