@@ -314,13 +314,15 @@ meas tran t_take when v(ack_far13) = 0.81 rise=1
 let handover_ns = (t_take - t_drop) * 1e9
 echo "handover_ns = $&handover_ns"
 
-* the address set-up of the first read (line 1, so bit 0 rises), measured here
-* to compare with the judge's own: from addr0 within 10% of the supply to req
-* at half of it
+* the address set-up of the first read whose bit 0 rises, measured here to
+* compare with the judge's own: from addr0 within 10% of the supply to the
+* next rise of req past half of it. Which of lines 0, 1, 2 and 4 is read
+* first in reset_meet is a race (on the RC netlist line 4 came first), so
+* req is taken after addr0 and not as its first rise.
 let t_settle = 0
 let t_req = 0
 meas tran t_settle when v(addr0) = 1.458 rise=1
-meas tran t_req when v(req) = 0.81 rise=1
+meas tran t_req when v(req) = 0.81 rise=1 td=$&t_settle
 let setup_first_ns = (t_req - t_settle) * 1e9
 echo "setup_first_ns = $&setup_first_ns"
 .endc

@@ -236,11 +236,11 @@ echo "handover_ns = $&handover_ns"
 
 * the address set-up of the first read (line 6, so bit 1 rises), measured
 * here to compare with the judge's own: from addr1 within 10% of the supply
-* to req at half of it
+* to the next rise of req past half of it
 let t_settle = 0
 let t_req = 0
 meas tran t_settle when v(addr1) = 1.458 rise=1
-meas tran t_req when v(req) = 0.81 rise=1
+meas tran t_req when v(req) = 0.81 rise=1 td=$&t_settle
 let setup_first_ns = (t_req - t_settle) * 1e9
 echo "setup_first_ns = $&setup_first_ns"
 .endc
