@@ -31,26 +31,26 @@ lines of the schematics, and the fingers count each of their ``m``.
      - greedy two-input arbiter: NOR RS latch, metastability filter, grants
        gated by the parent grant and the own request, gated request to the
        parent
-     - 40 (54)
+     - 40 (59)
    * - ``aer_sender``
      - line pull-up, input buffer, leaf request, grant latch, acknowledge
        driver, line reset, the line's share of the chip request and of the
        release
-     - 67 (76)
+     - 69 (80)
    * - ``aer_control``
      - release mutex (one ``aer_arbiter2``), chip request, latch clear and
        latch enable of the edge
-     - 92 (112)
+     - 92 (117)
    * - ``aer_tree16``, ``aer_tree4``
      - 15 or 3 arbiters in a binary tree whose root grants its own request
-     - 600 (810), 120 (162)
+     - 600 (885), 120 (177)
    * - ``aer_encoder16``, ``aer_encoder4``
      - one-hot selects to a binary address, NAND4 and NOR2 per bit
      - 88, 16
    * - ``aer_edge16``, ``aer_edge4``
      - the senders, tree, encoder and control, with the OR gates of the chip
        request and the release and the buffered root request
-     - 1,938 (2,312), 522 (620)
+     - 1,970 (2,456), 530 (656)
 
 The schematics of the arbiter, the sender and the control are templates under
 ``schematics/`` filled from their sizes tables. The tree, the encoder and the
@@ -75,7 +75,8 @@ active high.
 - The filter output ``f0_n`` falls only when ``l0`` leads ``l1`` by an NMOS
   threshold, so a latch that is still resolving grants nothing.
 - ``g0 = f0 and gp and rp`` (a NOR3 of the inverted signals), and the same
-  for ``g1``. With both children requesting, the latch hands the grant from
+  for ``g1``. In the NOR's PMOS stack ``gp_n`` is next to the output, since
+  the parent grant comes last on the way down. With both children requesting, the latch hands the grant from
   one to the other without ``rp`` falling, which is the greedy path.
 
 The root of a tree and the release mutex have ``gp`` tied to ``rp``, so they
@@ -101,8 +102,9 @@ grant latch.
   the other edge's tree is idle (``col_tree_in`` low), ``col_go`` is high and
   ``rst_n`` is high. It is cleared by ``rclr_n`` from the control.
 - ``ack`` is driven from ``lat`` through two inverters, the second with three
-  2 um PMOS fingers for the row line. The first inverter's output ``sel_n``
-  selects the encoder row.
+  2 um PMOS fingers for the row line. A third inverter from ``lat`` drives
+  ``sel_n``, which selects the encoder row, so the wire to the encoder does
+  not load the acknowledge path.
 - The line reset ``rst`` is the C-element of ``lat`` and ``bus_ack``. The
   latch is set only while ``bus_ack`` is low, so the reset rises only with a
   ``bus_ack`` that rose after the grant, and a greedy hand-over never resets
@@ -252,8 +254,7 @@ of each supply below and above the cell. The ports of a composite cell are
 labelled met2 wires on its left side, and the line ports of an edge are the
 senders' own wires on its right side.
 
-``aer_edge16`` is placed as follows, from the left; ``aer_edge4`` has two
-tree columns.
+``aer_edge16`` and ``aer_edge4`` are placed as follows, from the left.
 
 .. list-table::
    :header-rows: 1
@@ -261,21 +262,47 @@ tree columns.
    * - Column
      - Blocks
    * - 1
-     - control, one encoder block per address bit, the chip request and
-       release OR gates, the root buffers
-   * - 2 to 5
-     - the tree from the root to the leaves, each arbiter centred on the
-       lines below it
-   * - 6
+     - the control in two stacked parts, one encoder block per address bit,
+       the chip request and release OR gates, the root buffers
+   * - 2
+     - the whole tree, each arbiter centred on the lines that it serves
+   * - 3
      - the senders at the pixel pitch of ``kapode/floorplan.py``, every
-       other one mirrored so that neighbours share their rails
+       other one mirrored as the pixel rows are
 
-The sender is 30 um high, with its ``vss`` rail on its bottom edge and its
-``vdd`` rail on its top edge, and its ``req_n``, ``ack`` and ``rst`` tracks
-on the pixel's row lines (``req_row_n``, ``ack_row``, ``rst_row``), so the
-lines leave its right side on met2 where the array's lines lie. The column
-role rotates the edge, and its lines must then meet the array's met3 column
-lines, which is left to the tile.
+The levels of the tree face alternate channels. A leaf arbiter has its
+children (``r0``, ``r1``, ``g0``, ``g1``) on its right, towards the senders,
+and its parent (``rp``, ``gp``) on its left. A second-level arbiter is drawn
+with its devices in the reverse order and its ports the other way round, so
+its children's wires meet it in the left channel, and its own parent, a
+third-level arbiter drawn as a leaf is, in the right channel. Every request
+and grant of the tree thus runs on one trunk between a child and its parent.
+The arbiters sit at the centres of their lines (30, 90, ... um for the
+leaves, 60, 180, ... um for the second level, the root at 240 um in
+``aer_edge16``), and the shared blocks are placed after them in the gaps.
+The control is cut into two parts of whole channel-connected groups, so
+that the first column is no wider than an arbiter.
+
+The sender is one strip in the logic band of its pitch: the NMOS row lies
+below the row lines and the PMOS row above them, 13.6 um apart from rail to
+rail, with 18 channel tracks, and the ``req_n``, ``ack`` and ``rst`` tracks on
+the pixel's row lines (``req_row_n``, ``ack_row``, ``rst_row``), so the lines
+leave its right side on met2 where the array's lines lie. Of the placements
+that put those tracks on the lines and keep the strip inside the pitch, the
+one with the fewest tracks is drawn. No gate runs on poly farther than from
+one row to the other (under 13 um, a unit test), against the 29 um strips of
+the first drawing, and the band between the rows holds only the channel.
+The strip's well reaches the pitch edge, where the mirrored neighbour's
+meets it. Below the strip, 16.4 um of each pitch is empty; two stacked
+strips would use it and halve the sender column, which is left open
+(section 13). The column role rotates the edge, and its lines must then
+meet the array's met3 column lines, which is left to the tile.
+
+``aer_edge16_rc`` is a top cell that places the drawing of ``aer_edge16``
+alone, with the edge's port pins and labels copied into it, and a schematic
+of one ``aer_edge16`` instance named ``xedge``. It is extracted with
+resistance for the row ``req_ack_rc`` (section 7), while the edge itself
+stays on capacitance for the pattern benches.
 
 Each edge labels, in its top cell, the nets that its benches probe: the
 grants ``g0`` .. ``g15`` and ``xtree_gr<level>_<index>``, the latch outputs
@@ -283,57 +310,104 @@ grants ``g0`` .. ``g15`` and ``xtree_gr<level>_<index>``, the latch outputs
 ``xctl_xmutex_l0`` and ``_l1``, ``root``, ``leaf0``, ``xs0_lreq`` and the
 root's ``gp_n``. These are the names of the flat extracted netlist, so a
 bench reaches them even when a fault leaves layout and schematic unmatched.
+A control net is labelled on the part that draws it, or on the wire between
+the parts where both use it.
 
 The sizes of the drawn cells are given below, each the bounding box of its
-layout.
+layout, before this drawing (commit bb6d69f) and after it (commit 989ffac
+and later; ``python -m kapode.build`` prints them).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Width (um)
-     - Height (um)
+     - Before (um)
+     - Before (um²)
+     - After (um)
+     - After (um²)
    * - ``aer_arbiter2``
-     - 28.75
-     - 7.96
+     - 28.75 x 7.96
+     - 229
+     - 31.83 x 11.44
+     - 364
    * - ``aer_sender``
-     - 35.92
-     - 30.00 (pitch)
+     - 35.92 x 30.64
+     - 1,101
+     - 37.28 x 30.00
+     - 1,118
    * - ``aer_control``
-     - 57.58
-     - 11.20
+     - 57.58 x 11.20
+     - 645
+     - 60.66 x 14.20
+     - 861
    * - ``aer_encoder16``, ``aer_encoder4``
-     - 17.69, 6.67
-     - 57.70, 23.23
-   * - ``aer_tree16``, ``aer_tree4``
-     - 122.16, 60.42
-     - 435.96, 75.96
-   * - ``aer_edge16``, ``aer_edge4``
-     - 257.52, 172.68
-     - 488.59, 128.59
+     - 17.69 x 57.70, 6.67 x 23.23
+     - 1,021, 155
+     - unchanged
+     - unchanged
+   * - ``aer_tree16``
+     - 122.16 x 435.96
+     - 53,256
+     - 68.28 x 439.44
+     - 30,005
+   * - ``aer_tree4``
+     - 60.42 x 75.96
+     - 4,589
+     - 66.30 x 79.44
+     - 5,267
+   * - ``aer_edge16`` (and ``aer_edge16_rc``)
+     - 257.52 x 488.59
+     - 125,822
+     - 145.19 x 455.26
+     - 66,099
+   * - ``aer_edge4``
+     - 172.68 x 128.59
+     - 22,205
+     - 124.73 x 95.26
+     - 11,882
 
-The edges are taller than their lines (480 and 120 um) by the supply bars
-and their gaps, 4.3 um at each end. Every cell is clean in Magic's and the
-kit's KLayout DRC and matches its schematic in LVS, and each has a LEF view
-under ``lef/``.
+``aer_edge16`` is 145.19 um wide, within the 150 um of section 6.4 of the
+architecture, and about 4,100 um² a row against 7,900 before; ``aer_edge4``
+shrank in about the same proportion of area (54% against 53%). The
+arbiter and the control grew with the stronger devices below. The
+stand-alone ``aer_tree16`` and ``aer_tree4`` place their upper levels in one
+column with every port on the right and the leaves in a second column; the
+edges do not use them. An edge's box spans its senders' strips and the
+supply bars, not the whole of its first and last pitch (``aer_edge4`` spans
+12.37 to 107.63 um of its 120 um of lines). Every cell is clean in Magic's
+and the kit's KLayout DRC and matches its schematic in LVS, and each but
+``aer_edge16_rc`` has a LEF view under ``lef/``.
 
-The extracted wiring loads the tree's nets with 10 to 30 fF and the sender's
-latch output with about 40 fF, against a few femtofarads of gates on the
-schematic. The first extracted ``reqack`` run at ss_cold gave 8.24 ns, over
-the limit, with most of the time in the grant path down the tree and in the
-sender's latch. The devices below were widened for it. The wider grant
-pull-up then let a new grant rise before its sibling had fallen, by up to
-37 ps at tt in the extracted edge pattern, so the grant NOR's pull-down and
-the filter's pull-up were widened as well. Every row was run again with the
-sizes of the table.
+The first drawing's extracted ``reqack`` run at ss_cold gave 8.24 ns, over
+the limit, and the devices of the first table below were widened for it
+(grant NOR pull-down and filter pull-up included, because a wider grant
+pull-up let a new grant rise before its sibling had fallen). For the
+drawing of this section, the tree's nets carry 16 to 30 fF of wiring
+(``leaf0`` 19 fF, ``xtree_rq1_0`` 25 fF, ``root`` 30 fF, the sums of the
+capacitors on each net in the capacitance-only extraction at commit 989ffac),
+and each arbiter's inner request and grant nodes drive the gates of both
+grant NORs, so the devices of the second table were made stronger. The grant
+NOR's PMOS stack now has the parent grant next to its output, so that the
+input that falls last finds the inner node of the stack charged. Together
+these took the capacitance-only ``delay_ns`` at ss_cold from 5.69 to 4.64 ns
+(``signoff sim ... reqack --corner ss_cold`` on the drawing of this section
+before and after). The sender's first acknowledge inverter no longer drives
+the encoder: its select has an inverter of its own, because the wire to the
+encoder loads ``sel_n15`` with about 120 fF, and with that load on the
+acknowledge path line 15 took 5.00 ns against 4.64 ns for line 0. That
+comparison, and the one after the change (4.68 ns for line 15 and 4.69 ns
+for line 7, against 4.67 ns for line 0), ran the ``reqack`` deck that signoff
+wrote, with its requester and loads moved to the other line, by ngspice on
+the capacitance-only extraction at ss_cold; no bench of the project holds
+it.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Devices
-     - Before
-     - After
+     - First drawing
+     - Widened for it
    * - ``aer_arbiter2``
      - parent grant inverter (``ng``, ``pg``)
      - 0.42, 0.84 um
@@ -363,17 +437,47 @@ sizes of the table.
      - 0.84, 1.68 um
      - 2 x 0.84, 2 x 1.68 um
 
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Before this drawing
+     - Now
+   * - ``aer_arbiter2``
+     - parent grant inverter NMOS (``ng``)
+     - 0.84 um
+     - 2 x 1.26 um
+   * - ``aer_arbiter2``
+     - request gate NMOS (``n2``)
+     - 0.84 um
+     - 2 x 0.84 um
+   * - ``aer_arbiter2``
+     - request to the parent PMOS (``pu``)
+     - 2 x 1.68 um
+     - 2 x 2.52 um
+   * - ``aer_arbiter2``
+     - grant NOR PMOS stack (``p3``)
+     - 2 x 1.68 um
+     - 2 x 3.36 um
+   * - ``aer_sender``
+     - encoder select (``na``, ``pa``, as the predriver)
+     - the predriver's output
+     - its own inverter
+
 7 Request to acknowledge
 ========================
 
-The ``reqack`` testbench runs ``aer_edge16`` alone in the row role. Line 0
-stands for the input farthest from the root; on the schematic every input is
-four arbiters deep, so any line gives the same path. Each request,
-acknowledge and reset line of the edge carries a row of 16 pixels from
-``benches/row_line.inc``, and the requester is the pixel's row pull-down
-(1.0 / 0.15 um) at the far end. ``delay_ns`` runs from the fall of the
-request line at that pixel to the rise of the acknowledge at the same pixel,
-both at half the supply.
+The ``reqack`` testbench runs ``aer_edge16`` alone in the row role, and
+``reqack_rc`` runs ``aer_edge16_rc``, the same drawing extracted with
+resistance; both take their supplies, loads and requester from
+``benches/reqack_bench.inc``. Line 0 stands for the input farthest from the
+root; on the schematic every input is four arbiters deep, so any line gives
+the same path. Each request, acknowledge and reset line of the edge carries
+a row of 16 pixels from ``benches/row_line.inc``, and the requester is the
+pixel's row pull-down (1.0 / 0.15 um) at the far end. ``delay_ns`` runs
+from the fall of the request line at that pixel to the rise of the
+acknowledge at the same pixel, both at half the supply.
 
 The row line model is a ladder of 16 sections, one for each pixel, which
 ``make lines`` writes from the extracted pixel and ``make check-lines``
@@ -411,11 +515,21 @@ the values.
 
 On the extracted edge line 0 is also one of the two inputs farthest from
 the root along the wires: its sender is the lowest, and the trunks of its
-path run from the bottom of the edge to the root in its middle.
+path run from the bottom of the edge to the root in its middle. Lines 7
+and 15 took 4.69 and 4.68 ns against 4.67 ns for line 0 on the
+capacitance-only extraction at ss_cold (section 6).
 
 The plan's budget of the request-to-acknowledge path at ss_cold is compared
-below with the stages that ``reqack`` prints, each between crossings of half
-the supply, on the schematic and on the extracted edge.
+below with the stages that ``reqack`` and ``reqack_rc`` print, each between
+crossings of half the supply: on the schematic (``signoff sim --schematic``,
+commit 989ffac), on the first drawing with capacitance only (the sign-off
+run of commit e7fb2cb), and on this drawing with capacitance only
+(``reqack``) and with resistance (``reqack_rc``), both from one
+``signoff sim`` of the two benches at commit 989ffac. The stage nets of
+``reqack_rc`` are those of the instance ``xedge``; with resistance each is
+the piece of its net that carries the net's own name, so the stage
+boundaries move a little between the pieces of a net, and only the total is
+held by a row.
 
 .. list-table::
    :header-rows: 1
@@ -424,55 +538,81 @@ the supply, on the schematic and on the extracted edge.
      - Nets
      - Plan (ns)
      - Schematic (ns)
-     - Extracted (ns)
+     - First drawing, C (ns)
+     - This drawing, C (ns)
+     - This drawing, RC (ns)
    * - request line fall to the sender input buffer
      - ``req_far0`` to ``xs0.lreq``
      - 0.8
      - 0.304
      - 0.545
+     - 0.459
+     - 0.481
    * - sender to the leaf request
      - ``xs0.lreq`` to ``leaf0``
      - 0.6
-     - 0.155
+     - 0.159
      - 0.525
+     - 0.399
+     - 0.523
    * - four gated OR levels up
      - ``leaf0`` to ``root``
      - 1.2
-     - 0.764
+     - 0.582
      - 1.940
+     - 1.348
+     - 1.776
    * - root acknowledge
      - ``root`` to the root's ``gp_n``
      - 0.2
-     - 0.062
+     - 0.039
      - 0.137
+     - 0.086
+     - 0.111
    * - four grant levels down, with filters
      - the root's ``gp_n`` to ``g0``
      - 1.6
-     - 0.763
+     - 0.524
      - 2.118
+     - 1.352
+     - 1.576
    * - grant latch and acknowledge driver into the line
      - ``g0`` to ``ack_far0``
      - 1.0
-     - 0.391
+     - 0.410
      - 0.966
+     - 1.025
+     - 1.211
    * - total
      -
      - 5.4
-     - 2.437
+     - 2.019
      - 6.231
+     - 4.672
+     - 5.679
 
-The extracted path is 2.6 times the schematic's. The tree's stages grow
-most, because each level drives a trunk of 30 to 120 um and the met1 tracks
-of two strips. Against the plan the extracted path is 0.83 ns longer, within
-the 8 ns of the row.
+Resistance adds 1.01 ns (21.6 %) at ss_cold, most of it in the tree (0.43 ns
+up, 0.22 ns down) and in the sender's two stages (0.31 ns). By the kit's
+sheet resistances (li1 12.8, poly 48, met1 and met2 0.125 and met3
+0.047 ohm per square) it lies mostly in the li1 and poly, a few micrometres
+of each, that join every gate and drain of a strip to its track, rather
+than in the metal wires; the extraction was not broken down by layer. On the first drawing resistance added 1.33 ns
+(6.23 to 7.56 ns, the RC run of the issue that asked for this drawing, at
+commit 7f6e953). This drawing gives 5.68 ns with resistance, 0.32 ns under
+the 6 ns that section 6.4 of the architecture aims at and 2.32 ns under the
+limit; with capacitance only it gives 4.67 ns against 6.23 ns before.
 
-The row ``req_ack`` holds ``delay_ns`` at most 8 ns at every corner, on the
-extracted edge. The table below gives it with the stages at each corner.
+The row ``req_ack`` holds ``reqack.delay_ns`` at most 8 ns at every corner
+on ``aer_edge16`` extracted with capacitance only, and the project's row
+``req_ack_rc`` holds ``reqack_rc.delay_ns`` to the same limit on
+``aer_edge16_rc``. The specification's row stays on ``aer_edge16`` until the
+locked limits move it. The table gives both at each corner with their
+stages, from the same ``signoff sim`` at commit 989ffac.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, extraction
      - ``delay_ns``
      - line
      - sender
@@ -480,33 +620,158 @@ extracted edge. The table below gives it with the stages at each corner.
      - root
      - down
      - acknowledge
-   * - tt
-     - 4.973
-     - 0.418
-     - 0.434
-     - 1.642
-     - 0.121
-     - 1.587
-     - 0.772
-   * - ss_cold
-     - 6.231
-     - 0.545
-     - 0.525
-     - 1.940
-     - 0.137
-     - 2.118
-     - 0.966
-   * - ff_hot
-     - 4.115
-     - 0.317
-     - 0.374
-     - 1.400
-     - 0.109
-     - 1.260
-     - 0.655
+   * - tt, C
+     - 3.704
+     - 0.343
+     - 0.335
+     - 1.132
+     - 0.073
+     - 0.968
+     - 0.852
+   * - tt, RC
+     - 4.546
+     - 0.365
+     - 0.440
+     - 1.487
+     - 0.094
+     - 1.157
+     - 1.004
+   * - ss_cold, C
+     - 4.672
+     - 0.461
+     - 0.399
+     - 1.348
+     - 0.086
+     - 1.352
+     - 1.025
+   * - ss_cold, RC
+     - 5.679
+     - 0.483
+     - 0.523
+     - 1.776
+     - 0.111
+     - 1.576
+     - 1.211
+   * - ff_hot, C
+     - 3.068
+     - 0.249
+     - 0.293
+     - 0.967
+     - 0.064
+     - 0.739
+     - 0.757
+   * - ff_hot, RC
+     - 3.795
+     - 0.269
+     - 0.385
+     - 1.270
+     - 0.083
+     - 0.903
+     - 0.886
 
-On the schematic, with the same sizes, ``delay_ns`` is 2.012, 2.437 and
-1.695 ns at tt, ss_cold and ff_hot.
+On the schematic, with the same sizes, ``delay_ns`` is 1.651, 2.019 and
+1.384 ns at tt, ss_cold and ff_hot. Every corner keeps at least 2 ns of
+margin with resistance (2.32 ns at ss_cold).
+
+With resistance a run costs about eleven times as much. The RC netlist of
+``aer_edge16_rc`` holds 64,623 resistors, 55,938 of them on ``vdd`` and
+``vss``, and 44,497 capacitors. One run of ``reqack_rc`` at ss_cold took
+439, 447 and 455 s of wall time, each within 1 s of its core-seconds, in a
+round of eight runs (three copies of sign-off's run folder from the
+``signoff sim`` at commit 989ffac, each run by ngspice on one thread beside
+two copies of the edge pattern's runs, the two runs of ``make rc`` and one
+ladder run), and 491 s in that ``signoff sim``, where up to ten runs shared
+the eight cores. It held 2.84 GB, against 2.04 GB for a run of the edge
+pattern with capacitance only. Its ``minutes`` limit is 21, 2.5 times
+491 s. The capacitance-only ``reqack`` took 36 to 40 s. A set of 55,938
+resistors on the supplies is not what costs the time: with rail contacts
+2 um apart, an experiment on an earlier state of this drawing that halved
+them, a run took as long (489 against 476 s).
+
+``make rc`` compares, at ss_cold, the 4-input edge and the edge pattern with
+and without resistance. ``aer_edge4`` stays on capacitance for the tile's
+benches; ``reqack4``, the ``reqack`` deck on its line 0 (two arbiters deep,
+each line loaded with the 16-pixel row of ``row_line.inc``), gave 3.440 ns
+with capacitance only and 4.117 ns with resistance (19.7 % more), with its
+acknowledge stage 1.156 and 1.419 ns. Its RC netlist holds 16,247
+resistors, and the RC run took 54 s against 8 s.
+
+The edge pattern's decks at the sign-off control (``trtol=1``) did not end
+the first case of part 1, ``reset_meet`` (141 ns at ss_cold), in 25 minutes
+of one core on the RC netlist, so ``make rc`` runs both parts at
+``trtol=7`` (``RC_TRTOL``), with and without resistance, and compares the
+two at that control; the ladder of section 12 refused ``trtol=7`` for its
+address set-up at tt and ff_hot but matched it at ss_cold on the first
+drawing. One ``make rc`` at commit d49a73f gave the table below. Its RC
+run of part 1 failed the deck's own first set-up measure (below), so that
+run was judged again from its event log by ``python3
+benches/edgepattern.py --part pattern`` on the file, which skips the
+decks' own measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold, ``trtol=7``
+     - Part 1, C
+     - Part 1, RC
+     - Part 2, C
+     - Part 2, RC
+   * - ``pattern_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - reads
+     - 17
+     - 17
+     - 26
+     - 26
+   * - ``ack_gap_ns``
+     - 5.369
+     - 6.333
+     - 5.157
+     - 6.049
+   * - ``grant_gap_ns``
+     - 0.322
+     - 0.453
+     - 0.337
+     - 0.411
+   * - ``latch_gap_ns``
+     - 0.397
+     - 0.628
+     - 0.375
+     - 0.561
+   * - ``addr_setup_ns``
+     - 0.692
+     - 0.858
+     - 0.823
+     - 1.001
+   * - wall seconds of the run
+     - 221
+     - 2,381
+     - 346
+     - 3,612
+
+Both parts read the same addresses in the same order with and without
+resistance but in two places. In ``reset_meet`` lines 0, 1, 2 and 4
+request before the reset ends and meet at every level: with capacitance
+only line 1 was read first (1, 0, 2, 4), with resistance line 4 (4, 1, 0,
+2). Both orders obey the judge's rules, since which subtree's request
+reaches the third-level arbiter first after the reset is a race. In the
+sweep the hand-over moved one point later: the sibling won up to an offset
+of 0.6 ns with resistance against 0.4 ns without (``sweep_sibling_ns``), and
+the waiting line from 0.8 ns against 0.6 ns, so point 6 was won by the
+other line. The deck's own measure
+of the first address set-up took ``req``'s first rise and assumed the first
+read to be line 1, so the RC run failed that cross-check (a set-up of
+-29.7 ns against the judge's 1.34 ns); the decks now take the next rise of
+``req`` after the address bit settles (commit 133dae7). Every gap grows with
+resistance, by 17 to 18 % for the acknowledge gaps, 22 and 41 % for the
+grant gaps and 50 and 58 % for the latch gaps of parts 2 and 1, so the
+exclusion margins widen rather than shrink, and the address set-up grows by
+0.17 ns. The RC runs held 2.15 GB each and took 2,381 and 3,612 s, with up
+to ten runs on the eight cores, against 221 and 346 s with capacitance
+only.
 
 8 Edge pattern
 ==============
@@ -832,8 +1097,10 @@ schematic's.
 ``tests/faults/latch_open.patch``, a deliberate test bug, cuts one
 cross-coupling wire of the arbiter latch in the layout: ``l1`` no longer
 reaches the gates of the NOR that drives ``l0``, which sit on a stub of their
-own. Every arbiter of the tree is drawn from that cell, so each of them
-lets ``l0`` follow its own request while ``l1`` is high. With ``rshunt`` set
+own. The patch cuts it in the one function that draws the arbiter, so
+every arbiter of the tree, of either facing, lets ``l0`` follow its own
+request while ``l1`` is high; the control's mutex is drawn from the
+control's own netlist and keeps its wire. With ``rshunt`` set
 the faulted edge simulates to the end of its log, and ``spec:edge_pattern``
 fails with ``pattern_ok`` 0 at each corner.
 
@@ -871,7 +1138,9 @@ handshake bench exists, which the fault will target as well.
 
 ``make edge`` runs the edge benches at the six crossings of the plan as
 well, outside CI, on the schematic or with ``EDGE_NETLIST=extracted`` on the
-extracted edge. The runs of the two parts of the pattern at the crossings
+extracted edge. Every figure of this section is of the first drawing of the
+edge; the drawing of section 6 has not been run at the crossings
+(section 13). The runs of the two parts of the pattern at the crossings
 are given in sections 8 and 9. The runs
 below, of ``reqack`` and of the pattern when it was one deck of 28 reads,
 were made with ``python -m kapode.edge --points`` for the six crossings on
@@ -971,8 +1240,21 @@ older deck on the schematic at ff_hot let a level-1 latch change state
 within one step from 83.75 to 84.07 ns while its inputs held still, which is
 why a limit stays; the ladder has no rung above 0.4 ns.
 
-At the chosen rung a run of part 1 took 406 core-seconds at ss_cold and one
-of part 2 657, against about 400 for each in the plan's target; part 2 holds
+The paragraphs above and below give the full ladder of eight rungs, run on
+the first drawing of the edge (at commits 2c265e1 and 1bac0ad). On the
+drawing of section 6, ``make ladder LADDER_RUNGS=t1_s4`` ran the reference
+and the chosen rung again at commit 6e144ce, six runs at a time beside two
+other runs: ``t1_s4`` matched the reference at every corner in both parts,
+with no judged gap more than 23 ps away (``addr_setup_ns`` of part 2 at
+ss_cold, 2.5 % of it), and the sweep's hand-over one point later at ss_cold,
+which the rule allows. Its table follows this section. On this drawing a
+run at the chosen rung took 547 core-seconds for part 1 and 880 for part 2
+at ss_cold, and every run held 2.04 to 2.11 GB, with 2,456 transistors
+against 2,312.
+
+On the first drawing, at the chosen rung, a run of part 1 took 406
+core-seconds at ss_cold and one of part 2 657, against about 400 for each
+in the plan's target; part 2 holds
 26 reads, and a read cycle of the extracted edge takes about 31 ns at
 ss_cold, most of it in the release of the request line through its pull-up
 and in the fall of the acknowledge after ``bus_ack``. No accepted rung brings
@@ -998,21 +1280,34 @@ its checks use.
 The following stay open after this step.
 
 - The column role rotates the edge, so its line wires leave on met2 where
-  the array's column lines are met3; the tile must join them. The edges are
-  also 4.3 um taller than their lines at each end, for the supply bars.
-- Crossings of the extracted edge are run by ``make edge
-  EDGE_NETLIST=extracted`` outside CI (section 11).
+  the array's column lines are met3; the tile must join them.
+- The sender strip fills 13.6 um of each 30 um pitch; two stacked strips
+  would use the rest and halve the sender column (37.28 um of the edge's
+  145.19), which is not drawn.
+- The crossings of section 11 were run on the first drawing; this drawing
+  was run at tt, ss_cold and ff_hot only. The time-outs, set at 1.5 times
+  the longest span of each wait on the first drawing at the nine points,
+  are 1.77 to 1.90 times this drawing's spans at ss_cold, its slowest
+  corner (the spans that ``kapode.edge`` reads from the event logs of the
+  ``signoff sim`` runs at commit 989ffac); ``make edge
+  EDGE_NETLIST=extracted`` runs the crossings outside CI.
 - The release of a row before any read, which an edge with ``row_req`` low
   does (third review, finding 17), is in no bench yet; the edge pattern runs
   the edge alone with ``row_req`` high. It belongs to the races bench of
   the tile.
 - The row and column edges working together, with the mutex, ``col_go`` and
   ``col_tree`` links, are first exercised by the tile's handshake bench.
+- A run of ``reqack_rc`` takes 439 to 455 s at ss_cold with eight runs in
+  parallel, against the 300 s that the plan's table of benches gives it
+  after the redraw (section 7).
+- The edge pattern on the RC netlist was run at ``trtol=7`` only, because at
+  the sign-off control it could not finish in this step (section 7).
 - On a timeout the edge pattern judge reports the timeout alone, not the
   other checks that the partial waveforms fail.
-- Part 2 of the pattern takes 657 core-seconds at ss_cold at the chosen step
-  control, against the plan's target of about 400 for each part (section
-  12); a third part, splitting the sweep's points, would meet it.
+- Part 2 of the pattern takes 880 core-seconds at ss_cold at the chosen step
+  control on this drawing (657 on the first), and part 1 547 (406), against
+  the plan's target of about 400 for each part (section 12); a third part,
+  splitting the sweep's points, would bring each part nearer to it.
 - On the schematic at ff_hot the address set-up was 0.091 ns in part 1 and
   0.103 ns in part 2 (one run of each deck on the tree just before commit
   9c104ce, with the 0.1 ns limit and requests written 10 ps ahead, one

@@ -440,8 +440,7 @@ built yet.
 
 Findings 41 to 50 are summarised in the table below. Findings 31 to 40, of
 the review of the revised plan, concern the tile's benches, which are not
-built yet, and are not entered here. Findings 44 and 46 (resistance on the
-edge) belong to the compact sender and tree, which are not drawn yet.
+built yet, and are not entered here.
 
 .. list-table::
    :header-rows: 1
@@ -484,8 +483,18 @@ edge) belong to the compact sender and tree, which are not drawn yet.
    * - 44
      - The delay row was signed off without wire and poly resistance
      - Compact senders and tree, and the delay row on ``aer_edge16_rc``.
-     - Not covered yet: the compact sender and tree and ``aer_edge16_rc``
-       are the next step of the edge.
+     - The sender is one strip in the logic band of its pitch, its rows
+       13.6 um apart, so no gate runs on poly across the cell; the tree is
+       one column whose levels face alternate channels, so each request and
+       grant runs on one trunk between child and parent; the control is
+       drawn in two parts. ``aer_edge16`` went from 257.52 to 145.19 um wide
+       (125,822 to 66,099 um²). The arbiter's grant and request devices were
+       made stronger and the sender's encoder select has its own inverter
+       (``doc/aer.rst``, section 6). The project's row ``req_ack_rc``
+       holds ``reqack_rc.delay_ns`` on ``aer_edge16_rc``, extracted with
+       resistance: 4.546, 5.679 and 3.795 ns at tt, ss_cold and ff_hot, and
+       ``req_ack`` with capacitance only 3.704, 4.672 and 3.068 ns
+       (``signoff sim`` at commit 989ffac, ``doc/aer.rst`` section 7).
    * - 45
      - The address set-up to the chip request was never measured
      - Every read's set-up from the last address bit to ``req`` is printed,
@@ -501,8 +510,11 @@ edge) belong to the compact sender and tree, which are not drawn yet.
      - Resistance on the whole 16-row edge would sink the pattern benches
      - The delay row moves to ``aer_edge16_rc``; the pattern stays on
        capacitance.
-     - Not covered yet, as finding 44. The edge pattern stays on the
-       capacitance-only extraction of ``aer_edge16``.
+     - ``aer_edge16_rc`` places the drawing of ``aer_edge16`` alone and is
+       extracted with ``parasitics = "rc"``; the pattern benches and the
+       latch fault stay on ``aer_edge16`` with capacitance only.
+       ``make rc`` runs the pattern on the RC netlist at ss_cold outside CI
+       (``doc/aer.rst``, section 7).
    * - 47
      - The cheaper step control failed the plan's own ladder
      - The sweep returns to idle before each point, long patterns are split
