@@ -199,9 +199,10 @@ def test_split_parts_share_their_inner_nets_on_the_right():
     layout = new_layout()
     fets = fets_of(INVERTERS, "top")
     items, shared = aer.split_items(layout, fets, "xpair", 2, ["in", "out"], ["in"],
-                                    {"in": "a", "out": "b", "cell": "pair"}, want=10.0)
+                                    {"in": "a", "out": "b"}, want=10.0, cell="pair")
     assert shared == {"mid"}
     assert [item.name for item in items] == ["xpair_a", "xpair_b"]
+    assert [item.block.cell.name for item in items] == ["pair_a", "pair_b"]
     first, second = (item.block for item in items)
     assert [side for side, _ in first.pins["in"]] == ["left"]
     assert [side for side, _ in first.pins["mid"]] == ["right"]

@@ -121,8 +121,9 @@ def sender_block(layout, found, name="aer_sender"):
 
     The NMOS row lies below the row lines and the PMOS row above them, as close
     as the channel allows, so that no gate runs far on poly. Of the placements
-    that put the lines on tracks and keep the cell inside the pitch, the one
-    with the fewest tracks is drawn, the lower one where two tie.
+    that put the lines on tracks and keep the cell inside the pitch, the
+    strip of least height is drawn, and of two as tall the one with fewer
+    tracks below the lines.
     """
     fets = cmos.flatten(found, "aer_sender")
     n_width = max(fet.w for fet in fets if fet.kind == "n")
@@ -176,14 +177,15 @@ def control_block(layout, found, name="aer_control"):
     return logic_block(layout, name, fets, left=CONTROL_PORTS[:7], right=CONTROL_PORTS[7:])
 
 
-def split_items(layout, fets, name, parts, ports, left, nets, want):
+def split_items(layout, fets, name, parts, ports, left, nets, want, cell=None):
     """A netlist cut into parts of whole channel-connected groups, one block each.
 
     The parts hold about equal numbers of transistors, in netlist order.
     ports are the cell's own, named on the left side when in left and on the
     right otherwise, and nets maps them to the composite's nets. A net that
     two parts share leaves on the right as NAME_net. Returns the items,
-    named NAME_a, NAME_b and so on, and the shared nets.
+    named NAME_a, NAME_b and so on, whose blocks are CELL_a, CELL_b and so
+    on, and the shared nets.
     """
     groups = gates(fets)
     if parts < 1 or parts > len(groups):
@@ -206,7 +208,7 @@ def split_items(layout, fets, name, parts, ports, left, nets, want):
         inner = diffusion_nets(chunk) | {fet.gate for fet in chunk}
         own = [net for net in ports if net in inner]
         crossing = _by_number(net for net in inner if net in shared)
-        block = gate_block(layout, f"{nets.get('cell', name)}_{chr(97 + index)}", chunk,
+        block = gate_block(layout, f"{cell or name}_{chr(97 + index)}", chunk,
                            left=[net for net in own if net in left],
                            right=[net for net in own if net not in left] + crossing)
         mapping = {net: nets[net] for net in own}
@@ -370,13 +372,13 @@ def probes(size, crossing=(), parts=()):
 
 
 def edge(layout, size):
-    """Senders on the array side, and one column of the tree and the shared logic."""
+    """The shared logic, the tree in one column, and the senders on the array side."""
     found = library(size)
     cell = f"aer_edge{size}"
     fets = cmos.flatten(found, cell)
     ports = ports_of(found, cell)
 
-    # senders at the pitch, every other one mirrored to share its rails
+    # senders at the pitch, every other one mirrored as the pixel rows are
     sender = sender_block(layout, found)
     senders = []
     for line in range(size):
@@ -400,9 +402,10 @@ def edge(layout, size):
     # control, encoder and the gates of the edge itself
     middle = fp.PITCH_Y * size / 2
     control_nets = _instance(found, cell, "xctl")
-    shared, crossing = split_items(layout, cmos.flatten(found, "aer_control"), "xctl",
-                                   CONTROL_PARTS, CONTROL_PORTS, CONTROL_PORTS[:7],
-                                   dict(control_nets, cell="aer_control"), middle)
+    parts, crossing = split_items(layout, cmos.flatten(found, "aer_control"), "xctl",
+                                  CONTROL_PARTS, CONTROL_PORTS, CONTROL_PORTS[:7], control_nets,
+                                  middle, cell="aer_control")
+    shared = list(parts)
     shared += _encoder_items(layout, size, [fet for fet in fets if fet.name.startswith("xenc_")],
                              prefix="xenc_")
     top_level = [fet for fet in fets if not fet.name.startswith(("xs", "xtree_", "xctl_",
@@ -420,7 +423,7 @@ def edge(layout, size):
                    ports=[net for net in ports if net not in ("vdd", "vss")
                           and not net.startswith(("req_n", "ack", "rst")) or net == "rst_n"],
                    outer=aer.bus("req_n", size) + aer.bus("ack", size) + aer.bus("rst", size),
-                   probes=probes(size, crossing, shared))
+                   probes=probes(size, crossing, parts))
     return made.cell
 
 
