@@ -965,11 +965,11 @@ the extracted edge (section 9).
 
 Every row of the edge is met on the extracted netlist of ``aer_edge16`` at
 every corner. The figures of this section come from the spec check of the
-clean-clone run of ``.ci/run`` at commit e7fb2cb (``doc/budget.rst``,
-section 4); ``req_ack`` is given in section 7. The table gives the pattern's
-margins, each the shortest time from one acknowledge falling to another
-rising at the far ends of the lines, or from one output of an arbiter
-falling to the other rising, and the address set-up of section 8.1.
+clean-clone run of ``.ci/run`` at commit ba94d73, on the drawing of section
+6; ``req_ack`` and ``req_ack_rc`` are given in section 7. The table gives the
+pattern's margins, each the shortest time from one acknowledge falling to
+another rising at the far ends of the lines, or from one output of an
+arbiter falling to the other rising, and the address set-up of section 8.1.
 
 .. list-table::
    :header-rows: 1
@@ -983,78 +983,84 @@ falling to the other rising, and the address set-up of section 8.1.
      - 1
      - 1
    * - part 1, ``ack_gap_ns``
-     - 3.953
-     - 5.369
-     - 3.142
+     - 3.969
+     - 5.321
+     - 3.196
    * - part 1, ``gap_reset_meet_ns``
-     - 4.302
-     - 5.907
-     - 3.432
+     - 4.052
+     - 5.350
+     - 3.270
    * - part 1, ``gap_chain_1_ns``
-     - 4.010
-     - 5.436
-     - 3.193
+     - 4.071
+     - 5.482
+     - 3.265
    * - part 1, ``gap_chain_2_ns``
-     - 3.953
-     - 5.369
-     - 3.142
+     - 3.974
+     - 5.321
+     - 3.196
    * - part 1, ``gap_chain_3_ns``
-     - 4.460
-     - 5.838
-     - 3.604
+     - 4.038
+     - 5.356
+     - 3.270
    * - part 1, ``gap_chain_4_ns``
-     - 5.590
-     - 7.352
-     - 4.490
+     - 5.039
+     - 6.662
+     - 4.082
    * - part 1, ``grant_gap_ns``, any arbiter
-     - 0.306
-     - 0.428
-     - 0.228
+     - 0.243
+     - 0.360
+     - 0.170
    * - part 1, ``latch_gap_ns``, any arbiter
-     - 0.263
-     - 0.348
-     - 0.216
+     - 0.275
+     - 0.360
+     - 0.225
    * - ``addr_setup`` (part 1), ``addr_setup_ns``
-     - 0.690
-     - 0.890
-     - 0.546
+     - 0.647
+     - 0.836
+     - 0.513
    * - ``edge_sweep`` (part 2), ``pattern_ok``
      - 1
      - 1
      - 1
    * - part 2, ``ack_gap_ns`` (all in the sweep)
-     - 4.306
-     - 5.833
-     - 3.435
+     - 3.809
+     - 5.110
+     - 3.059
    * - part 2, ``grant_gap_ns``
-     - 0.372
-     - 0.522
-     - 0.283
+     - 0.242
+     - 0.358
+     - 0.167
    * - part 2, ``latch_gap_ns``
-     - 0.264
-     - 0.348
-     - 0.215
+     - 0.270
+     - 0.357
+     - 0.221
    * - part 2, ``sweep_sibling_ns``, latest offset won by the sibling
-     - -0.2
      - 0.0
-     - -0.2
+     - 0.4
+     - 0.0
    * - part 2, ``sweep_other_ns``, earliest offset won by the waiting line
-     - 0.0
      - 0.2
-     - 0.0
+     - 0.6
+     - 0.2
    * - ``addr_setup_sweep`` (part 2), ``addr_setup_ns``
-     - 0.716
-     - 0.921
-     - 0.567
+     - 0.703
+     - 0.895
+     - 0.548
+
+On the first drawing (clean-clone run at commit e7fb2cb) part 1 gave
+``ack_gap_ns`` 3.953, 5.369 and 3.142 ns, ``grant_gap_ns`` 0.306, 0.428 and
+0.228 ns and ``addr_setup_ns`` 0.690, 0.890 and 0.546 ns at tt, ss_cold and
+ff_hot: the stronger grant pull-up of section 6 narrowed the grant gap by
+about 0.06 ns, and it stays positive at every corner.
 
 Part 1 read 17 addresses and part 2 26 at every corner. The withdrawn case
 has a single acknowledge and so no gap. The grant gap is the greedy
 hand-over inside one arbiter: the old grant falls as its filter output
 rises, and the new one rises one gate later. With each sweep point from
 idle, the sweep changes outcome exactly once at every corner: the sibling
-wins the early points and the waiting line every later one. At the six
-crossings (the ``python -m kapode.edge`` runs of section 8, at a 0.1 or a
-0.4 ns step limit) both parts passed, the least address set-up was
+wins the early points and the waiting line every later one. On the first
+drawing, at the six crossings (the ``python -m kapode.edge`` runs of section
+8, at a 0.1 or a 0.4 ns step limit), both parts passed, the least address set-up was
 0.544 ns (ff_hot_high, part 1), and the sweep changed outcome exactly once,
 between -0.4 and 0.4 ns.
 
@@ -1129,6 +1135,12 @@ the same round (seven runs at once, with a faulted run of part 2). Part 2 catche
 a stall: a run of it on the same netlist at ss_cold read line 7 while line
 14 or 15 was acknowledged at the sweep's late points, and the judge gave
 ``pattern_ok`` 0 for double acknowledges and unread acknowledges (554 s).
+
+On the drawing of section 6, in the faults check of the clean-clone run at
+commit ba94d73, the faulted part 1 gave ``pattern_ok`` 0 at every corner:
+at tt and ss_cold by the time-out of ``chain_1`` (348.5 and 365.2 ns into
+the pattern, runs of 263 and 282 s), and at ff_hot by the time-out of
+``reset_meet`` (252.1 ns, 37 s).
 
 The pending row ``tile:latch_open_handshake`` stays until the tile's
 handshake bench exists, which the fault will target as well.

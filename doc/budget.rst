@@ -194,7 +194,19 @@ come after the sign-off. On 2 cores CI would take about 75 minutes, over the
 60 minutes of the specification; the 8 cores that the budget counts take
 25.6 minutes.
 
-CI2_PLACEHOLDER
+A second clean clone, of commit ba94d73 (with ``edge_sweep`` listed before
+``req_ack_rc``, the documentation and a tidying of the layout code that
+leaves every layout as it was), passed in 1368 s (22 min 48 s) the same way.
+Its spec check took 890 s against 1077 s: the three runs of part 2 started
+164 to 198 s after the virtual environment was installed, within 35 s of
+each other, and the last ended at 1026 s, 17 s before the faults check
+began, so the check lasted about one part 2 run, as section 2 expects. Its
+runs took 495 to 569 s (part 1), 741 to 862 s (part 2) and 332 to 446 s
+(``reqack_rc``), 4 to 14 % longer than the slowest of each in the first
+clone, and its faults check 322 s (faulted runs 263, 282 and 37 s). ``make
+check-size`` beside the sign-off ended 858 s after it started. Worked out
+the same way from its runs, CI would take about 4,700 s (78 minutes) on 2
+cores.
 
 5 Earlier runs
 ==============
