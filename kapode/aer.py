@@ -222,8 +222,10 @@ def netlist(cell, sizes_path=None):
 
 
 def build(cell, sizes_path, out_path):
-    text = (f"* {cell}.spice : written by kapode.aer from "
-            f"{sizes_path or 'no sizes table'}, do not edit\n\n" + netlist(cell, sizes_path))
+    body = netlist(cell, sizes_path)
+    # a top cell of one edge reads no sizes, even where the Makefile names them
+    source = "no sizes table" if cell.endswith("_rc") or not sizes_path else sizes_path
+    text = f"* {cell}.spice : written by kapode.aer from {source}, do not edit\n\n" + body
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

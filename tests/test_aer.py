@@ -172,3 +172,10 @@ def test_rc_top_cell_holds_one_edge_with_the_edge_ports():
 def test_rc_cells_other_than_an_edge_are_refused(cell):
     with pytest.raises(aer.NetlistError):
         aer.netlist(cell)
+
+
+def test_rc_top_cell_says_it_reads_no_sizes(tmp_path):
+    out = tmp_path / "aer_edge16_rc.spice"
+    aer.build("aer_edge16_rc", EDGE_SIZES, out)
+    assert out.read_text().splitlines()[0] == \
+        "* aer_edge16_rc.spice : written by kapode.aer from no sizes table, do not edit"

@@ -191,7 +191,7 @@ def test_sender_gates_run_on_short_poly():
     block = aer.sender_block(layout, aer.library())
     poly = kdb.Region(block.cell.begin_shapes_rec(layer(layout, "poly"))).merged()
     tallest = max(piece.bbox().height() for piece in poly.each()) * layout.dbu
-    # the rows sit about 12.5 um apart; the strip of the first drawing ran 29 um
+    # the strip is 13.6 um from rail to rail; that of the first drawing ran 29 um
     assert tallest < 13.0
 
 
