@@ -12,11 +12,16 @@ AER_CELLS  = aer_arbiter2 aer_sender aer_control
 AER_BUILT  = aer_tree16 aer_encoder16 aer_edge16 aer_tree4 aer_encoder4 aer_edge4
 # the 16-row edge alone in a top cell that is extracted with resistance; no LEF
 RC_CELLS   = aer_edge16_rc
+TILE       = octopus_tile4x4
+# the abutment proof; no LEF
+ARRAY      = octopus_array8x8
 SCHEMATICS = $(CELLS:%=build/schematics/%.spice) $(AER_CELLS:%=build/schematics/%.spice) \
-             $(AER_BUILT:%=build/schematics/%.spice) $(RC_CELLS:%=build/schematics/%.spice)
+             $(AER_BUILT:%=build/schematics/%.spice) $(RC_CELLS:%=build/schematics/%.spice) \
+             build/schematics/$(TILE).spice build/schematics/$(ARRAY).spice
 LAYOUTS    = $(CELLS:%=build/gds/%.gds) $(AER_CELLS:%=build/gds/%.gds) $(AER_BUILT:%=build/gds/%.gds) \
-             $(RC_CELLS:%=build/gds/%.gds)
-LEFS       = $(CELLS:%=build/lef/%.lef) $(AER_CELLS:%=build/lef/%.lef) $(AER_BUILT:%=build/lef/%.lef)
+             $(RC_CELLS:%=build/gds/%.gds) build/gds/$(TILE).gds build/gds/$(ARRAY).gds
+LEFS       = $(CELLS:%=build/lef/%.lef) $(AER_CELLS:%=build/lef/%.lef) $(AER_BUILT:%=build/lef/%.lef) \
+             build/lef/$(TILE).lef
 GUARDED    = build/gds/octopus_comparator.gds
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -78,11 +83,16 @@ build/schematics/aer_encoder%.spice: kapode/aer.py sizes/aer_encoder.toml | $(SE
 build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_edge$* sizes/aer_edge.toml $@
 
+# the tile and the array, of pixel and tile instances
+build/schematics/$(TILE).spice build/schematics/$(ARRAY).spice: build/schematics/%.spice: \
+    kapode/tile.py kapode/aer.py | $(SETUP)
+	$(PYTHON) -m kapode.tile $* $@
+
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: $(wildcard kapode/*.py kapode/layout/*.py kapode/cells/*.py) $(wildcard sizes/*.toml) \
               $(wildcard schematics/aer_*.spice) | $(SETUP)
-	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT) $(RC_CELLS)
+	$(PYTHON) -m kapode.build build/gds $(CELLS) $(AER_CELLS) $(AER_BUILT) $(RC_CELLS) $(TILE) $(ARRAY)
 
 lef: $(LEFS)
 
@@ -174,7 +184,8 @@ check-guard: $(GUARDED) $(SETUP)
 	  $(PYTHON) -m kapode.checks.guard $$gds $$(basename $$gds .gds) || status=1; \
 	done; exit $$status
 
-unit: $(SETUP)
+# the tests of net names read the extracted pixel and tile
+unit: build/extracted/octopus_pixel.spice build/extracted/$(TILE).spice $(SETUP)
 	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all

@@ -7,13 +7,15 @@ from pathlib import Path
 
 from functools import partial
 
-from kapode.cells import aer, octopus_bias, octopus_comparator, octopus_pixel
+from kapode.cells import aer, octopus_bias, octopus_comparator, octopus_pixel, octopus_tile
 from kapode.layout import new_layout
 
 GENERATORS = {
     "octopus_comparator": octopus_comparator.build,
     "octopus_bias":       octopus_bias.build,
     "octopus_pixel":      octopus_pixel.build,
+    "octopus_tile4x4":    octopus_tile.tile,
+    "octopus_array8x8":   octopus_tile.array,
     "aer_arbiter2":       aer.arbiter,
     "aer_sender":         aer.sender,
     "aer_control":        aer.control,

@@ -32,9 +32,24 @@ def test_pixel_is_one_pitch(pixel):
     assert (box.left, box.bottom, box.right, box.top) == (0, 0, fp.PITCH_X, fp.PITCH_Y)
 
 
-def test_every_port_is_labelled_in_the_top_cell(pixel):
+def test_every_port_and_probed_net_is_labelled_in_the_top_cell(pixel):
     _, top = pixel
-    assert labels(top) == set(octopus_pixel.PORTS)
+    assert labels(top) == set(octopus_pixel.PORTS) | set(octopus_pixel.PROBED)
+
+
+def test_armed_label_sits_on_the_armed_track(pixel):
+    layout, top = pixel
+    texts = [shape.dtext for shape in top.shapes(layout.find_layer(*tech.LAYERS["met1_label"]))
+             .each() if shape.is_text() and shape.text_string == "armed"]
+    assert len(texts) == 1
+    inner = [shape.dtext for instance in top.each_inst() if instance.cell.name == "pixel_logic"
+             for shape in instance.cell.shapes(layout.find_layer(*tech.LAYERS["met1_label"])).each()
+             if shape.is_text() and shape.text_string == "armed"]
+    placed = [instance.dcplx_trans for instance in top.each_inst()
+              if instance.cell.name == "pixel_logic"]
+    assert len(inner) == 1 and len(placed) == 1
+    moved = placed[0] * kdb.DPoint(inner[0].x, inner[0].y)
+    assert (round(moved.x, 3), round(moved.y, 3)) == (round(texts[0].x, 3), round(texts[0].y, 3))
 
 
 def test_lines_cross_the_whole_pitch(pixel):

@@ -32,6 +32,9 @@ LANDING      = (0.37, 0.28)         # met2 under a via and a via2, narrow across
 VSS_DROPS    = [8.00, 13.00, 23.00, 27.00]
 VDD_DROPS    = [5.00, 10.00, 20.00, 25.00]
 
+# inner nets labelled in the top cell, for the benches' .ic on the extracted netlist
+PROBED       = ["armed"]
+
 
 def columns(sizes):
     """Strip columns, NMOS and PMOS, left to right."""
@@ -146,6 +149,19 @@ def _strap_drop(cell, x, y, met3=True, edge=None):
     pad(cell, "met4", x, y)
 
 
+def _label_probed(top, logic):
+    """The strip's own labels of the probed nets, repeated in the pixel's top cell."""
+    layout = top.layout()
+    texts = {shape.dtext.string: shape.dtext
+             for shape in logic.shapes(layer(layout, "met1_label")).each() if shape.is_text()}
+    for net in PROBED:
+        if net not in texts:
+            raise LayoutError(f"the pixel's strip has no track labelled {net}")
+        text = texts[net]
+        top.shapes(layer(layout, "met1_label")).insert(
+            kdb.DText(net, kdb.DTrans(round(STRIP_X + text.x, 3), round(fp.LOGIC_Y + text.y, 3))))
+
+
 def _comparator_pins(cell):
     """Net -> (x, top) of the comparator's met3 pins, in the comparator's frame."""
     found = {}
@@ -201,6 +217,7 @@ def build(layout, sizes_path="sizes/pixel.toml", comparator_sizes="sizes/compara
                   implant=(-STRIP_X, fp.PITCH_X - STRIP_X, round(fp.PITCH_Y - fp.LOGIC_Y, 3)))
     place(top, logic.cell, STRIP_X, fp.LOGIC_Y)
     track = {net: round(fp.LOGIC_Y + y, 3) for net, y in logic.tracks.items()}
+    _label_probed(top, logic.cell)
     vss_y = round(fp.LOGIC_Y + logic.vss_y, 3)
     vdd_y = round(fp.LOGIC_Y + logic.vdd_y, 3)
 
@@ -286,7 +303,39 @@ def build(layout, sizes_path="sizes/pixel.toml", comparator_sizes="sizes/compara
     x, ceiling = pins["pd"]
     pin(top, "met3", Box(round(x - 0.185, 3), round(ceiling - 0.6, 3), round(x + 0.185, 3),
                          ceiling), "pd")
+
+    _implants_to_edge(top)
     return top
+
+
+def _implants_to_edge(top):
+    """Implant closer to the pixel edge than half its spacing is carried to the edge.
+
+    The comparator's guard rings stop 55 nm and 15 nm inside the edges at x = 0
+    and y = 0, so the mirrored neighbour's rings would face them 110 and 30 nm
+    away; carried to the edge, the two merge.
+    """
+    layout = top.layout()
+    reach = R["nsd.1"] / 2
+    for name in ("nsdm", "psdm"):
+        region = kdb.Region(top.begin_shapes_rec(layer(layout, name))).merged()
+        for polygon in region.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            left, bottom, right, top_y = (round(box.left, 3), round(box.bottom, 3),
+                                          round(box.right, 3), round(box.top, 3))
+
+            # each side in turn from the box grown so far, so that no corner notch is left
+            if 1e-6 < left < reach:
+                rect(top, name, 0.0, bottom, left, top_y)
+                left = 0.0
+            if 1e-6 < bottom < reach:
+                rect(top, name, left, 0.0, right, bottom)
+                bottom = 0.0
+            if 1e-6 < fp.PITCH_X - right < reach:
+                rect(top, name, right, bottom, fp.PITCH_X, top_y)
+                right = fp.PITCH_X
+            if 1e-6 < fp.PITCH_Y - top_y < reach:
+                rect(top, name, left, top_y, right, fp.PITCH_Y)
 
 
 def _vss_plate(top, cap, ox, oy, vss_y):
