@@ -31,26 +31,26 @@ lines of the schematics, and the fingers count each of their ``m``.
      - greedy two-input arbiter: NOR RS latch, metastability filter, grants
        gated by the parent grant and the own request, gated request to the
        parent
-     - 40 (59)
+     - 40 (40)
    * - ``aer_sender``
      - line pull-up, input buffer, leaf request, grant latch, acknowledge
        driver, line reset, the line's share of the chip request and of the
        release
-     - 69 (80)
+     - 69 (70)
    * - ``aer_control``
      - release mutex (one ``aer_arbiter2``), chip request, latch clear and
        latch enable of the edge
-     - 92 (117)
+     - 92 (92)
    * - ``aer_tree16``, ``aer_tree4``
      - 15 or 3 arbiters in a binary tree whose root grants its own request
-     - 600 (885), 120 (177)
+     - 600 (600), 120 (120)
    * - ``aer_encoder16``, ``aer_encoder4``
      - one-hot selects to a binary address, NAND4 and NOR2 per bit
      - 88, 16
    * - ``aer_edge16``, ``aer_edge4``
      - the senders, tree, encoder and control, with the OR gates of the chip
        request and the release and the buffered root request
-     - 1,970 (2,456), 530 (656)
+     - 1,970 (1,986), 530 (534)
 
 The schematics of the arbiter, the sender and the control are templates under
 ``schematics/`` filled from their sizes tables. The tree, the encoder and the
@@ -284,24 +284,24 @@ The control is cut into two parts of whole channel-connected groups, so
 that the first column is no wider than an arbiter.
 
 The sender is one strip in the logic band of its pitch: the NMOS row lies
-below the row lines and the PMOS row above them, 13.6 um apart from rail to
-rail, with 18 channel tracks, and the ``req_n``, ``ack`` and ``rst`` tracks on
+below the row lines and the PMOS row above them, 16.4 um apart from rail to
+rail since its drivers are single wide devices (13.6 um before, with
+fingers; ``doc/tile.rst``, section 5), with its channel tracks, and the ``req_n``, ``ack`` and ``rst`` tracks on
 the pixel's row lines (``req_row_n``, ``ack_row``, ``rst_row``), so the lines
 leave its right side on met2 where the array's lines lie. Of the placements
 that put those tracks on the lines and keep the strip inside the pitch, the
 one with the fewest tracks is drawn. No gate runs on poly farther than from
-one row to the other (under 13 um, a unit test), against the 29 um strips of
-the first drawing, and the band between the rows holds only the channel.
-The strip's well reaches the pitch edge, where the mirrored neighbour's
-meets it. Below the strip, 16.4 um of each pitch is empty; two stacked
-strips would use it and halve the sender column, which is left open
-(section 13). The column role rotates the edge, and its lines must then
+one row to the other (under 16 um, a unit test; under 13 um with fingers),
+against the 29 um strips of the first drawing, and the band between the
+rows holds only the channel. The strip's well reaches the pitch edge, where
+the mirrored neighbour's meets it. Below the strip, 13.6 um of each pitch
+is empty. The column role rotates the edge, and its lines must then
 meet the array's met3 column lines, which is left to the tile.
 
 ``aer_edge16_rc`` is a top cell that places the drawing of ``aer_edge16``
 alone, with the edge's port pins and labels copied into it, and a schematic
 of one ``aer_edge16`` instance named ``xedge``. It is extracted with
-resistance for the row ``req_ack_rc`` (section 7), while the edge itself
+resistance for the row ``req_ack`` (section 7), while the edge itself
 stays on capacitance for the pattern benches.
 
 Each edge labels, in its top cell, the nets that its benches probe: the
@@ -366,7 +366,38 @@ and later; ``python -m kapode.build`` prints them).
      - 124.73 x 95.26
      - 11,882
 
-``aer_edge16`` is 145.19 um wide, within the 150 um of section 6.4 of the
+Every multi-finger device of the arbiter, the sender and the control then
+became one device of the same width, but for the sender's acknowledge
+driver PMOS (``doc/tile.rst``, section 5), and the strips grew taller and
+narrower. The sizes after that cut are below (``python -m kapode.build`` on
+the commit that made it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Single devices (um)
+     - Single devices (um²)
+   * - ``aer_arbiter2``
+     - 21.18 x 15.14
+     - 321
+   * - ``aer_sender``
+     - 33.88 x 30.00
+     - 1,016
+   * - ``aer_control``
+     - 47.48 x 17.90
+     - 850
+   * - ``aer_tree16``, ``aer_tree4``
+     - 48.30 x 443.14, 45.66 x 83.14
+     - 21,403, 3,796
+   * - ``aer_edge16`` (and ``aer_edge16_rc``)
+     - 119.66 x 462.42
+     - 55,333
+   * - ``aer_edge4``
+     - 103.82 x 102.42
+     - 10,633
+
+Before that cut, ``aer_edge16`` was 145.19 um wide, within the 150 um of section 6.4 of the
 architecture, and about 4,100 um² a row against 7,900 before; ``aer_edge4``
 shrank in about the same proportion of area (54% against 53%). The
 arbiter and the control grew with the stronger devices below. The
@@ -602,12 +633,15 @@ commit 7f6e953). This drawing gives 5.68 ns with resistance, 0.32 ns under
 the 6 ns that section 6.4 of the architecture aims at and 2.32 ns under the
 limit; with capacitance only it gives 4.67 ns against 6.23 ns before.
 
-The row ``req_ack`` holds ``reqack.delay_ns`` at most 8 ns at every corner
-on ``aer_edge16`` extracted with capacitance only, and the project's row
-``req_ack_rc`` holds ``reqack_rc.delay_ns`` to the same limit on
-``aer_edge16_rc``. The specification's row stays on ``aer_edge16`` until the
-locked limits move it. The table gives both at each corner with their
-stages, from the same ``signoff sim`` at commit 989ffac.
+The specification's row ``req_ack`` holds ``reqack_rc.delay_ns`` at most
+8 ns at every corner on ``aer_edge16_rc``, extracted with resistance. When
+this drawing was made, the locked row read ``reqack.delay_ns`` on
+``aer_edge16`` with capacitance only, and the project's own row
+``req_ack_rc`` held the RC figure; once the locked limits moved the row to
+``aer_edge16_rc``, ``req_ack_rc`` repeated it and was dropped. ``reqack``
+stays a bench for comparisons, and no row reads it. The table gives both
+at each corner with their stages, from the same ``signoff sim`` at commit
+989ffac, before the cut of the instance count.
 
 .. list-table::
    :header-rows: 1
@@ -669,9 +703,77 @@ stages, from the same ``signoff sim`` at commit 989ffac.
      - 0.903
      - 0.886
 
-On the schematic, with the same sizes, ``delay_ns`` is 1.651, 2.019 and
-1.384 ns at tt, ss_cold and ff_hot. Every corner keeps at least 2 ns of
-margin with resistance (2.32 ns at ss_cold).
+After the cut of the instance count (single wide devices in place of
+fingers, ``doc/tile.rst`` section 5) the figures are those below, from one
+``signoff sim -j 5 signoff/octopus.toml reqack reqack_rc edgesweep
+edgepattern`` on the working tree of that change. With capacitance only the
+delay moved by at most 0.01 ns, and with resistance it grew by 0.24 to
+0.38 ns, most of it in the acknowledge stage and the tree's upward path,
+whose gates now run on taller poly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, extraction
+     - ``delay_ns``
+     - line
+     - sender
+     - up
+     - root
+     - down
+     - acknowledge
+   * - tt, C
+     - 3.713
+     - 0.359
+     - 0.356
+     - 1.062
+     - 0.066
+     - 0.997
+     - 0.874
+   * - tt, RC
+     - 4.860
+     - 0.383
+     - 0.482
+     - 1.581
+     - 0.099
+     - 1.183
+     - 1.131
+   * - ss_cold, C
+     - 4.676
+     - 0.479
+     - 0.425
+     - 1.254
+     - 0.076
+     - 1.380
+     - 1.063
+   * - ss_cold, RC
+     - 6.059
+     - 0.504
+     - 0.574
+     - 1.882
+     - 0.114
+     - 1.620
+     - 1.366
+   * - ff_hot, C
+     - 3.049
+     - 0.263
+     - 0.310
+     - 0.904
+     - 0.059
+     - 0.764
+     - 0.750
+   * - ff_hot, RC
+     - 4.037
+     - 0.286
+     - 0.421
+     - 1.345
+     - 0.089
+     - 0.923
+     - 0.974
+
+On the schematic, with the sizes of commit 989ffac, ``delay_ns`` is 1.651, 2.019 and
+1.384 ns at tt, ss_cold and ff_hot. With resistance every corner keeps
+1.94 ns of margin or more, the least at ss_cold (2.32 ns before the cut).
 
 With resistance a run costs about eleven times as much. The RC netlist of
 ``aer_edge16_rc`` holds 64,623 resistors, 55,938 of them on ``vdd`` and
@@ -966,7 +1068,7 @@ the extracted edge (section 9).
 Every row of the edge is met on the extracted netlist of ``aer_edge16`` at
 every corner. The figures of this section come from the spec check of the
 clean-clone run of ``.ci/run`` at commit ba94d73, on the drawing of section
-6; ``req_ack`` and ``req_ack_rc`` are given in section 7. The table gives the
+6 with fingers; ``req_ack`` is given in section 7. The table gives the
 pattern's margins, each the shortest time from one acknowledge falling to
 another rising at the far ends of the lines, or from one output of an
 arbiter falling to the other rising, and the address set-up of section 8.1.
@@ -1293,9 +1395,9 @@ The following stay open after this step.
 
 - The column role rotates the edge, so its line wires leave on met2 where
   the array's column lines are met3; the tile must join them.
-- The sender strip fills 13.6 um of each 30 um pitch; two stacked strips
-  would use the rest and halve the sender column (37.28 um of the edge's
-  145.19), which is not drawn.
+- The sender strip fills 16.4 um of each 30 um pitch; two stacked strips
+  would not fit the rest any longer, so the sender column stays 33.88 um of
+  the edge's 119.66.
 - The crossings of section 11 were run on the first drawing; this drawing
   was run at tt, ss_cold and ff_hot only. The time-outs, set at 1.5 times
   the longest span of each wait on the first drawing at the nine points,

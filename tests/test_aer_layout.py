@@ -191,8 +191,9 @@ def test_sender_gates_run_on_short_poly():
     block = aer.sender_block(layout, aer.library())
     poly = kdb.Region(block.cell.begin_shapes_rec(layer(layout, "poly"))).merged()
     tallest = max(piece.bbox().height() for piece in poly.each()) * layout.dbu
-    # the strip is 13.6 um from rail to rail; that of the first drawing ran 29 um
-    assert tallest < 13.0
+    # the strip is 16.4 um from rail to rail since its line drivers became single
+    # wide devices; the strips of the first drawing ran 29 um
+    assert tallest < 16.0
 
 
 def test_split_parts_share_their_inner_nets_on_the_right():
