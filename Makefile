@@ -153,6 +153,10 @@ build/extracted/%.spice: build/gds/%.gds build/schematics/%.spice
 	$(SIGNOFF) extract signoff/octopus.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
+# LVS of the tile reads the pixel's subcircuits
+build/extracted/$(TILE).spice: build/schematics/octopus_pixel.spice \
+    build/schematics/octopus_comparator.spice
+
 # integration capacitance table, which must follow the sizes and the layout
 cint: build/extracted/octopus_pixel.spice $(SETUP)
 	$(PYTHON) -m kapode.sizing.cint --extracted build/extracted/octopus_pixel.spice \

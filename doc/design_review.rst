@@ -432,7 +432,8 @@ built yet.
        ``views:verilog``, ``views:datasheet`` and ``stretch:linearity``.
      - Each is a row of ``signoff/pending`` with its own reason, and the
        linearity row gives its best figure at ff_hot (0.550) and its cause.
-       ``signoff lock`` passes.
+       ``signoff lock`` passes. ``tile:layout`` left the list once the tile
+       and the array were drawn and signed off (``doc/tile.rst``).
 
 
 5 Findings of the reviews of the AER edge's landing and of the revised budget
@@ -495,6 +496,10 @@ built yet, and are not entered here.
        resistance: 4.546, 5.679 and 3.795 ns at tt, ss_cold and ff_hot, and
        ``req_ack`` with capacitance only 3.704, 4.672 and 3.068 ns
        (``signoff sim`` at commit 989ffac, ``doc/aer.rst`` section 7).
+       The locked limits have since moved ``req_ack`` onto
+       ``reqack_rc.delay_ns`` on ``aer_edge16_rc``, and ``req_ack_rc``,
+       which then repeated it, was dropped. After the cut of the instance
+       count (finding 53) the row reads 4.860, 6.059 and 4.037 ns.
    * - 45
      - The address set-up to the chip request was never measured
      - Every read's set-up from the last address bit to ``req`` is printed,
@@ -552,3 +557,57 @@ built yet, and are not entered here.
        slowest of three runs at ss_cold with eight runs in parallel, counts
        the spec check as in the plan, and works out the 2-core figure from
        rounds. ``make check-size`` runs under ``nice -n 19``.
+
+
+6 Findings of the review of the handshake bench's cost
+======================================================
+
+Findings 51 to 55 are summarised in the table below. Most of them concern
+the handshake bench, which is not built yet; the entries say what of each
+fix the tile's drawing covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 40 38
+
+   * - No.
+     - Title
+     - Fix
+     - Covered by
+   * - 51
+     - The burst opening left the arm latch undefined
+     - A burst pixel's ``.ic`` also holds ``armed`` at ``vdd``; the pixel's
+       layout labels ``armed``; the bench checks ``spike``, ``armed`` and
+       ``event`` at the ``win`` edge.
+     - The pixel labels ``armed`` in its top cell, and a unit test finds the
+       net, with its four gates and four drains, in the extracted pixel and
+       as ``xr<row>c<column>_armed`` in each pixel of the extracted tile
+       (``doc/tile.rst``, section 4). The bench's ``.ic`` and its checks are
+       not built yet.
+   * - 52
+     - The latch fault's cases need a held read across the lag
+     - The idle rung lifts the step limit in any stall; each catching case
+       holds a burst pixel's read until the late request is present.
+     - Not covered yet: the handshake bench is not built, and
+       ``tile:latch_open_handshake`` stays pending.
+   * - 53
+     - The reads alone cost about four times the run target
+     - The floor is stated, and the cuts go in order: the iterations of a
+       read, the instance count, the opening and idle rung, shared bursts.
+     - The instance count is cut. Every multi-finger device of the arbiter,
+       sender and control is one device but one, so ``aer_edge4`` went from
+       656 to 534 instances and ``aer_edge16`` from 2,456 to 1,986, and one
+       ``edgepattern`` run at tt from 413 to 367 core-seconds; the pixel
+       keeps its 62 (``doc/tile.rst``, section 5). Every row of the edge is
+       signed off again on the new drawing. The rungs of the iterations of a
+       read and the other cuts belong to the handshake bench.
+   * - 54
+     - Burst pixels fire again inside the run
+     - Burst pixels get no bench photocurrent after the operating point.
+     - Not covered yet: the handshake bench is not built.
+   * - 55
+     - The budget table had gone stale
+     - The table is recomputed from measured runs and the floor, with the
+       2-core total beside it.
+     - ``doc/budget.rst`` gives the clean-clone run of the tile's drawing,
+       with its 2-core figure worked out from rounds.

@@ -8,7 +8,8 @@ edge for 16 rows (and a 4-input edge for the tile). Every block uses
 sky130_fd_pr 1.8 V devices at a 1.62 V supply, is drawn by the library with
 `klayout.db` (gdstk is not used), has a SPICE schematic written apart from
 its layout, and is signed off on its extracted netlist over corners and
-mismatch. The pixel and the AER edges are drawn; the tile is not yet.
+mismatch. The pixel, the AER edges, the tile and its 8x8 abutment array are
+drawn; the tile's handshake benches are not built yet.
 
 ## 1 Commands
 
@@ -68,9 +69,9 @@ its reason.
 | path | content |
 |------|---------|
 | `kapode/` | tech and floorplan, layout primitives (`layout/`), cell generators (`cells/`), comparator sizing (`sizing/`), own checks (`checks/`) |
-| `schematics/` | SPICE templates, one per cell, filled from `sizes/`; the AER tree, encoder and edges are written by `kapode/aer.py` |
+| `schematics/` | SPICE templates, one per cell, filled from `sizes/`; the AER tree, encoder and edges are written by `kapode/aer.py`, the tile and the array by `kapode/tile.py` |
 | `sizes/` | device sizes tables |
 | `benches/` | ngspice decks, the edge pattern's two parts and their judge, and the row line ladders |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
-| `doc/` | pixel, comparator and AER edge datasheets, sizing report, design review, CI budget |
+| `doc/` | pixel, comparator, AER edge and tile datasheets, sizing report, design review, CI budget |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
