@@ -4,9 +4,8 @@
 
 import re
 import sys
-from pathlib import Path
 
-from kapode.schematic import load_sizes
+from kapode.schematic import load_sizes, write
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -225,10 +224,8 @@ def build(cell, sizes_path, out_path):
     body = netlist(cell, sizes_path)
     # a top cell of one edge reads no sizes, even where the Makefile names them
     source = "no sizes table" if cell.endswith("_rc") or not sizes_path else sizes_path
-    text = f"* {cell}.spice : written by kapode.aer from {source}, do not edit\n\n" + body
-    out = Path(out_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    header = f"* {cell}.spice : written by kapode.aer from {source}, do not edit\n\n"
+    write(out_path, header + body)
 
 
 if __name__ == "__main__":

@@ -35,11 +35,14 @@ def fill(template, sizes):
     return text
 
 
-def build(template_path, sizes_path, out_path):
-    text = fill(Path(template_path).read_text(), load_sizes(sizes_path))
+def write(out_path, text):
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+
+
+def build(template_path, sizes_path, out_path):
+    write(out_path, fill(Path(template_path).read_text(), load_sizes(sizes_path)))
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@
 
 import re
 import sys
-from pathlib import Path
 
-from kapode.aer import bus
+from kapode.aer import NetlistError, bus
+from kapode.schematic import write
 
 PIXEL_PORTS = ["vdd", "vss", "vbn", "vbot", "win", "grst", "pd", "req_row_n", "ack_row",
                "req_col_n", "rst_row", "rst_col"]
@@ -18,10 +18,6 @@ TILE  = 4       # pixels on a side of the tile
 ARRAY = 2       # tiles on a side of the abutment array
 
 CELLS = {"octopus_tile4x4": TILE, "octopus_array8x8": TILE * ARRAY}
-
-
-class NetlistError(ValueError):
-    """A netlist that the generator cannot write."""
 
 
 def ports(side):
@@ -85,10 +81,8 @@ def netlist(cell):
 
 
 def build(cell, out_path):
-    text = f"* {cell}.spice : written by kapode.tile, do not edit\n\n" + netlist(cell)
-    out = Path(out_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    header = f"* {cell}.spice : written by kapode.tile, do not edit\n\n"
+    write(out_path, header + netlist(cell))
 
 
 if __name__ == "__main__":
