@@ -74,18 +74,18 @@ build/schematics/aer_sender.spice: sizes/aer_sender.toml
 build/schematics/aer_control.spice: sizes/aer_control.toml
 
 # the tree, encoder and edge of each size come from the edge generator
-build/schematics/aer_tree%.spice: kapode/aer.py | $(SETUP)
+build/schematics/aer_tree%.spice: kapode/aer.py kapode/schematic.py | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_tree$* $@
 
-build/schematics/aer_encoder%.spice: kapode/aer.py sizes/aer_encoder.toml | $(SETUP)
+build/schematics/aer_encoder%.spice: kapode/aer.py kapode/schematic.py sizes/aer_encoder.toml | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_encoder$* sizes/aer_encoder.toml $@
 
-build/schematics/aer_edge%.spice: kapode/aer.py sizes/aer_edge.toml | $(SETUP)
+build/schematics/aer_edge%.spice: kapode/aer.py kapode/schematic.py sizes/aer_edge.toml | $(SETUP)
 	$(PYTHON) -m kapode.aer aer_edge$* sizes/aer_edge.toml $@
 
 # the tile and the array, of pixel and tile instances
 build/schematics/$(TILE).spice build/schematics/$(ARRAY).spice: build/schematics/%.spice: \
-    kapode/tile.py kapode/aer.py | $(SETUP)
+    kapode/tile.py kapode/aer.py kapode/schematic.py | $(SETUP)
 	$(PYTHON) -m kapode.tile $* $@
 
 layout: $(LAYOUTS)
