@@ -1149,6 +1149,58 @@ arbiter falling to the other rising, and the address set-up of section 8.1.
      - 0.895
      - 0.548
 
+With single wide devices in place of fingers (``doc/tile.rst``, section 5)
+every row is met again, and the pattern's margins grew at the arbiters and
+shrank a little between acknowledges, as the table below gives (``signoff
+sim -j 5 signoff/octopus.toml reqack reqack_rc edgesweep edgepattern`` on
+the working tree of that change; the clean-clone run at commit e46f7a1 met
+the same rows). Both parts read the same number of addresses; part 1 read
+line 0 before line 1 in ``reset_meet`` at tt, which the judge allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns), single devices
+     - tt
+     - ss_cold
+     - ff_hot
+   * - part 1, ``ack_gap_ns``
+     - 3.712
+     - 4.954
+     - 2.981
+   * - part 1, ``grant_gap_ns``
+     - 0.285
+     - 0.413
+     - 0.200
+   * - part 1, ``latch_gap_ns``
+     - 0.322
+     - 0.426
+     - 0.260
+   * - part 1, ``addr_setup_ns``
+     - 0.621
+     - 0.805
+     - 0.478
+   * - part 2, ``ack_gap_ns``
+     - 3.928
+     - 5.173
+     - 3.149
+   * - part 2, ``grant_gap_ns``
+     - 0.292
+     - 0.426
+     - 0.204
+   * - part 2, ``latch_gap_ns``
+     - 0.321
+     - 0.424
+     - 0.261
+   * - part 2, ``sweep_sibling_ns``, ``sweep_other_ns``
+     - 0.0, 0.2
+     - 0.2, 0.4
+     - 0.0, 0.2
+   * - part 2, ``addr_setup_ns``
+     - 0.691
+     - 0.875
+     - 0.537
+
 On the first drawing (clean-clone run at commit e7fb2cb) part 1 gave
 ``ack_gap_ns`` 3.953, 5.369 and 3.142 ns, ``grant_gap_ns`` 0.306, 0.428 and
 0.228 ns and ``addr_setup_ns`` 0.690, 0.890 and 0.546 ns at tt, ss_cold and

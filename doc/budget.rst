@@ -16,39 +16,34 @@ below names the run that gave it; all were taken on this 8-core machine.
 signoff runs the runs of its spec check from one queue over the 8 cores and
 starts the faults check when the spec check has ended. A check therefore
 lasts at least as long as its slowest run, and at least its core-seconds
-over 8 cores, which the plan counts at 1.4 times for a loaded machine. In the
-clean-clone run of section 4 the runs started in the order of the rows that
-use them, the locked rows first, so a long run of a late row started only
-when a slot came free; ``signoff/octopus.toml`` now lists ``edge_sweep``,
-whose runs are the longest, before ``req_ack_rc``. The faults check gives
-each of its three faults a third of the cores, two of eight, so the three
-faulted runs of ``latch_open`` go two at a time. ``make test`` runs ``make
-check-size`` under ``nice -n 19`` beside the sign-off, so that the sizing
-study takes the cores that the spec and faults checks leave idle.
+over 8 cores, which the plan counts at 1.4 times for a loaded machine. The
+runs start in the order of the rows that use them, the locked rows first, so
+the runs of ``reqack_rc`` (locked row ``req_ack``) and ``edgepattern``
+(locked row ``edge_pattern``) are queued before those of ``edgesweep`` (the
+project's row ``edge_sweep``). Most runs of the locked rows ahead of them
+take seconds, so in the clean-clone run of section 4 two of the three
+``edgesweep`` runs started 186 s after the virtual environment was
+installed, with the others, and the third at 314 s, when a ``reqack_rc``
+run ended. The faults check gives each of its three faults a third of the
+cores, two of eight, so the three faulted runs of ``latch_open`` go two at a
+time. ``make test`` runs ``make check-size`` under ``nice -n 19`` beside the
+sign-off, so that the sizing study takes the cores that the spec and faults
+checks leave idle.
 
-Seconds per run are the wall seconds of one ngspice run on one thread. For
-the two parts of the edge pattern and for ``reqack_rc``, which set the
-length of the spec check, they are the slowest of three or four runs at
-ss_cold with eight to ten runs on the machine. For the other benches they
-are the slowest run of the bench in the spec check of the clean-clone run of
-section 4, where eight runs share the machine.
+Seconds per run are the wall seconds of one ngspice run on one thread,
+taken from the times of each run's files in the spec and faults checks of
+the clean-clone run of section 4, where eight runs share the machine.
 
 2 Seconds per run and runs per row
 ==================================
 
 The edge pattern runs in two parts at the step control that the convergence
-ladder accepted (``trtol=1``, a 0.4 ns limit; ``doc/aer.rst``, section 12),
-and the ladder accepted it again on the drawing of ``doc/aer.rst`` section 6.
-The seconds per run at ss_cold on that drawing come from four rounds, each
-with eight to ten runs on the machine: the ``signoff sim`` of ``reqack``,
-``reqack_rc`` and both parts at commit 989ffac (up to ten runs), the
-ladder's run of each part at commit 6e144ce (``doc/ladder.rst``, six ladder
-runs beside the two RC runs of ``make rc``), a round of copies of sign-off's
-own run folders from that ``signoff sim`` (three of ``reqack_rc`` and one
-of each part, beside the two RC runs and a ladder run, each by ngspice on
-one thread in its own folder), and the spec check of the clean-clone run of
-section 4. The stalled runs are those of part 1 on the faulted extracted
-edge of ``latch_open`` in that clean-clone run.
+ladder accepted (``trtol=1``, a 0.4 ns limit; ``doc/aer.rst``, section 12).
+The edges have been drawn with single wide devices in place of fingers since
+commit 6dbc24a (``doc/tile.rst``, section 5), which cut their instances by
+19 %. The table gives the runs of the clean-clone run of section 4 on that
+drawing, with the slowest run of each bench; the stalled runs are those of
+part 1 on the faulted extracted edge of ``latch_open``.
 
 .. list-table::
    :header-rows: 1
@@ -60,93 +55,90 @@ edge of ``latch_open`` in that clean-clone run.
      - ``minutes`` limit
    * - ``edgesweep`` (``edge_sweep``, ``addr_setup_sweep``)
      - 3
-     - 883 at ss_cold (864, 883 and 852; 829 in the spec check)
-     - 2,304
+     - 870 at ss_cold (769 at tt, 720 at ff_hot)
+     - 2,358
      - 37
    * - ``edgepattern`` (``edge_pattern``, ``addr_setup``)
      - 3
-     - 591 at ss_cold (591, 548 and 518; 518 in the spec check)
-     - 1,425
+     - 518 at ss_cold (477 at tt, 446 at ff_hot)
+     - 1,441
      - 25
-   * - ``reqack_rc`` (``req_ack_rc``)
+   * - ``reqack_rc`` (``req_ack``)
      - 3
-     - 491 at ss_cold (491; 439, 447 and 455 in one round; 392 in the spec
-       check)
-     - 1,093
+     - 173 at ss_cold (145 at tt, 131 at ff_hot)
+     - 449
      - 21
    * - ``edgepattern``, stalled (``latch_open``)
      - 3 in the faults check
-     - 289 at ss_cold, 265 at tt, 36 at ff_hot
-     - 590 in the faults check
+     - 322 at ss_cold, 320 at tt, 251 at ff_hot
+     - 893 in the faults check
      - 25
-   * - ``reqack`` (``req_ack``)
-     - 3
-     - 39
-     - 111
-     - 3
    * - ``spike`` (``spike_spread``, ``linearity``)
      - 33
-     - 7
-     - 141
+     - 10
+     - 196
      - 3
    * - ``offset`` (``offset_sigma``, ``offset_band``, ``offset_systematic``)
      - 63
      - 1
-     - 41
+     - 55
      - 2
    * - ``dark`` (``dark_current``)
      - 3
-     - 1
-     - 3
+     - 2
+     - 5
      - 2
    * - ``gain`` (``gain``)
      - 3
-     - under 1
-     - under 1
+     - 1
+     - 4
      - 2
 
-Each ``minutes`` limit of these benches is 2.5 times the slower of the good
-and the stalled run at ss_cold: 2.5 times 883 s is 36.8 minutes, so 37;
-2.5 times 591 s is 24.6 minutes, so 25; 2.5 times 491 s is 20.5 minutes,
-so 21. The stalled runs of part 1 end at a time-out, at 365.2 ns into the
-pattern at ss_cold (``chain_1``) and at 252.1 ns at ff_hot
-(``reset_meet``), well under the good run's time, so the limit never stops
-them before they print ``pattern_ok = 0``. Each edge pattern run held 2.04
-to 2.11 GB, and each ``reqack_rc`` run 2.84 GB; eight of the largest would
-take under 23 GB, and the spec check holds three ``reqack_rc`` runs at most.
+The ``minutes`` limits were set on the drawing with fingers at 2.5 times the
+slower of the good and the stalled run at ss_cold (883, 591 and 491 s, the
+first row of section 5) and are kept. They are now 2.6, 2.9 and 7.3 times
+the slowest runs above, so a run that stalls still prints ``pattern_ok =
+0`` long before its limit. ``reqack_rc`` took 131 to 173 s against 316 to
+392 s in the spec check of commit ba94d73, because its RC netlist is smaller
+with single devices. The stalled runs end at the time-out of ``chain_1`` at
+every corner: at 292.4, 331.1 and 272.6 ns into the pattern at tt, ss_cold
+and ff_hot. At ff_hot the faulted run used to fail ``reset_meet`` at
+252.1 ns after 36 s; it now passes that case and stalls in ``chain_1``,
+which costs 251 s. The spec check read ``reqack`` in no row, so its runs are
+not made.
 
-The spec check holds about 5,120 core-seconds: at 1.4 times over 8 cores,
-about 900 s, a little more than its slowest run, part 2 at ss_cold. In the
-clean-clone run it took 1077 s, because the third run of part 2 (ff_hot)
-started only at 496 s, when a ``reqack_rc`` run ended; with the rows
-reordered (section 1) it should start with the others.
+The spec check holds about 4,510 core-seconds: at 1.4 times over 8 cores,
+about 790 s, less than its slowest run, part 2 at ss_cold. In the
+clean-clone run it took 913 s, about that run and the 186 s before it
+started.
 
 3 The other checks
 ==================
 
 The views, unit tests and own checks run before the sign-off, each with the
-machine to itself. The sign-off's ``lock``, ``rebuilt``, ``lef``, ``lvs``,
-``drc`` and ``pex`` checks took 0, 2, 2, 12, 20 and 35 s in the clean-clone
-run at commit fe0bdc0 (``pex`` extracts ``aer_edge16_rc`` with resistance),
-its ``spec`` check 1077 s and its ``faults`` check 320 s. The faults check
-rebuilt and extracted the patched layouts and ran the three faulted edge
-pattern runs in two rounds (265 s at tt and 289 s at ss_cold, then 36 s at
-ff_hot), beside the offset runs of ``narrow_input_device`` and the own check
-of ``guard_ring_removed``.
+machine to itself. The sign-off's ``lock``, ``rebuilt``, ``lef``, ``lvs``
+and ``pex`` checks took 0, 3, 3, 26 and 33 s in the clean-clone run of
+section 4, and its ``drc`` 172 s, beside the runs of the spec check. The
+tile's density rules and the flat DRC of the 8x8 array are most of the
+growth: ``signoff run --only lock,rebuilt,lef,lvs,pex,drc`` on that clone
+with nothing else running took 69 s wall and 183 core-seconds, its ``drc``
+67 s (41 s before the tile and the array). The spec check took 913 s and
+the faults check 598 s. The faults check rebuilt and extracted the patched
+layouts and ran the three faulted edge pattern runs in two rounds (320 s at
+tt and 322 s at ss_cold, then 251 s at ff_hot), beside the offset runs of
+``narrow_input_device`` and the own check of ``guard_ring_removed``.
 
 ``make check-size`` runs 240 trials of about 7 core-seconds (five ngspice
-decks each). Beside the sign-off, under ``nice -n 19``, it ended 787 s after
+decks each). Beside the sign-off, under ``nice -n 19``, it ended 597 s after
 it started in the clean-clone run, during the spec check, and gave the
-committed files again. Alone, with its 8 workers and nothing else running,
-it took 311 s (a run on the first drawing of the edge, which it does not
-use).
+committed files again.
 
 4 Clean-clone CI on 8 cores
 ===========================
 
-A clean clone of commit fe0bdc0 ran ``.ci/run`` with an empty ``HOME`` and
+A clean clone of commit e46f7a1 ran ``.ci/run`` with an empty ``HOME`` and
 ``CI=true`` on this 8-core machine, with nothing else running, and passed in
-1535 s (25 min 35 s), against the 46 minutes that leave 30 % spare. The
+1671 s (27 min 51 s), against the 46 minutes that leave 30 % spare. The
 table splits it by the times of its build folders; the 2-core column is
 worked out from rounds.
 
@@ -157,59 +149,55 @@ worked out from rounds.
      - Wall (s)
      - Worked out for 2 cores (s)
    * - ``.ci/run`` set-up and the virtual environment
-     - 19
-     - 20
-   * - views, unit tests (605 passed, 2 listed misses), guard and
-       hand-calculation checks
-     - 76
-     - 90
+     - 15
+     - 15
+   * - views, extraction of the pixel and the tile, unit tests (625 passed,
+       2 listed misses), guard and hand-calculation checks
+     - 93
+     - 110
    * - rest, cases, C_int and row line checks
-     - 42
+     - 51
      - 165
-   * - sign-off ``lock`` to ``pex``
-     - 71
-     - 130
-   * - sign-off ``spec`` (edge pattern runs 436 to 829 s, ``reqack_rc``
-       316 to 392 s)
-     - 1077
-     - 2,600
+   * - sign-off ``lock`` to ``pex`` and ``drc``
+     - 14 before the spec check, ``drc`` beside it
+     - 100
+   * - sign-off ``spec`` (edge pattern runs 446 to 870 s, ``reqack_rc``
+       131 to 173 s)
+     - 913
+     - 2,300
    * - sign-off ``faults``
-     - 320
-     - 650
+     - 598
+     - 960
    * - ``make check-size``, beside the sign-off
-     - (787, beside)
+     - (597, beside)
      - 840 after the sign-off
    * - total
-     - 1535
+     - 1671
      - about 4,500
 
-On 2 cores the spec check packs its nine long runs into two queues (the
-three runs of part 2, 2,304 s, beside the three of part 1 and the three of
-``reqack_rc``, 2,518 s) with the other runs of the check, about 300
-core-seconds, beside them: about 2,600 s. The faults check gives each fault
-one core, so the three ``latch_open`` runs follow each other, 590 s and the
-rebuild beside the offset runs of ``narrow_input_device``. The sizing check
+On 2 cores the spec check packs its nine long runs into two queues (part 2
+at ss_cold and tt with part 1 at ss_cold and ``reqack_rc`` at ff_hot,
+2,288 s, beside the rest, 1,961 s, and the other runs of the check, about
+260 core-seconds): about 2,300 s. The faults check gives each fault one
+core, so the three ``latch_open`` runs follow each other, 893 s and the
+rebuild, beside the offset runs of ``narrow_input_device``. The sizing check
 finds few idle cores on 2 cores, so most of its 1,680 core-seconds (840 s)
 come after the sign-off. On 2 cores CI would take about 75 minutes, over the
 60 minutes of the specification; the 8 cores that the budget counts take
-25.6 minutes.
-
-A second clean clone, of commit ba94d73 (with ``edge_sweep`` listed before
-``req_ack_rc``, the documentation and a tidying of the layout code that
-leaves every layout as it was), passed in 1368 s (22 min 48 s) the same way.
-Its spec check took 890 s against 1077 s: the three runs of part 2 started
-164 to 198 s after the virtual environment was installed, within 35 s of
-each other, and the last ended at 1026 s, 17 s before the faults check
-began, so the check lasted about one part 2 run, as section 2 expects. Its
-runs took 495 to 569 s (part 1), 741 to 862 s (part 2) and 332 to 446 s
-(``reqack_rc``), 4 to 14 % longer than the slowest of each in the first
-clone, and its faults check 322 s (faulted runs 263, 282 and 37 s). ``make
-check-size`` beside the sign-off ended 858 s after it started. Worked out
-the same way from its runs, CI would take about 4,700 s (78 minutes) on 2
-cores.
+27.9 minutes.
 
 5 Earlier runs
 ==============
+
+The clean-clone runs on the compact drawing of the edge with fingers, on the
+same machine: at commit fe0bdc0, 1535 s (25 min 35 s), with a spec check of
+1077 s and a faults check of 320 s; at commit ba94d73, 1368 s (22 min
+48 s), with a spec check of 890 s and a faults check of 322 s; at commit
+59a161a, 1477 s (spec 958 s, faults 350 s). On that drawing the slowest runs at ss_cold with eight to
+ten runs on the machine took 883 s (part 2), 591 s (part 1) and 491 s
+(``reqack_rc``), which set the ``minutes`` limits, and the faulted runs
+289 s at ss_cold, 265 s at tt and 36 s at ff_hot. Worked out from its runs,
+CI at ba94d73 would have taken about 78 minutes on 2 cores.
 
 The clean-clone runs on the first drawing of the edge, on the same machine:
 at commit e7fb2cb, 1166 s (19 min 26 s), with a spec check of 680 s (edge

@@ -127,12 +127,12 @@ The tile measures 120.00 x 120.00 um (14,400 um²).
 an 8 x 8 block (rows and columns 0 to 7, ``pd0`` to ``pd63``). It is signed
 off for DRC and LVS only, and density is not judged on it. The tile itself
 is marked as a finished tile (``density = true``), and it meets the kit's
-density rules with no fill (signoff's density item, 0 rules missed, in a
-trial configuration that differed only by that key).
+density rules with no fill.
 
-The table below gives the results of ``signoff run signoff/octopus.toml
---only drc,lvs,lef,rebuilt`` on the working tree of commit c8854be with the
-edge's new sizes of section 5.
+Both were signed off in the clean-clone run of ``.ci/run`` at commit
+e46f7a1 (``doc/budget.rst``, section 4). The table below gives the items of
+``signoff run signoff/octopus.toml --only lock,rebuilt,lef,lvs,pex,drc``
+run again on that clone after it, whose checks passed as in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +141,8 @@ edge's new sizes of section 5.
      - DRC (KLayout deck and Magic)
      - LVS (devices, ports)
    * - ``octopus_tile4x4``
-     - no violation, density rules met
-     - 800 and 42 match
+     - no violation, 0 density rules missed
+     - 800 and 42 match, ports in the configuration's order
    * - ``octopus_array8x8``
      - no violation
      - 3,200 and 110 match
@@ -153,16 +153,17 @@ edge's new sizes of section 5.
 The tile is extracted by signoff with capacitance only, as its rows are set
 by currents and capacitances rather than by wire resistance. The netlist is
 flat, and each pixel's inner nets carry the schematic's names, such as
-``xr2c1_armed`` for the arm latch of pixel (2, 1). The pixel labels
-``armed`` in its own top cell, so its extracted netlist names the net even
-where its LVS does not match, and a unit test finds the net, with its four
-gates and four drains, in the extracted pixel and in each pixel of the
-extracted tile.
+``xr2c1_armed`` for the arm latch of pixel (2, 1), which the handshake
+bench's ``.ic`` needs. Where a fault leaves layout and schematic unmatched,
+signoff names only the nets labelled in the top cell, so the pixel also
+labels ``armed`` in its own top cell. A unit test finds the net, with its
+four gate and four diffusion connections, in the extracted pixel and in each
+pixel of the extracted tile.
 
-The extraction of ``signoff run --only pex`` on the same working tree gave
-3,049.5 fF of wiring capacitance in the tile, against 195.1 fF in one pixel.
-The table below gives the wiring capacitance of some of its nets, summed
-from that netlist, without the devices' own capacitance.
+The extraction of that run gave 3,049.5 fF of wiring capacitance in the
+tile, against 195.1 fF in one pixel, and 12,173.9 fF in the array. The table
+below gives the wiring capacitance of some of the tile's nets, summed from
+that run's netlist of the tile, without the devices' own capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +278,10 @@ The wider single devices make each strip taller and narrower. The sender is
 16.4 um from rail to rail (13.6 um before) and 33.9 um wide (37.3 um), the
 arbiter 15.1 um tall, and ``aer_edge16`` went from 145.19 x 455.26 um to
 119.66 x 462.42 um (66,099 to 55,333 um²), ``aer_edge4`` from 11,882 to
-10,633 um². A single finger has no shared drain, so its nodes are a little
-slower. The request-to-acknowledge delay on the RC extraction of
+10,633 um². With capacitance only the request-to-acknowledge delay hardly
+moved (4.672 to 4.676 ns at ss_cold), but with resistance it grew, as the
+gates and local wiring of the taller strips are longer. The delay on the RC
+extraction of
 ``aer_edge16_rc`` went from 4.546, 5.679 and 3.795 ns to 4.860, 6.059 and
 4.037 ns at tt, ss_cold and ff_hot, against the limit of 8 ns, most of the
 0.38 ns at ss_cold in the acknowledge stage (0.155 ns) and the tree's upward
@@ -294,7 +297,8 @@ core-seconds and 1.67 GB, 10 % less. An earlier pair, each beside other
 jobs, gave 413.2 and 367.4 core-seconds. The cut is smaller than the 19 %
 of the instances because device evaluation is only part of a run.
 
-Both runs read the same 17 addresses with ``pattern_ok = 1``. In the first
+In both pairs the two runs read the same 17 addresses with
+``pattern_ok = 1``. In the first
 case, where two requests meet, line 0 won before line 1 after the change
 and line 1 before line 0 on the old drawing; every later read came in the
 same order. ``addr_setup_ns`` went from 0.647 to 0.621 ns.

@@ -9,7 +9,7 @@ from kapode import floorplan as fp
 from kapode import tech
 from kapode import tile
 from kapode.cells import octopus_tile
-from kapode.layout import LayoutError, new_layout, pin
+from kapode.layout import Box, LayoutError, new_layout, pin
 from kapode.layout.draw import rect
 
 from test_layout import labels
@@ -75,10 +75,6 @@ def test_unknown_cell_fails():
 def tile_cell():
     layout = new_layout()
     return layout, octopus_tile.tile(layout)
-
-
-def pin_boxes(cell):
-    return {(net, metal): box for net, metal, box in octopus_tile.pins_of(cell)}
 
 
 def test_tile_is_exactly_four_pitches(tile_cell):
@@ -147,7 +143,7 @@ def test_pin_without_label_fails():
 def test_pin_with_two_labels_fails():
     layout = new_layout()
     cell = layout.create_cell("garbled")
-    pin(cell, "met2", octopus_tile.Box(0.0, 0.0, 0.5, 0.28), "vbn")
+    pin(cell, "met2", Box(0.0, 0.0, 0.5, 0.28), "vbn")
     cell.shapes(layout.layer(*tech.LAYERS["met2_label"])).insert(
         kdb.DText("vbot", kdb.DTrans(0.1, 0.1)))
     with pytest.raises(LayoutError, match="holds labels"):
