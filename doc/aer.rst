@@ -875,6 +875,73 @@ exclusion margins widen rather than shrink, and the address set-up grows by
 to ten runs on the eight cores, against 221 and 346 s with capacitance
 only.
 
+After the cut of the instance count (single wide devices, ``doc/tile.rst``
+section 5) ``make rc`` was run again, its two ``signoff sim`` started side
+by side on the working tree of commit 9223b2a, six runs on the machine. The
+table gives its figures at ss_cold and ``trtol=7``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold, ``trtol=7``, single devices
+     - Part 1, C
+     - Part 1, RC
+     - Part 2, C
+     - Part 2, RC
+   * - ``pattern_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - reads
+     - 17
+     - 17
+     - 26
+     - 26
+   * - ``ack_gap_ns``
+     - 5.022
+     - 6.101
+     - 5.283
+     - 6.369
+   * - ``grant_gap_ns``
+     - 0.417
+     - 0.544
+     - 0.424
+     - 0.536
+   * - ``latch_gap_ns``
+     - 0.437
+     - 0.535
+     - 0.433
+     - 0.537
+   * - ``addr_setup_ns``
+     - 0.781
+     - 0.870
+     - 0.796
+     - 0.945
+   * - ``sweep_sibling_ns``, ``sweep_other_ns``
+     -
+     -
+     - 0.2, 0.4
+     - 0.4, 0.6
+   * - wall seconds of the run
+     - 194
+     - 837
+     - 318
+     - 1,297
+
+Part 1 read the same addresses in the same order with and without
+resistance, and part 2 differed only where the sweep's hand-over moved one
+point later with resistance, as on the drawing with fingers. Every gap grew
+with resistance, by 21 and 22 % for the acknowledge gaps, 31 and 27 % for
+the grant gaps and 22 and 24 % for the latch gaps of parts 1 and 2. The RC
+runs took about a third of their time on the drawing with fingers, and the
+RC netlist of ``aer_edge16`` holds 30,483 resistors and 42,158 capacitors
+against 64,623 and 44,497 (that of ``aer_edge4`` 8,612 resistors against
+16,247). ``reqack4`` on
+``aer_edge4`` gave 3.423 ns with capacitance only and 4.323 ns with
+resistance (26.3 % more, against 19.7 % with fingers), its acknowledge stage
+1.052 and 1.413 ns; its RC run took 33 s against 7 s.
+
 8 Edge pattern
 ==============
 

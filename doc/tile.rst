@@ -117,6 +117,10 @@ and 15 nm inside the pixel, so the implants of two neighbours faced each
 other 30 to 110 nm apart (``nsdm.1`` and ``psdm.1``, 54 markers in the
 tile). The pixel now carries any implant that ends within half the implant
 spacing of its edge out to the edge, where it merges with its neighbour's.
+The implants cover no diffusion there, and the pixel's extracted netlist
+holds the same lines as before them and the ``armed`` label of section 4
+(``signoff extract`` of the pixel at commits 59a161a and c8854be, the lines
+compared in sorted order), so the pixel's rows stand as they were.
 
 The tile measures 120.00 x 120.00 um (14,400 um²).
 
