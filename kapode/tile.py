@@ -17,8 +17,6 @@ COLUMN_NETS = ["req_col_n", "rst_col"]
 TILE  = 4       # pixels on a side of the tile
 ARRAY = 2       # tiles on a side of the abutment array
 
-CELLS = {"octopus_tile4x4": TILE, "octopus_array8x8": TILE * ARRAY}
-
 
 def ports(side):
     """Ports of a square block of pixels, rows and columns counted from 0."""
@@ -38,36 +36,34 @@ def pixel_net(port, row, column, side):
     return port
 
 
+def array_net(port, tile_row, tile_column):
+    """The array net that a port of the tile at (tile_row, tile_column) is joined to."""
+    name, index = re.fullmatch(r"([a-z_]+?)(\d*)", port).groups()
+    if not index:
+        return port
+    if name in ROW_NETS:
+        return f"{name}{tile_row * TILE + int(index)}"
+    if name in COLUMN_NETS:
+        return f"{name}{tile_column * TILE + int(index)}"
+    row, column = divmod(int(index), TILE)
+    return pixel_net("pd", tile_row * TILE + row, tile_column * TILE + column, TILE * ARRAY)
+
+
 def tile():
     lines = [f".subckt octopus_tile4x4 {' '.join(ports(TILE))}", ""]
     for row in range(TILE):
-        nets = [[pixel_net(port, row, column, TILE) for port in PIXEL_PORTS]
-                for column in range(TILE)]
-        lines += [f"Xr{row}c{column} {' '.join(nets[column])} octopus_pixel"
-                  for column in range(TILE)]
+        for column in range(TILE):
+            nets = [pixel_net(port, row, column, TILE) for port in PIXEL_PORTS]
+            lines.append(f"Xr{row}c{column} {' '.join(nets)} octopus_pixel")
     return "\n".join(lines + ["", ".ends octopus_tile4x4"]) + "\n"
 
 
 def array():
     """Tiles at (row, column), each joined to its four rows and columns of the array."""
-    side = TILE * ARRAY
-    tile_ports = ports(TILE)
-    lines = [f".subckt octopus_array8x8 {' '.join(ports(side))}", ""]
+    lines = [f".subckt octopus_array8x8 {' '.join(ports(TILE * ARRAY))}", ""]
     for tile_row in range(ARRAY):
         for tile_column in range(ARRAY):
-            nets = []
-            for port in tile_ports:
-                name, index = re.fullmatch(r"([a-z_]+?)(\d*)", port).groups()
-                if not index:
-                    nets.append(port)
-                elif name in ROW_NETS:
-                    nets.append(f"{name}{tile_row * TILE + int(index)}")
-                elif name in COLUMN_NETS:
-                    nets.append(f"{name}{tile_column * TILE + int(index)}")
-                else:
-                    row, column = divmod(int(index), TILE)
-                    nets.append(pixel_net("pd", tile_row * TILE + row,
-                                          tile_column * TILE + column, side))
+            nets = [array_net(port, tile_row, tile_column) for port in ports(TILE)]
             lines.append(f"Xt{tile_row}{tile_column} {' '.join(nets)} octopus_tile4x4")
     return "\n".join(lines + ["", ".ends octopus_array8x8"]) + "\n"
 

@@ -2,8 +2,6 @@
 # octopus_tile.py : 4x4 pixel tile and the 8x8 abutment array
 # ----------------------------------------------------------------------------
 
-import re
-
 import klayout.db as kdb
 
 from kapode import floorplan as fp
@@ -101,19 +99,12 @@ def array(layout):
     for tile_row in range(netlists.ARRAY):
         for tile_column in range(netlists.ARRAY):
             def rename(net, tile_row=tile_row, tile_column=tile_column):
-                name, index = re.fullmatch(r"([a-z_]+?)(\d*)", net).groups()
-                if name == "pd":
-                    row, column = divmod(int(index), netlists.TILE)
-                    return netlists.pixel_net("pd", tile_row * netlists.TILE + row,
-                                              tile_column * netlists.TILE + column, side)
-                if name in netlists.COLUMN_NETS:
-                    return f"{name}{tile_column * netlists.TILE + int(index)}" \
-                        if tile_row == 0 else None
-                if tile_column:
-                    return None
-                if name in netlists.ROW_NETS:
-                    return f"{name}{tile_row * netlists.TILE + int(index)}"
-                return net
+                # lines and globals leave by the left and bottom tiles only
+                if net.startswith(tuple(netlists.COLUMN_NETS)):
+                    keep = tile_row == 0
+                else:
+                    keep = tile_column == 0 or net.startswith("pd")
+                return netlists.array_net(net, tile_row, tile_column) if keep else None
             offset = kdb.DTrans(tile_column * netlists.TILE * fp.PITCH_X,
                                 tile_row * netlists.TILE * fp.PITCH_Y)
             copy_pins(top, tile_cell, offset, rename)
