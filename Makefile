@@ -43,7 +43,8 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint lines check-lines unit signoff test clean character edge ladder rc
+        check-cases cint check-cint lines check-lines handshake check-handshake unit signoff test clean \
+        character edge ladder rc
 
 all: schematics layout lef
 
@@ -188,6 +189,13 @@ check-guard: $(GUARDED) $(SETUP)
 	  $(PYTHON) -m kapode.checks.guard $$gds $$(basename $$gds .gds) || status=1; \
 	done; exit $$status
 
+# the tile's handshake deck, written from the judge's pattern table
+handshake: $(SETUP)
+	$(PYTHON) -m kapode.handshake
+
+check-handshake: $(SETUP)
+	$(PYTHON) -m kapode.handshake --check
+
 # the tests of net names read the extracted pixel and tile
 unit: build/extracted/octopus_pixel.spice build/extracted/$(TILE).spice $(SETUP)
 	$(PYTHON) -m pytest -q -rx tests
@@ -204,6 +212,7 @@ test: all
 	$(MAKE) --no-print-directory check-cases || status=1; \
 	$(MAKE) --no-print-directory check-cint || status=1; \
 	$(MAKE) --no-print-directory check-lines || status=1; \
+	$(MAKE) --no-print-directory check-handshake || status=1; \
 	mkdir -p build; rm -f build/check-size.status; \
 	( $(MAKE) --no-print-directory check-size > build/check-size.log 2>&1; \
 	  echo $$? > build/check-size.status ) & size=$$!; \

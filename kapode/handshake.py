@@ -1,0 +1,497 @@
+# ----------------------------------------------------------------------------
+# handshake.py : writes the tile handshake bench deck
+# ----------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parents[1]
+JUDGE = ROOT / "benches" / "handshake.py"
+DECK  = ROOT / "benches" / "handshake.sp"
+
+SIZE = 4
+
+# pd start above vbot for each late group, V; the pixels then spike in
+# groups about 1.3 us apart at 10 nA (doc/tile.rst, section 6)
+START = {"first": 0.005, "second": 0.06, "masked": 0.11, "window": 0.25}
+BURST_PD = 0.6          # V, below vbot, so the spike is high from the operating point
+LIGHT    = "10n"        # bench photocurrent of a late pixel
+
+# comparator output level at which the idle rung hands the step back, V;
+# the output passes it about 0.35 us before the spike at tt (section 6)
+WAKE = 1.0
+
+# stall time-outs, absolute in the run, s (doc/tile.rst, section 6)
+LIMITS = {
+    "opening": 1e-6,
+    "first":   6e-6,
+    "second":  8e-6,
+    "masked":  11e-6,
+    "window":  14e-6,
+    "drain":   16e-6,
+}
+STOP = "20u"
+
+
+@dataclass(frozen=True)
+class Control:
+    """Step control of one rung of the convergence ladder."""
+    trtol:  float = 1
+    step:   str   = "0.4n"     # the tran's print step, its cap
+    bypass: bool  = False
+    idle:   bool  = True       # the cap is lifted in stalls on a comparator
+
+    def option(self):
+        extra = " bypass=1" if self.bypass else ""
+        return f".option klu trtol={self.trtol:g} reltol=1e-3{extra}"
+
+
+def judge():
+    spec = importlib.util.spec_from_file_location("handshake_judge", JUDGE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def name(index):
+    return f"xt.xr{index // SIZE}c{index % SIZE}"
+
+
+def bus(prefix, count=SIZE):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+# ============================================================================
+# Circuit
+# ============================================================================
+
+def circuit(roles):
+    lines = [
+        ".param ibias = 40n",
+        ".param vbot_dc = 1.00",
+        ".param vpu = 0.2",
+        "",
+        "* smooth steps over about 50 ps, written at least 0.1 ns ahead",
+        ".func s(x) {0.5 * (1 + tanh(20 * (x - vdd / 2)))}",
+        ".func u(x) {0.5 * (1 + tanh(x / 25e-12))}",
+        "",
+        "* supplies and bias",
+        "Vdd   vdd   0 {vdd}",
+        "Vref  ref   0 {vdd}",
+        "Ibias ref   vbn {ibias}",
+        "Xbias 0 vbn octopus_bias",
+        "Vbot  vbot  0 {vbot_dc}",
+        "Vpu   vpu   0 {vpu}",
+        "Vgrst grst  0 0",
+        "Vrst  rst_n 0 pwl(0 0 10n 0 10.1n {vdd})",
+        "",
+        "* window: up at 4 ns for the burst, down at woff, up again at won",
+        "Vwoff woff 0 1",
+        "Vwon  won  0 1",
+        "Bwin  win  0 V = {vdd} * (u(time - 4n) - u(time - v(woff)) + u(time - v(won)))",
+        "",
+        "* tile",
+        f"Xt vdd 0 vbn vbot win grst {bus('req_row_n')} {bus('ack_row')} {bus('rst_row')}",
+        f"+ {bus('req_col_n')} {bus('rst_col')} {bus('pd', SIZE * SIZE)} octopus_tile4x4",
+        "",
+        "* row edge, linked to the column edge",
+        f"Xre vdd 0 vpu rst_n bus_ack row_req raddr0 raddr1 {bus('req_row_n')} {bus('ack_row')}",
+        f"+ {bus('rst_row')} 0 row_want row_want row_tree col_want col_go col_tree aer_edge4",
+        "",
+        "* column edge",
+        f"Xce vdd 0 vpu rst_n bus_ack col_req caddr0 caddr1 {bus('req_col_n')} {bus('ack_col')}",
+        f"+ {bus('rst_col')} row_req col_go col_want col_tree 0 col_go_out 0 aer_edge4",
+        "",
+        "* receiver, answering both requests about 0.2 ns later; the script holds",
+        "* it off between hon and hoff, and holds it high between fon and foff",
+        "Breqc  reqc 0 V = {vdd} * s(v(row_req)) * s(v(col_req))",
+        "Rsetup reqc reqs 1k",
+        "Csetup reqs 0 0.29p",
+        "Vhon   hon  0 1",
+        "Vhoff  hoff 0 1",
+        "Vfon   fon  0 1",
+        "Vfoff  foff 0 1",
+        "Bbus   bus_ack 0 V = {vdd} * max(s(v(reqs)) * (1 - u(time - v(hon)) * (1 - u(time - v(hoff)))),",
+        "+ u(time - v(fon)) * (1 - u(time - v(foff))))",
+        "",
+        "* idle, no request, grant or acknowledge left",
+        "Bidle idle 0 V = {vdd} * (1 - s(v(row_req))) * (1 - s(v(col_req))) * (1 - s(v(bus_ack)))",
+    ]
+    lines += [f"+ * s(v(req_row_n{index})) * s(v(req_col_n{index})) * (1 - s(v(ack_row{index})))"
+              for index in range(SIZE)]
+    lines += ["", "* photocurrent of the late pixels; the burst pixels get none"]
+    lines += [f"Iph{index} pd{index} 0 {LIGHT}" for index, role in sorted(roles.items()) if role != "burst"]
+
+    starts = []
+    for index, role in sorted(roles.items()):
+        if role == "burst":
+            starts.append(f"v(pd{index})={BURST_PD:g} v({name(index)}.armed)={{vdd}}")
+        else:
+            starts.append(f"v(pd{index})={{vbot_dc + {START[role]:g}}}")
+    lines += ["", "* burst pixels spiking and armed, the others just above vbot"]
+    lines += [".ic " + " ".join(starts[:4])]
+    lines += ["+ " + " ".join(starts[index:index + 4]) for index in range(4, len(starts), 4)]
+    return lines
+
+
+# ============================================================================
+# Control script
+# ============================================================================
+
+class Script:
+    def __init__(self, control):
+        self.control = control
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def log(self, words):
+        self.add("let now = time[length(time) - 1]",
+                 f'echo "$&now {words}" >> handshake.log')
+
+    def run_to(self, condition, limit):
+        self.add(f"stop when {condition}", f"stop when time > {ref(limit)}", "resume", "delete all")
+
+    def timed_out(self, case, limit, what):
+        self.add("let now = time[length(time) - 1]",
+                 f"if now > {LIMITS_NAME[limit]}",
+                 f'  echo "$&now timeout {case} {what}" >> handshake.log',
+                 "  let failed = 1",
+                 "end")
+
+    def await_lines(self, case, what, waits, limit, lift=False):
+        """Waits for every (condition, pixel) in waits, in whatever order they come.
+
+        With the idle rung the cap is lifted until one waiting pixel's
+        comparator output falls to WAKE, and restored there, before its
+        spike switches anything. With lift, it stays lifted through waits
+        that nothing of either edge follows.
+        """
+        flags = [f"wait_{what}_{number}" for number in range(len(waits))]
+        self.add(*(f"let {flag} = 1" for flag in flags))
+        total = " + ".join(flags)
+        self.add(f"while ({total}) > 0")
+        waking = [pixel for _, pixel in waits if pixel is not None]
+        if self.control.idle and lift:
+            self.add("  set nostepsizelimit")
+        if self.control.idle and waking and not lift:
+            self.add("  set nostepsizelimit")
+            for flag, (_, pixel) in zip(flags, waits):
+                if pixel is not None:
+                    self.add(f"  if {flag} > 0", f"    stop when v({name(pixel)}.out) < {WAKE}", "  end")
+            self.add(f"  stop when time > {ref(limit)}", "  resume", "  delete all", "  unset nostepsizelimit")
+        for flag, (condition, _) in zip(flags, waits):
+            self.add(f"  if {flag} > 0", f"    stop when {condition}", "  end")
+        self.add(f"  stop when time > {ref(limit)}", "  resume", "  delete all",
+                 "  let now = time[length(time) - 1]")
+        if self.control.idle and lift:
+            self.add("  unset nostepsizelimit")
+        for flag, (condition, _) in zip(flags, waits):
+            vector, sense, level = condition.split()
+            self.add(f"  let seen = {vector}[length(time) - 1]",
+                     f"  if seen {sense} {level}", f"    let {flag} = 0", "  end")
+        self.add(f"  if now > {limit}",
+                 f'    echo "$&now timeout {case} {what}" >> handshake.log',
+                 "    let failed = 1",
+                 "    break",
+                 "  end",
+                 "end")
+
+    def guard(self):
+        self.add("if failed > 0", "  break", "end")
+
+
+LIMITS_NAME = {case: f"limit_{case}" for case in LIMITS}
+
+
+def ref(limit):
+    """A time for a stop line, which takes a number or a $& reference."""
+    return limit if limit[0].isdigit() or limit.startswith("$&") else f"$&{limit}"
+
+
+def request(pixel, tree):
+    """The line that a pixel's stored event pulls low, on the row or column tree."""
+    row, column = divmod(pixel, SIZE)
+    return f"v(req_row_n{row}) < 0.81" if tree == "row" else f"v(req_col_n{column}) < 0.81"
+
+
+def control_script(roles, holds, control):
+    members = {role: sorted(index for index, kind in roles.items() if kind == role)
+               for role in set(roles.values())}
+    script = Script(control)
+    saved = judged_vectors()
+    script.add(".control",
+               "* only the vectors that the judge and this script read are kept",
+               *(f"save {' '.join(group)}" for group in chunks(saved + waking(roles), 8)),
+               "", 'echo "pattern tile4x4" > handshake.log', "let failed = 0")
+    script.add(*(f"let {LIMITS_NAME[case]} = {value:g}" for case, value in LIMITS.items()))
+    script.add("", "while 1", "")
+
+    # opening: the burst row is stored at the first win edge; three of its
+    # reads go at once
+    script.add("* opening", "stop when time > 2n", f"tran {control.step} {STOP}", "delete all")
+    script.log("case opening")
+    script.add("let reads = 0", "while reads < 3")
+    script.run_to("v(bus_ack) > 0.81", LIMITS_NAME["opening"])
+    script.run_to("v(bus_ack) < 0.81", LIMITS_NAME["opening"])
+    script.add("  let reads = reads + 1",
+               "  let now = time[length(time) - 1]",
+               f"  if now > {LIMITS_NAME['opening']}",
+               '    echo "$&now timeout opening reads" >> handshake.log',
+               "    let failed = 1",
+               "    break",
+               "  end",
+               "end")
+    script.guard()
+    script.log("done opening")
+
+    # hold_a: the last burst read is held until the first group is stored
+    script.add("", "* hold_a: last read of row 0 held across the first group's lag")
+    script.log("case hold_a")
+    hold_on(script)
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["opening"])
+    script.timed_out("hold_a", "opening", "held_read")
+    script.guard()
+    script.log("hold hold_a")
+    script.add("let points = length(time)")
+    script.await_lines("hold_a", "first", [(request(pixel, "row"), pixel) for pixel in members["first"]],
+                       LIMITS_NAME["first"])
+    script.guard()
+    release(script, "hold_a")
+    script.log("done hold_a")
+
+    # hold_b: pixel 12 is read last of the drain and held for the second group
+    held = holds["hold_b"]
+    script.add("", "* hold_b: the read of pixel 12 held across the second group's lag")
+    script.log("case hold_b")
+    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["first"])
+    hold_on(script)
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["first"])
+    script.timed_out("hold_b", "first", "held_read")
+    script.guard()
+    script.log("hold hold_b")
+    script.add("let points = length(time)")
+    waits = []
+    for pixel in members["second"]:
+        row, column = divmod(pixel, SIZE)
+        waits.append((request(pixel, "col" if row == held // SIZE else "row"), pixel))
+    script.await_lines("hold_b", "second", waits, LIMITS_NAME["second"])
+    script.guard()
+    release(script, "hold_b", slow=True)
+
+    # the window goes down once the second group is stored
+    script.add("let at = time[length(time) - 1] + 0.2n", "alter vwoff dc = $&at")
+    script.run_to("v(reqs) < 0.81", LIMITS_NAME["second"])
+    script.add("let at = time[length(time) - 1] + 20n", "alter vfoff dc = $&at")
+    script.log("done hold_b")
+
+    # window: pixel 7 is held while the masked pixels fire and end, and the
+    # window group is stored by a win edge 1 ns into the last of its spikes
+    held = holds["hold_c"]
+    script.add("", "* window: the masked pixels fire wholly while win is low")
+    script.log("case window")
+    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["second"])
+    hold_on(script)
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["second"])
+    script.timed_out("window", "second", "held_read")
+    script.guard()
+    script.log("hold hold_c")
+    script.add("let points = length(time)")
+    spikes = [(f"v({name(pixel)}.spike) > 0.81", pixel) for pixel in members["masked"]]
+    script.await_lines("window", "masked_up", spikes, LIMITS_NAME["masked"])
+    script.guard()
+    ends = [(f"v({name(pixel)}.spike) < 0.81", None) for pixel in members["masked"]]
+    script.await_lines("window", "masked_down", ends, LIMITS_NAME["masked"], lift=True)
+    script.guard()
+    spikes = [(f"v({name(pixel)}.spike) > 0.81", pixel) for pixel in members["window"]]
+    script.await_lines("window", "window_up", spikes, LIMITS_NAME["window"])
+    script.guard()
+    script.add("let won_at = time[length(time) - 1] + 1n", "alter vwon dc = $&won_at")
+    script.log("done window")
+
+    # hold_c: the window group's requests meet the held read of pixel 7
+    script.add("", "* hold_c: the window group arrives at the held read")
+    script.log("case hold_c")
+    waits = []
+    for pixel in members["window"]:
+        row, column = divmod(pixel, SIZE)
+        waits.append((request(pixel, "col" if row == held // SIZE else "row"), None))
+    script.await_lines("hold_c", "window_events", waits, LIMITS_NAME["window"])
+    script.guard()
+    release(script, "hold_c")
+    script.log("done hold_c")
+
+    # drain to idle
+    script.add("", "* drain")
+    script.log("case drain")
+    script.add("let at = time[length(time) - 1] + 5n")
+    script.run_to("time > $&at", LIMITS_NAME["drain"])
+    script.run_to("v(idle) > 0.81", LIMITS_NAME["drain"])
+    script.timed_out("drain", "drain", "idle")
+    script.guard()
+    script.log("done drain")
+    script.add("", "break", "end", "")
+
+    # end line, waveforms and the deck's own measure of the window edge
+    script.log("end")
+    for file, group in raw_files().items():
+        script.add(f"write {file} {' '.join(group)}")
+    script.add("",
+               "* the window edge after the last window spike, measured here to compare",
+               "* with the judge's own; a run that stopped early prints the zero",
+               "let win_late_deck_ns = 0",
+               "if failed < 1",
+               "  meas tran t_won when v(win) = 0.81 rise=2",
+               "  let last_window = 0",
+               *window_rises(roles),
+               "  let win_late_deck_ns = (t_won - last_window) * 1e9",
+               "end",
+               'echo "win_late_deck_ns = $&win_late_deck_ns"',
+               ".endc")
+    return script.lines
+
+
+def window_rises(roles):
+    """The latest spike rise of the window group, each taken before the second win edge."""
+    lines = []
+    for index, role in sorted(roles.items()):
+        if role == "window":
+            lines += [f"  meas tran t_spike{index} when v({name(index)}.spike) = 0.81 rise=1",
+                      f"  if t_spike{index} > last_window",
+                      f"    let last_window = t_spike{index}",
+                      "  end"]
+    return lines
+
+
+def hold_on(script):
+    script.add("let at = time[length(time) - 1] + 0.1n", "alter vhoff dc = 1", "alter vhon dc = $&at")
+
+
+def release(script, hold, slow=False):
+    """Lets the held read go 2 ns after the last arrival, and logs its time points."""
+    script.add("let at = time[length(time) - 1] + 2n")
+    script.run_to("time > $&at", "1")
+    script.add("let held_points = length(time) - points",
+               "let at = time[length(time) - 1] + 0.1n",
+               "alter vhoff dc = $&at")
+    if slow:
+        script.add("let at = at + 0.3n", "alter vfoff dc = 1", "alter vfon dc = $&at")
+    script.add("let now = time[length(time) - 1]",
+               f'echo "$&now free {hold} $&held_points" >> handshake.log')
+
+
+# ============================================================================
+# Vectors
+# ============================================================================
+
+def raw_files():
+    pixels = [f"v({name(index)}.{node})" for index in range(SIZE * SIZE)
+              for node in ("spike", "event", "armed")]
+    arbiters = []
+    for edge in ("xre", "xce"):
+        arbiters += [f"v({edge}.g{line})" for line in range(SIZE)]
+        arbiters += [f"v({edge}.xtree.gr1_0)", f"v({edge}.xtree.gr1_1)", f"v({edge}.rel_go)",
+                     f"v({edge}.xctl.mgo)"]
+        arbiters += [f"v({edge}.{latch}.l{side})"
+                     for latch in ("xtree.xa1_0", "xtree.xa1_1", "xtree.xa2_0", "xctl.xmutex")
+                     for side in (0, 1)]
+    lines = [f"v({line}{index})" for line in ("ack_row", "rst_row", "req_row_n", "ack_col", "rst_col",
+                                              "req_col_n") for index in range(SIZE)]
+    return {
+        "handshake_bus.raw":      ["v(row_req)", "v(col_req)", "v(bus_ack)", "v(rst_n)", "v(win)",
+                                   "v(raddr0)", "v(raddr1)", "v(caddr0)", "v(caddr1)"],
+        "handshake_lines.raw":    lines,
+        "handshake_pixels.raw":   pixels,
+        "handshake_arbiters.raw": arbiters,
+    }
+
+
+def judged_vectors():
+    return [vector for group in raw_files().values() for vector in group] + ["v(reqs)", "v(idle)"]
+
+
+def waking(roles):
+    return [f"v({name(index)}.out)" for index, role in sorted(roles.items()) if role != "burst"]
+
+
+def chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+HEADER = """\
+* handshake.sp : tile read through its row and column edges
+* ----------------------------------------------------------------------------
+* Written by python -m kapode.handshake from the pattern table of
+* benches/handshake.py, do not edit; make check-handshake compares it with a
+* fresh run. The control script plays the write pattern, each step timed
+* from what it sees, and logs its own actions; benches/handshake.py judges
+* the log and the waveforms.
+"""
+
+
+def deck(control=Control()):
+    table = judge()
+    roles = table.ROLES
+    lines = [HEADER, "* step control, chosen by the convergence ladder (doc/ladder.rst)",
+             control.option(), ""]
+    lines += circuit(roles)
+    lines += [""] + control_script(roles, table.HELD, control) + ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Ladder
+# ============================================================================
+
+# the finest rung first, the reference; idle is the committed control
+RUNGS = {
+    "finest": Control(trtol=1, step="0.2n", idle=False),
+    "idle":   Control(),
+    "t3":     Control(trtol=3),
+    "bypass": Control(bypass=True),
+}
+
+
+def ladder(folder):
+    """A deck for each rung, with ngspice's usage at its end, and a
+    configuration that adds them as benches to the sign-off one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entries = ['include = "signoff/octopus.toml"']
+    for rung, control in RUNGS.items():
+        text = deck(control).replace("\n.endc\n", "\nrusage all\n.endc\n")
+        (folder / f"handshake_{rung}.sp").write_text(text)
+        entries += ["", "[[bench]]", f'name     = "hs_{rung}"', f'deck     = "{folder}/handshake_{rung}.sp"',
+                    'cell     = "octopus_tile4x4"', 'post     = "python3 benches/handshake.py"',
+                    'may_fail = ["t_won", "t_spike5", "t_spike6", "t_spike9", "t_spike15"]',
+                    "minutes  = 240"]
+    (folder / "ladder.toml").write_text("\n".join(entries) + "\n")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m kapode.handshake")
+    parser.add_argument("--out", default=str(DECK))
+    parser.add_argument("--check", action="store_true", help="compare with the committed deck")
+    parser.add_argument("--ladder", metavar="FOLDER", help="write the ladder's decks and configuration")
+    options = parser.parse_args(arguments)
+    if options.ladder:
+        ladder(options.ladder)
+        return
+    text = deck()
+    if options.check:
+        if Path(options.out).read_text() != text:
+            sys.exit(f"kapode.handshake: {options.out} differs from a fresh run")
+        return
+    Path(options.out).write_text(text)
+
+
+if __name__ == "__main__":
+    main()
