@@ -28,6 +28,7 @@ EDGES       = {"row": "xre", "col": "xce"}
 CASE_NAMES  = ("opening", "hold_a", "hold_b", "window", "hold_c", "drain")
 SHOWN       = 10                    # messages per failed check
 SLACK       = 0.02                  # ns, between the deck's own measure and the judge's
+ROUNDING    = 10                    # ps, of an action time printed to six digits
 
 ROLES = {
     # full row 0, stored at the first win edge
@@ -89,7 +90,7 @@ SIGNALS = {f"{name}_{tree}": SIZE for tree in TREES for name in ("ack", "rst")} 
           | {f"{name}_{tree}": 2 * len(ARBITERS) for tree in TREES for name in ("grant", "latch")} \
           | {"high": len(ADDRESS_BITS), "low": len(ADDRESS_BITS)}
 LEVELS  = ("row_req", "col_req", "bus_ack", "rst_n", "win")
-WORDS   = {"case": 3, "done": 3, "hold": 3, "free": 4, "read": 3, "timeout": 4, "end": 2} \
+WORDS   = {"case": 3, "done": 3, "hold": 3, "free": 4, "read": 3, "timeout": 4, "abort": 4, "end": 2} \
           | {signal: 4 for signal in SIGNALS} | {name: 3 for name in LEVELS}
 INTEGER = re.compile(r"-?\d+")
 TIME    = re.compile(r"\d+(\.\d+)?")
@@ -110,6 +111,7 @@ class Pattern:
     stalls: list = field(default_factory=list)     # (time, "hold" or "free", name, points)
     reads: list = field(default_factory=list)      # (time, address)
     timeouts: list = field(default_factory=list)   # (time, stall, what)
+    aborts: list = field(default_factory=list)     # (time, case, what)
     end: float | None = None
 
     def high(self, signal, index=None):
@@ -192,6 +194,8 @@ def parse(text):
             pattern.reads.append((time, integer(words[2], where, "address", PIXELS - 1)))
         elif keyword == "timeout":
             pattern.timeouts.append((time, words[2], words[3]))
+        elif keyword == "abort":
+            pattern.aborts.append((time, words[2], words[3]))
         else:
             pattern.end = time
 
@@ -412,8 +416,12 @@ def derive(folder):
 
     # the bench's actions keep their own order, ahead of the edges at the same time
     ordered = [event for _, event in sorted(enumerate(events), key=lambda item: (item[1][0], item[0] >= marks))]
+    # ngspice prints the end line's time to six digits, up to 5 ps before the
+    # last edge of the waveforms, so within ROUNDING it moves to that edge
     ending = [event for event in ordered if event[1] == "end"]
-    ordered = [event for event in ordered if event[1] != "end"] + ending
+    ordered = [event for event in ordered if event[1] != "end"]
+    last = ordered[-1][0] if ordered else 0.0
+    ordered += [(last if last - ROUNDING <= time < last else time, words) for time, words in ending]
     text = [HEADER] + [f"{time:.3f} {words}" for time, words in ordered]
     return "\n".join(text) + "\n"
 
@@ -624,6 +632,12 @@ def event_lag(pattern, pixel, edge, role, what):
 
 def check_timeouts(pattern):
     return [timed_out(time, stall, what) for time, stall, what in pattern.timeouts]
+
+
+def check_aborts(pattern):
+    """The bench ends a run at two line acknowledges of one edge high together,
+    the latch fault's first sign, and the waveforms up to there are judged."""
+    return [f"the bench ended {case} at {ns(time)} ns on {what}" for time, case, what in pattern.aborts]
 
 
 def check_cases(pattern):
@@ -842,6 +856,7 @@ def check_bus_ack(pattern):
 
 CHECKS = {
     "timeout":        check_timeouts,
+    "abort":          check_aborts,
     "cases":          check_cases,
     "reads":          check_reads,
     "address":        check_address,

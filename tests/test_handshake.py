@@ -730,6 +730,24 @@ def test_timeout_names_stall(tmp_path, capsys):
     assert "timeout check failed: second timed out at 206.000 ns waiting for events" in errors
 
 
+def test_abort_on_double_acknowledge(tmp_path, capsys):
+    # the bench ends the run where two row acknowledges overlap; the waveforms
+    # up to there are judged, so the overlap and the missing cases fail too
+    events = [event for event in tile_events() if event[0] <= ps(200) and event[1] != "end"]
+    events += [(ps(200), "ack_row 1 1"), (ps(201), "abort hold_b double_ack"), (ps(201), "end")]
+    values, errors = outcome(tmp_path, capsys, render(events))
+    assert values["pattern_ok"] == 0
+    assert "abort check failed: the bench ended hold_b at 201.000 ns on double_ack" in errors
+    assert "double_ack_row check failed" in errors
+
+
+def test_abort_line_garbled(tmp_path, capsys):
+    events = [event for event in tile_events() if event[1] != "end"]
+    events += [(events[-1][0], "abort hold_b"), (events[-1][0], "end")]
+    with pytest.raises(handshake.LogError, match="abort takes 2 fields"):
+        handshake.parse(render(events))
+
+
 @pytest.mark.parametrize("route", ["signoff", "folder"])
 def test_run_that_timed_out(run, capsys, route):
     # the deck stops at a timeout, so its log ends in that case
@@ -1077,3 +1095,27 @@ def test_deck_measure(run, text, error):
     else:
         assert done.returncode == 1 and "pattern_ok" not in done.stdout
         assert len(done.stderr.strip().splitlines()) == 1 and error in done.stderr
+
+
+def end_before_last_edge(run, offset):
+    events = handshake.derive(run).splitlines()
+    last = float(events[-2].split()[0]) * 1e-12
+    log = run / handshake.LOG_NAME
+    lines = log.read_text().splitlines()
+    assert lines[-1].endswith(" end")
+    lines[-1] = f"{last - offset!r} end"
+    log.write_text("\n".join(lines) + "\n")
+
+
+def test_end_line_printed_before_the_last_edge(run, capsys):
+    # ngspice gives the end line six digits, which can fall a few ps before
+    # the last edge of the waveforms
+    end_before_last_edge(run, 9e-12)
+    assert handshake.main([str(run)]) == 0
+    assert "pattern_ok = 1" in capsys.readouterr().out
+
+
+def test_end_line_well_before_the_last_edge(run, capsys):
+    end_before_last_edge(run, 11e-12)
+    assert handshake.main([str(run)]) == 1
+    assert "time goes back" in capsys.readouterr().err
