@@ -107,7 +107,7 @@ let failed = 0
 let limit_opening = 1e-06
 let limit_first = 6e-06
 let limit_second = 8e-06
-let limit_masked = 1.1e-05
+let limit_masked = 1.2e-05
 let limit_window = 1.4e-05
 let limit_drain = 1.6e-05
 
@@ -121,14 +121,56 @@ let now = time[length(time) - 1]
 echo "$&now case opening" >> handshake.log
 let reads = 0
 while reads < 3
-stop when v(bus_ack) > 0.81
-stop when time > $&limit_opening
-resume
-delete all
-stop when v(bus_ack) < 0.81
-stop when time > $&limit_opening
-resume
-delete all
+if failed < 1
+  stop when v(bus_ack) > 0.81
+  stop when time > $&limit_opening
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort opening double_ack" >> handshake.log
+    let failed = 1
+  end
+end
+if failed < 1
+  stop when v(bus_ack) < 0.81
+  stop when time > $&limit_opening
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort opening double_ack" >> handshake.log
+    let failed = 1
+  end
+end
   let reads = reads + 1
   let now = time[length(time) - 1]
   if now > limit_opening
@@ -149,10 +191,31 @@ echo "$&now case hold_a" >> handshake.log
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = 1
 alter vhon dc = $&at
-stop when v(reqs) > 0.81
-stop when time > $&limit_opening
-resume
-delete all
+if failed < 1
+  stop when v(reqs) > 0.81
+  stop when time > $&limit_opening
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_a double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let now = time[length(time) - 1]
 if now > limit_opening
   echo "$&now timeout hold_a held_read" >> handshake.log
@@ -185,8 +248,30 @@ while (wait_first_0 + wait_first_1) > 0
     stop when v(req_row_n3) < 0.81
   end
   stop when time > $&limit_first
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_a double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   let seen = v(req_row_n1)[length(time) - 1]
   if seen < 0.81
@@ -206,10 +291,34 @@ if failed > 0
   break
 end
 let at = time[length(time) - 1] + 2n
-stop when time > $&at
-stop when time > 1
-resume
-delete all
+if failed < 1
+  stop when time > $&at
+  stop when time > 1
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_a double_ack" >> handshake.log
+    let failed = 1
+  end
+end
+if failed > 0
+  break
+end
 let held_points = length(time) - points
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = $&at
@@ -221,17 +330,59 @@ echo "$&now done hold_a" >> handshake.log
 * hold_b: the read of pixel 12 held across the second group's lag
 let now = time[length(time) - 1]
 echo "$&now case hold_b" >> handshake.log
-stop when v(ack_row3) > 0.81
-stop when time > $&limit_first
-resume
-delete all
+if failed < 1
+  stop when v(ack_row3) > 0.81
+  stop when time > $&limit_first
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_b double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = 1
 alter vhon dc = $&at
-stop when v(reqs) > 0.81
-stop when time > $&limit_first
-resume
-delete all
+if failed < 1
+  stop when v(reqs) > 0.81
+  stop when time > $&limit_first
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_b double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let now = time[length(time) - 1]
 if now > limit_first
   echo "$&now timeout hold_b held_read" >> handshake.log
@@ -278,8 +429,30 @@ while (wait_second_0 + wait_second_1 + wait_second_2 + wait_second_3) > 0
     stop when v(req_col_n2) < 0.81
   end
   stop when time > $&limit_second
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_b double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   let seen = v(req_row_n1)[length(time) - 1]
   if seen < 0.81
@@ -307,10 +480,34 @@ if failed > 0
   break
 end
 let at = time[length(time) - 1] + 2n
-stop when time > $&at
-stop when time > 1
-resume
-delete all
+if failed < 1
+  stop when time > $&at
+  stop when time > 1
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_b double_ack" >> handshake.log
+    let failed = 1
+  end
+end
+if failed > 0
+  break
+end
 let held_points = length(time) - points
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = $&at
@@ -321,10 +518,31 @@ let now = time[length(time) - 1]
 echo "$&now free hold_b $&held_points" >> handshake.log
 let at = time[length(time) - 1] + 0.2n
 alter vwoff dc = $&at
-stop when v(reqs) < 0.81
-stop when time > $&limit_second
-resume
-delete all
+if failed < 1
+  stop when v(reqs) < 0.81
+  stop when time > $&limit_second
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_b double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let at = time[length(time) - 1] + 20n
 alter vfoff dc = $&at
 let now = time[length(time) - 1]
@@ -333,17 +551,59 @@ echo "$&now done hold_b" >> handshake.log
 * window: the masked pixels fire wholly while win is low
 let now = time[length(time) - 1]
 echo "$&now case window" >> handshake.log
-stop when v(ack_row1) > 0.81
-stop when time > $&limit_second
-resume
-delete all
+if failed < 1
+  stop when v(ack_row1) > 0.81
+  stop when time > $&limit_second
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort window double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = 1
 alter vhon dc = $&at
-stop when v(reqs) > 0.81
-stop when time > $&limit_second
-resume
-delete all
+if failed < 1
+  stop when v(reqs) > 0.81
+  stop when time > $&limit_second
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort window double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let now = time[length(time) - 1]
 if now > limit_second
   echo "$&now timeout window held_read" >> handshake.log
@@ -376,8 +636,30 @@ while (wait_masked_up_0 + wait_masked_up_1) > 0
     stop when v(xt.xr2c3.spike) > 0.81
   end
   stop when time > $&limit_masked
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort window double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   let seen = v(xt.xr2c2.spike)[length(time) - 1]
   if seen > 0.81
@@ -407,8 +689,30 @@ while (wait_masked_down_0 + wait_masked_down_1) > 0
     stop when v(xt.xr2c3.spike) < 0.81
   end
   stop when time > $&limit_masked
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort window double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   unset nostepsizelimit
   let seen = v(xt.xr2c2.spike)[length(time) - 1]
@@ -463,8 +767,30 @@ while (wait_window_up_0 + wait_window_up_1 + wait_window_up_2 + wait_window_up_3
     stop when v(xt.xr3c3.spike) > 0.81
   end
   stop when time > $&limit_window
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort window double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   let seen = v(xt.xr1c1.spike)[length(time) - 1]
   if seen > 0.81
@@ -517,8 +843,30 @@ while (wait_window_events_0 + wait_window_events_1 + wait_window_events_2 + wait
     stop when v(req_row_n3) < 0.81
   end
   stop when time > $&limit_window
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
   resume
   delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_c double_ack" >> handshake.log
+    let failed = 1
+  end
+  if failed > 0
+    break
+  end
   let now = time[length(time) - 1]
   let seen = v(req_col_n1)[length(time) - 1]
   if seen < 0.81
@@ -546,10 +894,34 @@ if failed > 0
   break
 end
 let at = time[length(time) - 1] + 2n
-stop when time > $&at
-stop when time > 1
-resume
-delete all
+if failed < 1
+  stop when time > $&at
+  stop when time > 1
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort hold_c double_ack" >> handshake.log
+    let failed = 1
+  end
+end
+if failed > 0
+  break
+end
 let held_points = length(time) - points
 let at = time[length(time) - 1] + 0.1n
 alter vhoff dc = $&at
@@ -562,14 +934,56 @@ echo "$&now done hold_c" >> handshake.log
 let now = time[length(time) - 1]
 echo "$&now case drain" >> handshake.log
 let at = time[length(time) - 1] + 5n
-stop when time > $&at
-stop when time > $&limit_drain
-resume
-delete all
-stop when v(idle) > 0.81
-stop when time > $&limit_drain
-resume
-delete all
+if failed < 1
+  stop when time > $&at
+  stop when time > $&limit_drain
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort drain double_ack" >> handshake.log
+    let failed = 1
+  end
+end
+if failed < 1
+  stop when v(idle) > 0.81
+  stop when time > $&limit_drain
+  stop when v(ack_row0) > 0.81 when v(ack_row1) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row0) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row2) > 0.81
+  stop when v(ack_row1) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_row2) > 0.81 when v(ack_row3) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col1) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col0) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col2) > 0.81
+  stop when v(ack_col1) > 0.81 when v(ack_col3) > 0.81
+  stop when v(ack_col2) > 0.81 when v(ack_col3) > 0.81
+  resume
+  delete all
+  let last = length(time) - 1
+  let doubled = (v(ack_row0)[last] gt 0.81) * (v(ack_row1)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row0)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row2)[last] gt 0.81) + (v(ack_row1)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_row2)[last] gt 0.81) * (v(ack_row3)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col1)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col0)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col2)[last] gt 0.81) + (v(ack_col1)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81) + (v(ack_col2)[last] gt 0.81) * (v(ack_col3)[last] gt 0.81)
+  if doubled > 0
+    let now = time[last]
+    echo "$&now abort drain double_ack" >> handshake.log
+    let failed = 1
+  end
+end
 let now = time[length(time) - 1]
 if now > limit_drain
   echo "$&now timeout drain idle" >> handshake.log

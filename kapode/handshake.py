@@ -4,6 +4,8 @@
 
 import argparse
 import importlib.util
+import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,12 +26,13 @@ LIGHT    = "10n"        # bench photocurrent of a late pixel
 # the output passes it about 0.35 us before the spike at tt (section 6)
 WAKE = 1.0
 
-# stall time-outs, absolute in the run, s (doc/tile.rst, section 6)
+# stall time-outs, absolute in the run, s: at least 1.5 times the latest
+# arrival of each group over the nine points (doc/tile.rst, section 6)
 LIMITS = {
     "opening": 1e-6,
     "first":   6e-6,
     "second":  8e-6,
-    "masked":  11e-6,
+    "masked":  12e-6,
     "window":  14e-6,
     "drain":   16e-6,
 }
@@ -153,8 +156,10 @@ class Script:
         self.add("let now = time[length(time) - 1]",
                  f'echo "$&now {words}" >> handshake.log')
 
-    def run_to(self, condition, limit):
-        self.add(f"stop when {condition}", f"stop when time > {ref(limit)}", "resume", "delete all")
+    def run_to(self, condition, limit, case):
+        self.add("if failed < 1", f"  stop when {condition}", f"  stop when time > {ref(limit)}",
+                 *(f"  {line}" for line in watchdog()), "  resume", "  delete all",
+                 *(f"  {line}" for line in abort(case)), "end")
 
     def timed_out(self, case, limit, what):
         self.add("let now = time[length(time) - 1]",
@@ -186,8 +191,9 @@ class Script:
             self.add(f"  stop when time > {ref(limit)}", "  resume", "  delete all", "  unset nostepsizelimit")
         for flag, (condition, _) in zip(flags, waits):
             self.add(f"  if {flag} > 0", f"    stop when {condition}", "  end")
-        self.add(f"  stop when time > {ref(limit)}", "  resume", "  delete all",
-                 "  let now = time[length(time) - 1]")
+        self.add(f"  stop when time > {ref(limit)}", *(f"  {line}" for line in watchdog()),
+                 "  resume", "  delete all", *(f"  {line}" for line in abort(case)),
+                 "  if failed > 0", "    break", "  end", "  let now = time[length(time) - 1]")
         if self.control.idle and lift:
             self.add("  unset nostepsizelimit")
         for flag, (condition, _) in zip(flags, waits):
@@ -206,6 +212,25 @@ class Script:
 
 
 LIMITS_NAME = {case: f"limit_{case}" for case in LIMITS}
+
+
+def watchdog():
+    """Stops at two line acknowledges of one edge high together, the latch
+    fault's first sign, so that a faulted run ends there."""
+    return [f"stop when v(ack_{tree}{first}) > 0.81 when v(ack_{tree}{second}) > 0.81"
+            for tree in ("row", "col") for first in range(SIZE) for second in range(first + 1, SIZE)]
+
+
+def abort(case):
+    pairs = " + ".join(f"(v(ack_{tree}{first})[last] gt 0.81) * (v(ack_{tree}{second})[last] gt 0.81)"
+                       for tree in ("row", "col") for first in range(SIZE) for second in range(first + 1, SIZE))
+    return ["let last = length(time) - 1",
+            f"let doubled = {pairs}",
+            "if doubled > 0",
+            "  let now = time[last]",
+            f'  echo "$&now abort {case} double_ack" >> handshake.log',
+            "  let failed = 1",
+            "end"]
 
 
 def ref(limit):
@@ -236,8 +261,8 @@ def control_script(roles, holds, control):
     script.add("* opening", "stop when time > 2n", f"tran {control.step} {STOP}", "delete all")
     script.log("case opening")
     script.add("let reads = 0", "while reads < 3")
-    script.run_to("v(bus_ack) > 0.81", LIMITS_NAME["opening"])
-    script.run_to("v(bus_ack) < 0.81", LIMITS_NAME["opening"])
+    script.run_to("v(bus_ack) > 0.81", LIMITS_NAME["opening"], "opening")
+    script.run_to("v(bus_ack) < 0.81", LIMITS_NAME["opening"], "opening")
     script.add("  let reads = reads + 1",
                "  let now = time[length(time) - 1]",
                f"  if now > {LIMITS_NAME['opening']}",
@@ -253,7 +278,7 @@ def control_script(roles, holds, control):
     script.add("", "* hold_a: last read of row 0 held across the first group's lag")
     script.log("case hold_a")
     hold_on(script)
-    script.run_to("v(reqs) > 0.81", LIMITS_NAME["opening"])
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["opening"], "hold_a")
     script.timed_out("hold_a", "opening", "held_read")
     script.guard()
     script.log("hold hold_a")
@@ -268,9 +293,9 @@ def control_script(roles, holds, control):
     held = holds["hold_b"]
     script.add("", "* hold_b: the read of pixel 12 held across the second group's lag")
     script.log("case hold_b")
-    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["first"])
+    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["first"], "hold_b")
     hold_on(script)
-    script.run_to("v(reqs) > 0.81", LIMITS_NAME["first"])
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["first"], "hold_b")
     script.timed_out("hold_b", "first", "held_read")
     script.guard()
     script.log("hold hold_b")
@@ -285,7 +310,7 @@ def control_script(roles, holds, control):
 
     # the window goes down once the second group is stored
     script.add("let at = time[length(time) - 1] + 0.2n", "alter vwoff dc = $&at")
-    script.run_to("v(reqs) < 0.81", LIMITS_NAME["second"])
+    script.run_to("v(reqs) < 0.81", LIMITS_NAME["second"], "hold_b")
     script.add("let at = time[length(time) - 1] + 20n", "alter vfoff dc = $&at")
     script.log("done hold_b")
 
@@ -294,9 +319,9 @@ def control_script(roles, holds, control):
     held = holds["hold_c"]
     script.add("", "* window: the masked pixels fire wholly while win is low")
     script.log("case window")
-    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["second"])
+    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["second"], "window")
     hold_on(script)
-    script.run_to("v(reqs) > 0.81", LIMITS_NAME["second"])
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME["second"], "window")
     script.timed_out("window", "second", "held_read")
     script.guard()
     script.log("hold hold_c")
@@ -329,8 +354,8 @@ def control_script(roles, holds, control):
     script.add("", "* drain")
     script.log("case drain")
     script.add("let at = time[length(time) - 1] + 5n")
-    script.run_to("time > $&at", LIMITS_NAME["drain"])
-    script.run_to("v(idle) > 0.81", LIMITS_NAME["drain"])
+    script.run_to("time > $&at", LIMITS_NAME["drain"], "drain")
+    script.run_to("v(idle) > 0.81", LIMITS_NAME["drain"], "drain")
     script.timed_out("drain", "drain", "idle")
     script.guard()
     script.log("done drain")
@@ -374,7 +399,8 @@ def hold_on(script):
 def release(script, hold, slow=False):
     """Lets the held read go 2 ns after the last arrival, and logs its time points."""
     script.add("let at = time[length(time) - 1] + 2n")
-    script.run_to("time > $&at", "1")
+    script.run_to("time > $&at", "1", hold)
+    script.guard()
     script.add("let held_points = length(time) - points",
                "let at = time[length(time) - 1] + 0.1n",
                "alter vhoff dc = $&at")
@@ -476,14 +502,128 @@ def ladder(folder):
     (folder / "ladder.toml").write_text("\n".join(entries) + "\n")
 
 
+GAP_PS  = 10        # a judged gap may move this much, or
+GAP_PCT = 5         # this share of the finest run's, whichever is larger
+GAPS    = ("ack_gap_row_ns", "ack_gap_col_ns", "grant_gap_ns", "latch_gap_ns", "addr_setup_ns")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+USAGE   = {"core": re.compile(r"^Total (?:analysis|CPU) time \(seconds\) = ([\d.]+)"),
+           "elapsed": re.compile(r"^Total elapsed time \(seconds\) = ([\d.]+)"),
+           "memory": re.compile(r"^Maximum ngspice program size = +([\d.]+) ?([kMG]?B)")}
+
+
+class LadderError(RuntimeError):
+    """A rung's run that cannot be read or compared."""
+
+
+def rung_run(folder):
+    """Figures, reads in order and usage of one rung's run folder."""
+    folder = Path(folder)
+    try:
+        log = (folder / "run.log").read_text(errors="replace").splitlines()
+        events = (folder / "handshake.events").read_text().splitlines()
+    except OSError as error:
+        raise LadderError(f"{folder}: {error}") from None
+    figures, usage = {}, {}
+    for line in log:
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+        for key, pattern in USAGE.items():
+            found = pattern.match(line.strip())
+            if found:
+                value = float(found.group(1))
+                if key == "memory":
+                    value *= {"B": 1e-9, "kB": 1e-6, "MB": 1e-3, "GB": 1}[found.group(2)]
+                usage[key] = value
+    if "pattern_ok" not in figures:
+        raise LadderError(f"{folder}: the judge gave no pattern_ok")
+    reads = [int(line.split()[2]) for line in events if line.split()[1:2] == ["read"]]
+    return {"figures": figures, "reads": reads, "usage": usage}
+
+
+def matches(reference, candidate):
+    """Reasons why a run does not match the finest, empty when it does."""
+    reasons = []
+    if candidate["figures"].get("pattern_ok") != 1:
+        reasons.append("pattern_ok is not 1")
+    if candidate["reads"] != reference["reads"]:
+        reasons.append("other reads or order")
+    for name in GAPS:
+        ours, theirs = candidate["figures"].get(name), reference["figures"].get(name)
+        if ours is None or theirs is None:
+            reasons.append(f"no {name}")
+        elif abs(ours - theirs) * 1000 > max(GAP_PS, GAP_PCT / 100 * abs(theirs) * 1000):
+            reasons.append(f"{name} off by {abs(ours - theirs) * 1000:.0f} ps")
+    return reasons
+
+
+def report(runs, commit):
+    """The handshake's section of doc/ladder.rst from the runs of signoff sim."""
+    runs = Path(runs)
+    results = {(rung, corner): rung_run(runs / "spec" / f"hs_{rung}" / corner)
+               for rung in RUNGS for corner in CORNERS}
+    lines = [".. Written by python -m kapode.handshake --report from its runs; do not edit.", "",
+             "Tile handshake", "==============", "",
+             f"Ladder run of commit {commit}: ``benches/handshake.sp`` on the extracted tile and edges at each "
+             "corner and rung (``python -m kapode.handshake --ladder`` and ``signoff sim -j 6``), one thread "
+             "a run. Core seconds and memory are ngspice's own usage of each run. The finest rung is the "
+             "reference: a rung matches it when the judge passes, the 14 reads come in the same order, and "
+             f"every judged gap is within {GAP_PS} ps or {GAP_PCT} % of it, whichever is larger.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    heads = ["Rung", "Control", "Corner", "Core s", "GB", "reads", *[f"``{name}``" for name in GAPS],
+             "Matches the finest"]
+    lines += [f"   {'*' if number == 0 else ' '} - {head}" for number, head in enumerate(heads)]
+    accepted = {}
+    for rung, control in RUNGS.items():
+        for corner in CORNERS:
+            run = results[(rung, corner)]
+            reasons = [] if rung == "finest" else matches(results[("finest", corner)], run)
+            accepted[rung] = accepted.get(rung, True) and not reasons
+            describe = f"trtol {control.trtol:g}, {control.step}s cap" + \
+                       (", bypass" if control.bypass else "") + (", idle rung" if control.idle else "")
+            cells = [rung, describe, corner, f"{run['usage'].get('core', float('nan')):.0f}",
+                     f"{run['usage'].get('memory', float('nan')):.2f}", str(len(run["reads"]))]
+            cells += [f"{run['figures'][name]:.4f}" if name in run["figures"] else "-" for name in GAPS]
+            cells.append("reference" if rung == "finest" else ("yes" if not reasons else "; ".join(reasons)))
+            lines += [f"   {'*' if number == 0 else ' '} - {cell}" for number, cell in enumerate(cells)]
+    passing = [rung for rung in RUNGS if rung != "finest" and accepted[rung]]
+    cost = {rung: max(results[(rung, corner)]["usage"].get("core", math.inf) for corner in CORNERS)
+            for rung in passing}
+    cheapest = min(cost, key=cost.get) if cost else None
+    lines += ["", (f"The rungs that match the finest at every corner are {', '.join(passing)}; the cheapest "
+                   f"at its slowest corner is ``{cheapest}``." if cheapest else
+                   "No rung matches the finest at every corner."), ""]
+    return "\n".join(lines)
+
+
+def write_report(runs, commit, path):
+    path = Path(path)
+    text = path.read_text()
+    marker = text.find(".. Written by python -m kapode.handshake --report")
+    head = text[:marker].rstrip() + "\n\n" if marker >= 0 else text.rstrip() + "\n\n"
+    path.write_text(head + report(runs, commit))
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m kapode.handshake")
     parser.add_argument("--out", default=str(DECK))
     parser.add_argument("--check", action="store_true", help="compare with the committed deck")
     parser.add_argument("--ladder", metavar="FOLDER", help="write the ladder's decks and configuration")
+    parser.add_argument("--report", metavar="RUNS", help="write the ladder's section of doc/ladder.rst")
+    parser.add_argument("--commit", default="an unnamed commit", help="what the report names the run by")
     options = parser.parse_args(arguments)
     if options.ladder:
         ladder(options.ladder)
+        return
+    if options.report:
+        try:
+            write_report(options.report, options.commit, ROOT / "doc" / "ladder.rst")
+        except LadderError as error:
+            sys.exit(f"kapode.handshake: {error}")
         return
     text = deck()
     if options.check:

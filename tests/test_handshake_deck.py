@@ -103,3 +103,69 @@ def test_rungs_differ_in_their_control_only():
     assert "nostepsizelimit" not in decks["finest"]
     assert "bypass=1" in decks["bypass"] and "trtol=3" in decks["t3"]
     assert plain["t3"] == plain["idle"] == plain["bypass"]
+
+
+# ============================================================================
+# Ladder comparison
+# ============================================================================
+
+READS = [0, 1, 2, 3, 4, 12, 13, 14, 8, 7, 6, 5, 9, 15]
+GAPS  = {"ack_gap_row_ns": 2.0, "ack_gap_col_ns": 2.0, "grant_gap_ns": 0.2, "latch_gap_ns": 0.3,
+         "addr_setup_ns": 0.6}
+
+
+def run_of(reads=READS, ok=1, **changes):
+    return {"figures": {"pattern_ok": ok, **GAPS, **changes}, "reads": list(reads), "usage": {}}
+
+
+def test_a_gap_within_ten_ps_matches():
+    assert handshake.matches(run_of(), run_of(grant_gap_ns=0.2099)) == []
+    assert handshake.matches(run_of(), run_of(grant_gap_ns=0.1901)) == []
+
+
+def test_a_gap_just_past_ten_ps_does_not_match():
+    assert handshake.matches(run_of(), run_of(grant_gap_ns=0.2101))
+    assert handshake.matches(run_of(), run_of(grant_gap_ns=0.1899))
+
+
+def test_a_large_gap_may_move_five_percent():
+    assert handshake.matches(run_of(), run_of(ack_gap_row_ns=2.099)) == []
+    assert handshake.matches(run_of(), run_of(ack_gap_row_ns=2.101))
+
+
+def test_other_reads_or_a_failed_judge_do_not_match():
+    swapped = READS[:12] + [15, 9]
+    assert handshake.matches(run_of(), run_of(reads=swapped)) == ["other reads or order"]
+    assert handshake.matches(run_of(), run_of(ok=0)) == ["pattern_ok is not 1"]
+    assert handshake.matches(run_of(), {"figures": {"pattern_ok": 1}, "reads": READS, "usage": {}})
+
+
+def write_run(folder, core, reads=READS, ok=1):
+    folder.mkdir(parents=True)
+    figures = "\n".join(f"{name} = {value}" for name, value in {"pattern_ok": ok, **GAPS}.items())
+    (folder / "run.log").write_text(f"{figures}\nTotal analysis time (seconds) = {core}\n"
+                                    "Maximum ngspice program size =   1.25 GB\n")
+    (folder / "handshake.events").write_text("pattern tile4x4\n" +
+                                             "".join(f"{10 * n}.0 read {pixel}\n" for n, pixel in enumerate(reads)))
+
+
+@pytest.mark.parametrize("costs", [(300, 200), (200, 300)])
+def test_report_names_the_cheapest_matching_rung(tmp_path, costs):
+    for rung in handshake.RUNGS:
+        for corner in handshake.CORNERS:
+            core = {"t3": costs[0], "bypass": costs[1]}.get(rung, 900)
+            write_run(tmp_path / "spec" / f"hs_{rung}" / corner, core)
+    text = handshake.report(tmp_path, "0000000")
+    cheapest = "t3" if costs[0] < costs[1] else "bypass"
+    assert f"the cheapest at its slowest corner is ``{cheapest}``" in text
+    assert "1.25" in text
+
+
+def test_report_fails_on_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(handshake.LadderError):
+        handshake.report(tmp_path, "0000000")
+    folder = tmp_path / "spec" / "hs_finest" / "tt"
+    write_run(folder, 100)
+    (folder / "run.log").write_text("pattern_ok = \n")
+    with pytest.raises(handshake.LadderError):
+        handshake.rung_run(folder)
