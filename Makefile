@@ -43,7 +43,7 @@ SIZE_ARGS    = --seed $(SIZE_SEED) --trials $(SIZE_TRIALS) --workers $(SIZE_WORK
 REST_WORKERS ?= $(shell nproc)
 
 .PHONY: all schematics layout lef views size check-size check-handcalc check-guard check-rest \
-        check-cases cint check-cint lines check-lines handshake check-handshake unit signoff test clean \
+        check-cases cint check-cint lines check-lines handshake check-handshake handshake-ladder unit signoff test clean \
         character edge ladder rc
 
 all: schematics layout lef
@@ -195,6 +195,18 @@ handshake: $(SETUP)
 
 check-handshake: $(SETUP)
 	$(PYTHON) -m kapode.handshake --check
+
+# the convergence ladder of the handshake deck at tt, ss_cold and ff_hot on the
+# extracted tile and edges, outside make test; rewrites its section of
+# doc/ladder.rst
+LADDER_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+handshake-ladder: all $(SETUP)
+	$(PYTHON) -m kapode.handshake --ladder build/ladder
+	rm -rf build/ladder/runs
+	$(SIGNOFF) sim -j $(CHARACTER_WORKERS) --out build/ladder/runs build/ladder/ladder.toml \
+	  hs_finest hs_idle hs_t3 hs_bypass
+	$(PYTHON) -m kapode.handshake --report build/ladder/runs --commit $(LADDER_COMMIT)
 
 # the tests of net names read the extracted pixel and tile
 unit: build/extracted/octopus_pixel.spice build/extracted/$(TILE).spice $(SETUP)

@@ -37,6 +37,9 @@ OUTCOMES = ("sweep_sibling_ns", "sweep_other_ns")
 
 USAGE  = "usage.txt"     # wall s, core s and GB of a run, in its folder
 
+# start of the tile handshake's section of the report
+HANDSHAKE_MARK = ".. Written by python -m kapode.handshake --report"
+
 OPTION = re.compile(r"^\.option\s+klu\s+trtol=(\S+)\s+reltol=(\S+)\s*$", re.MULTILINE)
 TRAN   = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.MULTILINE)
 
@@ -353,7 +356,12 @@ def main(argv=None):
     text = report(results, rungs, BENCHES, CORNERS, args.run, args.workers)
     print(text)
     if args.report:
-        Path(args.report).write_text(text)
+        # the tile handshake's own section, which python -m kapode.handshake
+        # writes, is kept below the edge pattern's
+        path = Path(args.report)
+        kept = path.read_text() if path.is_file() else ""
+        marker = kept.find(HANDSHAKE_MARK)
+        path.write_text(text + ("\n" + kept[marker:] if marker >= 0 else ""))
     failed = [f"{bench} at {name}, rung {rung}: {run.error}"
               for (bench, name, rung), run in results.items() if run.error]
     for message in failed:

@@ -9,7 +9,9 @@ sky130_fd_pr 1.8 V devices at a 1.62 V supply, is drawn by the library with
 `klayout.db` (gdstk is not used), has a SPICE schematic written apart from
 its layout, and is signed off on its extracted netlist over corners and
 mismatch. The pixel, the AER edges, the tile and its 8x8 abutment array are
-drawn; the tile's handshake benches are not built yet.
+drawn, and the tile is read through both edges by its handshake bench at
+every corner; the races bench and the 60-sample handshake row are not built
+yet.
 
 ## 1 Commands
 
@@ -25,6 +27,8 @@ These commands are used from the root of a clone.
 | `make character` | runs the pixel characterisation outside `make test` (rate sweep, dark rate, event aging, crossings, and the cases and rest check at the three corners and six crossings), and rewrites `doc/character.rst` and `doc/rate.svg` |
 | `make edge` | runs the AER edge benches at the three corners and the six crossings, outside `make test`, on the schematic or with `EDGE_NETLIST=extracted` on the extracted edge, and prints the spans of the pattern decks' waits and the time-outs that they give |
 | `make ladder` | runs the convergence ladder of the edge pattern's step control on the extracted edge at tt, ss_cold and ff_hot, outside `make test`, and rewrites `doc/ladder.rst`; `LADDER_RUNGS` names the rungs to run after the finest |
+| `make handshake` | rewrites `benches/handshake.sp`, the tile's handshake deck, from the pattern table of its judge `benches/handshake.py` |
+| `make handshake-ladder` | runs the convergence ladder of the handshake deck's step control on the extracted tile and edges at tt, ss_cold and ff_hot, outside `make test`, and rewrites its section of `doc/ladder.rst` |
 | `make rc` | runs, outside `make test` at ss_cold, the 4-input edge's request-to-acknowledge bench with capacitance only and with resistance, and the edge pattern's two parts on the 16-input edge extracted with resistance, each `signoff sim` in its own folder under `build/rc` |
 
 The own checks are these, each also run by `make test`.
@@ -37,6 +41,7 @@ The own checks are these, each also run by `make test`.
 | `make check-cases`   | the pixel's `grst`, clear, read and window cases at every corner, on the extracted netlist |
 | `make check-cint`    | `doc/cint.rst` follows the sizes and the extracted layout |
 | `make check-lines`   | `benches/row_line.inc` follows the extracted layout |
+| `make check-handshake` | `benches/handshake.sp` follows its generator and the judge's pattern table |
 | `make check-size`    | the sizing study gives the committed files again |
 
 The sizing study is seeded and runs a fixed number of trials, so `make size`
