@@ -938,6 +938,9 @@ def run_input(arguments):
     except OSError as error:
         raise LogError(f"cannot write {path / EVENTS_NAME}: {error}") from None
     pattern = parse(text)
+    if pattern.aborts:
+        # an early end comes before the window edge, which neither then measures
+        return pattern
     measured, judged = deck_figure(path, "win_late_deck_ns"), win_late(pattern)
     if judged is None or abs(judged - measured) > SLACK:
         raise LogError(f"the deck measured a window edge {measured} ns after the last window spike and the "

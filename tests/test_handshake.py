@@ -1119,3 +1119,20 @@ def test_end_line_well_before_the_last_edge(run, capsys):
     end_before_last_edge(run, 11e-12)
     assert handshake.main([str(run)]) == 1
     assert "time goes back" in capsys.readouterr().err
+
+
+def test_aborted_run_folder_skips_the_window_measure(run, capsys):
+    log = run / handshake.LOG_NAME
+    kept = []
+    for line in log.read_text().splitlines():
+        kept.append(line)
+        if line.endswith("case window"):
+            break
+    # the waveforms of an aborted run end where it stopped
+    moment = handshake.read_raw(run / handshake.RAW_BUS)["time"][-1]
+    log.write_text("\n".join(kept + [f"{moment!r} abort window double_ack", f"{moment!r} end"]) + "\n")
+    (run / "run.log").write_text("win_late_deck_ns = 0\n")
+    assert handshake.main([str(run)]) == 0
+    captured = capsys.readouterr()
+    assert "pattern_ok = 0" in captured.out
+    assert "abort check failed: the bench ended window" in captured.err
