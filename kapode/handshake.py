@@ -509,7 +509,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 USAGE   = {"core": re.compile(r"^Total (?:analysis|CPU) time \(seconds\) = ([\d.]+)"),
            "elapsed": re.compile(r"^Total elapsed time \(seconds\) = ([\d.]+)"),
-           "memory": re.compile(r"^Maximum ngspice program size = +([\d.]+) ?([kMG]?B)")}
+           "memory": re.compile(r"^Maximum ngspice program size = +([\d.]+) ?([kMG]?B)"),
+           "points": re.compile(r"^Accepted timepoints = (\d+)"),
+           "iterations": re.compile(r"^Transient iterations = (\d+)")}
 
 
 class LadderError(RuntimeError):
@@ -570,11 +572,15 @@ def report(runs, commit):
              "Tile handshake", "==============", "",
              f"Ladder run of commit {commit}: ``benches/handshake.sp`` on the extracted tile and edges at each "
              "corner and rung (``python -m kapode.handshake --ladder`` and ``signoff sim -j 6``), one thread "
-             "a run. Core seconds and memory are ngspice's own usage of each run. The finest rung is the "
+             "a run. Core seconds, memory, accepted time points and Newton iterations are ngspice's own "
+             "usage of each run. The runs shared the machine with 6 to 10 others, a number that changed "
+             "as runs ended, so core seconds compare only roughly between rungs, and the cheapest rung is "
+             "the one with the fewest iterations at its costliest corner. The finest rung is the "
              "reference: a rung matches it when the judge passes, the 14 reads come in the same order, and "
              f"every judged gap is within {GAP_PS} ps or {GAP_PCT} % of it, whichever is larger.", "",
              ".. list-table::", "   :header-rows: 1", ""]
-    heads = ["Rung", "Control", "Corner", "Core s", "GB", "reads", *[f"``{name}``" for name in GAPS],
+    heads = ["Rung", "Control", "Corner", "Core s", "GB", "Time points", "Iterations", "reads",
+             *[f"``{name}``" for name in GAPS],
              "Matches the finest"]
     lines += [f"   {'*' if number == 0 else ' '} - {head}" for number, head in enumerate(heads)]
     accepted = {}
@@ -585,17 +591,19 @@ def report(runs, commit):
             accepted[rung] = accepted.get(rung, True) and not reasons
             describe = f"trtol {control.trtol:g}, {control.step}s cap" + \
                        (", bypass" if control.bypass else "") + (", idle rung" if control.idle else "")
-            cells = [rung, describe, corner, f"{run['usage'].get('core', float('nan')):.0f}",
-                     f"{run['usage'].get('memory', float('nan')):.2f}", str(len(run["reads"]))]
+            usage = run["usage"]
+            cells = [rung, describe, corner, f"{usage.get('core', math.nan):.0f}",
+                     f"{usage.get('memory', math.nan):.2f}", f"{usage.get('points', math.nan):.0f}",
+                     f"{usage.get('iterations', math.nan):.0f}", str(len(run["reads"]))]
             cells += [f"{run['figures'][name]:.4f}" if name in run["figures"] else "-" for name in GAPS]
             cells.append("reference" if rung == "finest" else ("yes" if not reasons else "; ".join(reasons)))
             lines += [f"   {'*' if number == 0 else ' '} - {cell}" for number, cell in enumerate(cells)]
     passing = [rung for rung in RUNGS if rung != "finest" and accepted[rung]]
-    cost = {rung: max(results[(rung, corner)]["usage"].get("core", math.inf) for corner in CORNERS)
+    cost = {rung: max(results[(rung, corner)]["usage"].get("iterations", math.inf) for corner in CORNERS)
             for rung in passing}
     cheapest = min(cost, key=cost.get) if cost else None
     lines += ["", (f"The rungs that match the finest at every corner are {', '.join(passing)}; the cheapest "
-                   f"at its slowest corner is ``{cheapest}``." if cheapest else
+                   f"at its costliest corner is ``{cheapest}``." if cheapest else
                    "No rung matches the finest at every corner."), ""]
     return "\n".join(lines)
 

@@ -144,7 +144,8 @@ def write_run(folder, core, reads=READS, ok=1):
     folder.mkdir(parents=True)
     figures = "\n".join(f"{name} = {value}" for name, value in {"pattern_ok": ok, **GAPS}.items())
     (folder / "run.log").write_text(f"{figures}\nTotal analysis time (seconds) = {core}\n"
-                                    "Maximum ngspice program size =   1.25 GB\n")
+                                    "Maximum ngspice program size =   1.25 GB\n"
+                                    f"Transient iterations = {10 * core}\nAccepted timepoints = {core}\n")
     (folder / "handshake.events").write_text("pattern tile4x4\n" +
                                              "".join(f"{10 * n}.0 read {pixel}\n" for n, pixel in enumerate(reads)))
 
@@ -157,7 +158,7 @@ def test_report_names_the_cheapest_matching_rung(tmp_path, costs):
             write_run(tmp_path / "spec" / f"hs_{rung}" / corner, core)
     text = handshake.report(tmp_path, "0000000")
     cheapest = "t3" if costs[0] < costs[1] else "bypass"
-    assert f"the cheapest at its slowest corner is ``{cheapest}``" in text
+    assert f"the cheapest at its costliest corner is ``{cheapest}``" in text
     assert "1.25" in text
 
 
