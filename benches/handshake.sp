@@ -7,7 +7,7 @@
 * the log and the waveforms.
 
 * step control, chosen by the convergence ladder (doc/ladder.rst)
-.option klu trtol=1 reltol=1e-3
+.option klu trtol=1 reltol=1e-3 bypass=1
 
 .param ibias = 40n
 .param vbot_dc = 1.00

@@ -189,3 +189,200 @@ Ladder run of commit 6e144ce: each part of the edge pattern on the extracted edg
      - yes
 
 - ``t1_s4`` (trtol 1, 0.4 ns limit, reltol 0.001): matches at every corner in both parts
+
+.. Written by python -m kapode.handshake --report from its runs; do not edit.
+
+Tile handshake
+==============
+
+Ladder run of commit 89cf943: ``benches/handshake.sp`` on the extracted tile and edges at each corner and rung (``python -m kapode.handshake --ladder`` and ``signoff sim -j 6``), one thread a run. Core seconds, memory, accepted time points and Newton iterations are ngspice's own usage of each run. The runs shared the machine with 6 to 10 others, a number that changed as runs ended, so core seconds compare only roughly between rungs. The finest rung is the reference: a rung matches it when the judge passes, the 14 reads come in the same order but for the two meets that one win edge makes (the burst row's columns and the window rows), whose winner may change between rungs as a tie does, and every judged gap is within 10 ps or 5 % of it, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rung
+     - Control
+     - Corner
+     - Core s
+     - GB
+     - Time points
+     - Iterations
+     - reads
+     - ``ack_gap_row_ns``
+     - ``ack_gap_col_ns``
+     - ``grant_gap_ns``
+     - ``latch_gap_ns``
+     - ``addr_setup_ns``
+     - Matches the finest
+   * - finest
+     - trtol 1, 0.2ns cap
+     - tt
+     - 1895
+     - 1.70
+     - 41616
+     - 105915
+     - 14
+     - 2.3415
+     - 2.3371
+     - 0.2808
+     - 0.3208
+     - 0.6757
+     - reference
+   * - finest
+     - trtol 1, 0.2ns cap
+     - ss_cold
+     - 1958
+     - 1.71
+     - 43322
+     - 111170
+     - 14
+     - 3.0350
+     - 3.0250
+     - 0.4143
+     - 0.4229
+     - 0.8943
+     - reference
+   * - finest
+     - trtol 1, 0.2ns cap
+     - ff_hot
+     - 1786
+     - 1.70
+     - 38879
+     - 98248
+     - 14
+     - 1.9153
+     - 1.9143
+     - 0.1988
+     - 0.2611
+     - 0.5245
+     - reference
+   * - idle
+     - trtol 1, 0.4ns cap, idle rung
+     - tt
+     - 973
+     - 1.66
+     - 8624
+     - 41567
+     - 14
+     - 2.3436
+     - 2.3374
+     - 0.2812
+     - 0.3209
+     - 0.6739
+     - yes
+   * - idle
+     - trtol 1, 0.4ns cap, idle rung
+     - ss_cold
+     - 1040
+     - 1.66
+     - 9796
+     - 46705
+     - 14
+     - 3.0386
+     - 3.0255
+     - 0.4041
+     - 0.4228
+     - 0.8834
+     - yes
+   * - idle
+     - trtol 1, 0.4ns cap, idle rung
+     - ff_hot
+     - 845
+     - 1.66
+     - 6964
+     - 33755
+     - 14
+     - 1.9145
+     - 1.9117
+     - 0.1988
+     - 0.2610
+     - 0.5255
+     - yes
+   * - t3
+     - trtol 3, 0.4ns cap, idle rung
+     - tt
+     - 368
+     - 1.66
+     - 5494
+     - 27983
+     - 14
+     - 2.3547
+     - 2.3424
+     - 0.2869
+     - 0.3306
+     - 0.6542
+     - yes
+   * - t3
+     - trtol 3, 0.4ns cap, idle rung
+     - ss_cold
+     - 421
+     - 1.66
+     - 7287
+     - 33508
+     - 14
+     - 3.0500
+     - 3.0292
+     - 0.4202
+     - 0.4242
+     - 0.8925
+     - yes
+   * - t3
+     - trtol 3, 0.4ns cap, idle rung
+     - ff_hot
+     - 367
+     - 1.66
+     - 10030
+     - 27879
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - -
+     - pattern_ok is not 1; other reads or order; no ack_gap_row_ns; no ack_gap_col_ns; no grant_gap_ns; no latch_gap_ns; no addr_setup_ns
+   * - bypass
+     - trtol 1, 0.4ns cap, bypass, idle rung
+     - tt
+     - 465
+     - 1.66
+     - 8822
+     - 41150
+     - 14
+     - 2.3418
+     - 2.3369
+     - 0.2812
+     - 0.3206
+     - 0.6743
+     - yes
+   * - bypass
+     - trtol 1, 0.4ns cap, bypass, idle rung
+     - ss_cold
+     - 557
+     - 1.66
+     - 10615
+     - 47194
+     - 14
+     - 3.0409
+     - 3.0261
+     - 0.4046
+     - 0.4237
+     - 0.8950
+     - yes
+   * - bypass
+     - trtol 1, 0.4ns cap, bypass, idle rung
+     - ff_hot
+     - 410
+     - 1.66
+     - 7251
+     - 34756
+     - 14
+     - 1.9145
+     - 1.9113
+     - 0.1984
+     - 0.2615
+     - 0.5256
+     - yes
+
+The rungs that match the finest at every corner are idle, bypass.
+
+The idle rung lifts the cap only in a stall that waits for a pixel's comparator. The edge pattern's two parts have no such stall, because their bench requesters answer within nanoseconds, so the rung would leave their runs as they are and was not run on them.

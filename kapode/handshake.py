@@ -463,7 +463,12 @@ HEADER = """\
 """
 
 
-def deck(control=Control()):
+# the committed control: the ladder accepts idle and bypass, and bypass took
+# 14 % fewer core-seconds side by side at tt (doc/tile.rst, section 6.4)
+COMMITTED = Control(bypass=True)
+
+
+def deck(control=COMMITTED):
     table = judge()
     roles = table.ROLES
     lines = [HEADER, "* step control, chosen by the convergence ladder (doc/ladder.rst)",
@@ -477,7 +482,7 @@ def deck(control=Control()):
 # Ladder
 # ============================================================================
 
-# the finest rung first, the reference; idle is the committed control
+# the finest rung first, the reference
 RUNGS = {
     "finest": Control(trtol=1, step="0.2n", idle=False),
     "idle":   Control(),
@@ -521,9 +526,10 @@ class LadderError(RuntimeError):
 def rung_run(folder):
     """Figures, reads in order and usage of one rung's run folder."""
     folder = Path(folder)
+    # signoff keeps the judge's output in post.log, beside ngspice's run.log
     try:
         log = (folder / "run.log").read_text(errors="replace").splitlines()
-        events = (folder / "handshake.events").read_text().splitlines()
+        log += (folder / "post.log").read_text(errors="replace").splitlines()
     except OSError as error:
         raise LadderError(f"{folder}: {error}") from None
     figures, usage = {}, {}
@@ -543,8 +549,25 @@ def rung_run(folder):
                 usage[key] = value
     if "pattern_ok" not in figures:
         raise LadderError(f"{folder}: the judge gave no pattern_ok")
+
+    # a run that timed out has no event log, and fails the comparison on its judge
+    try:
+        events = (folder / "handshake.events").read_text().splitlines()
+    except OSError as error:
+        if figures["pattern_ok"] == 1:
+            raise LadderError(f"{folder}: {error}") from None
+        events = []
     reads = [int(line.split()[2]) for line in events if line.split()[1:2] == ["read"]]
     return {"figures": figures, "reads": reads, "usage": usage}
+
+
+def canonical(reads):
+    """The reads with the two meets that the pattern leaves to the arbiters
+    (the burst row's columns, and the window rows 2 and 3) taken as sets:
+    requests stored by one win edge tie, and a tie may go either way."""
+    table = judge()
+    burst, middle = len(table.GREEDY_BURST) * 2, len(table.GREEDY_MIDDLE)
+    return (sorted(reads[:burst]), reads[burst:burst + middle], sorted(reads[burst + middle:]))
 
 
 def matches(reference, candidate):
@@ -552,7 +575,7 @@ def matches(reference, candidate):
     reasons = []
     if candidate["figures"].get("pattern_ok") != 1:
         reasons.append("pattern_ok is not 1")
-    if candidate["reads"] != reference["reads"]:
+    if canonical(candidate["reads"]) != canonical(reference["reads"]):
         reasons.append("other reads or order")
     for name in GAPS:
         ours, theirs = candidate["figures"].get(name), reference["figures"].get(name)
@@ -574,9 +597,10 @@ def report(runs, commit):
              "corner and rung (``python -m kapode.handshake --ladder`` and ``signoff sim -j 6``), one thread "
              "a run. Core seconds, memory, accepted time points and Newton iterations are ngspice's own "
              "usage of each run. The runs shared the machine with 6 to 10 others, a number that changed "
-             "as runs ended, so core seconds compare only roughly between rungs, and the cheapest rung is "
-             "the one with the fewest iterations at its costliest corner. The finest rung is the "
-             "reference: a rung matches it when the judge passes, the 14 reads come in the same order, and "
+             "as runs ended, so core seconds compare only roughly between rungs. The finest rung is the "
+             "reference: a rung matches it when the judge passes, the 14 reads come in the same order but for "
+             "the two meets that one win edge makes (the burst row's columns and the window rows), whose "
+             "winner may change between rungs as a tie does, and "
              f"every judged gap is within {GAP_PS} ps or {GAP_PCT} % of it, whichever is larger.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     heads = ["Rung", "Control", "Corner", "Core s", "GB", "Time points", "Iterations", "reads",
@@ -599,12 +623,11 @@ def report(runs, commit):
             cells.append("reference" if rung == "finest" else ("yes" if not reasons else "; ".join(reasons)))
             lines += [f"   {'*' if number == 0 else ' '} - {cell}" for number, cell in enumerate(cells)]
     passing = [rung for rung in RUNGS if rung != "finest" and accepted[rung]]
-    cost = {rung: max(results[(rung, corner)]["usage"].get("iterations", math.inf) for corner in CORNERS)
-            for rung in passing}
-    cheapest = min(cost, key=cost.get) if cost else None
-    lines += ["", (f"The rungs that match the finest at every corner are {', '.join(passing)}; the cheapest "
-                   f"at its costliest corner is ``{cheapest}``." if cheapest else
-                   "No rung matches the finest at every corner."), ""]
+    lines += ["", (f"The rungs that match the finest at every corner are {', '.join(passing)}."
+                   if passing else "No rung matches the finest at every corner."), "",
+              "The idle rung lifts the cap only in a stall that waits for a pixel's comparator. The edge "
+              "pattern's two parts have no such stall, because their bench requesters answer within "
+              "nanoseconds, so the rung would leave their runs as they are and was not run on them.", ""]
     return "\n".join(lines)
 
 

@@ -133,9 +133,17 @@ def test_a_large_gap_may_move_five_percent():
     assert handshake.matches(run_of(), run_of(ack_gap_row_ns=2.101))
 
 
+def test_the_meets_of_a_win_edge_may_go_either_way():
+    burst = [2, 3, 0, 1] + READS[4:]
+    window = READS[:12] + [15, 9]
+    assert handshake.matches(run_of(), run_of(reads=burst)) == []
+    assert handshake.matches(run_of(), run_of(reads=window)) == []
+
+
 def test_other_reads_or_a_failed_judge_do_not_match():
-    swapped = READS[:12] + [15, 9]
+    swapped = READS[:4] + [12, 4] + READS[6:]
     assert handshake.matches(run_of(), run_of(reads=swapped)) == ["other reads or order"]
+    assert handshake.matches(run_of(), run_of(reads=READS[:13])) == ["other reads or order"]
     assert handshake.matches(run_of(), run_of(ok=0)) == ["pattern_ok is not 1"]
     assert handshake.matches(run_of(), {"figures": {"pattern_ok": 1}, "reads": READS, "usage": {}})
 
@@ -143,22 +151,22 @@ def test_other_reads_or_a_failed_judge_do_not_match():
 def write_run(folder, core, reads=READS, ok=1):
     folder.mkdir(parents=True)
     figures = "\n".join(f"{name} = {value}" for name, value in {"pattern_ok": ok, **GAPS}.items())
-    (folder / "run.log").write_text(f"{figures}\nTotal analysis time (seconds) = {core}\n"
+    (folder / "post.log").write_text(f"{figures}\n")
+    (folder / "run.log").write_text(f"Total analysis time (seconds) = {core}\n"
                                     "Maximum ngspice program size =   1.25 GB\n"
                                     f"Transient iterations = {10 * core}\nAccepted timepoints = {core}\n")
     (folder / "handshake.events").write_text("pattern tile4x4\n" +
                                              "".join(f"{10 * n}.0 read {pixel}\n" for n, pixel in enumerate(reads)))
 
 
-@pytest.mark.parametrize("costs", [(300, 200), (200, 300)])
-def test_report_names_the_cheapest_matching_rung(tmp_path, costs):
+@pytest.mark.parametrize("failing", ["t3", "bypass"])
+def test_report_names_the_rungs_that_match(tmp_path, failing):
     for rung in handshake.RUNGS:
         for corner in handshake.CORNERS:
-            core = {"t3": costs[0], "bypass": costs[1]}.get(rung, 900)
-            write_run(tmp_path / "spec" / f"hs_{rung}" / corner, core)
+            write_run(tmp_path / "spec" / f"hs_{rung}" / corner, 100, ok=0 if rung == failing else 1)
     text = handshake.report(tmp_path, "0000000")
-    cheapest = "t3" if costs[0] < costs[1] else "bypass"
-    assert f"the cheapest at its costliest corner is ``{cheapest}``" in text
+    passing = [rung for rung in handshake.RUNGS if rung not in ("finest", failing)]
+    assert f"The rungs that match the finest at every corner are {', '.join(passing)}." in text
     assert "1.25" in text
 
 
@@ -167,6 +175,18 @@ def test_report_fails_on_a_missing_or_garbled_run(tmp_path):
         handshake.report(tmp_path, "0000000")
     folder = tmp_path / "spec" / "hs_finest" / "tt"
     write_run(folder, 100)
-    (folder / "run.log").write_text("pattern_ok = \n")
+    (folder / "post.log").write_text("pattern_ok = \n")
     with pytest.raises(handshake.LadderError):
         handshake.rung_run(folder)
+
+
+def test_a_timed_out_run_is_read_as_failed(tmp_path):
+    folder = tmp_path / "run"
+    write_run(folder, 100, ok=0)
+    (folder / "handshake.events").unlink()
+    run = handshake.rung_run(folder)
+    assert run["reads"] == [] and handshake.matches(run_of(), run)
+    write_run(tmp_path / "good", 100)
+    (tmp_path / "good" / "handshake.events").unlink()
+    with pytest.raises(handshake.LadderError):
+        handshake.rung_run(tmp_path / "good")
