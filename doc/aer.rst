@@ -1345,8 +1345,8 @@ acknowledges that the waveforms show. The deck's own hand-over and set-up
 measures then find nothing; they are listed in the bench's ``may_fail`` and
 keep their zeros, so the run is judged by its timeout rather than voided.
 
-The fault targets ``spec:edge_pattern``, so signoff runs part 1 alone under
-it. Its time-out in ``chain_1`` is now 190 ns from the end of
+Until the tile's handshake bench existed the fault targeted
+``spec:edge_pattern``, so signoff ran part 1 alone under it. Its time-out in ``chain_1`` is now 190 ns from the end of
 ``reset_meet`` (section 8), so a stalled run at ss_cold ends at 354.7 ns
 instead of 564.7 ns: three such runs of part 1 on the faulted extracted edge
 (the netlist that signoff's faults check left in a clean-clone run at commit
@@ -1363,8 +1363,10 @@ at tt and ss_cold by the time-out of ``chain_1`` (348.5 and 365.2 ns into
 the pattern, runs of 263 and 282 s), and at ff_hot by the time-out of
 ``reset_meet`` (252.1 ns, 37 s).
 
-The pending row ``tile:latch_open_handshake`` stays until the tile's
-handshake bench exists, which the fault will target as well.
+The fault now targets ``spec:handshake_corners``, the tile read through two
+``aer_edge4``, where held reads put a late request on each input of every
+arbiter level (``doc/tile.rst``, section 7). The runs of part 1 above show
+that the edge pattern catches it as well.
 
 11 Crossings
 ============

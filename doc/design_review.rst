@@ -562,52 +562,66 @@ built yet, and are not entered here.
 6 Findings of the review of the handshake bench's cost
 ======================================================
 
-Findings 51 to 55 are summarised in the table below. Most of them concern
-the handshake bench, which is not built yet; the entries say what of each
-fix the tile's drawing covers.
+Findings 51 to 55 are summarised in the table below, each with the case
+that failed, its severity, the fix and what covers it now. The handshake
+bench is ``benches/handshake.sp`` (``doc/tile.rst``, section 6), configured
+as ``handshake_corners``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 18 40 38
+   :widths: 4 24 8 30 34
 
    * - No.
-     - Title
+     - Failing case
+     - Severity
      - Fix
      - Covered by
    * - 51
-     - The burst opening left the arm latch undefined
-     - A burst pixel's ``.ic`` also holds ``armed`` at ``vdd``; the pixel's
-       layout labels ``armed``; the bench checks ``spike``, ``armed`` and
-       ``event`` at the ``win`` edge.
-     - The pixel labels ``armed`` in its top cell, and a unit test finds the
-       net, with its four gates and four drains, in the extracted pixel and
-       as ``xr<row>c<column>_armed`` in each pixel of the extracted tile
-       (``doc/tile.rst``, section 4). The bench's ``.ic`` and its checks are
-       not built yet.
+     - A burst pixel's ``pd`` held below ``vbot`` leaves ``armed`` to the
+       operating point, which solved it low at ss_cold and ff_hot, so the
+       ``win`` edge set no event and the burst would time out.
+     - serious
+     - The burst pixel's ``.ic`` also holds ``armed`` at ``vdd``, the
+       pixel labels ``armed`` in its top cell, and the judge checks
+       ``spike``, ``armed`` and ``event`` of each burst pixel at the ``win``
+       edge.
+     - The judge's ``opening`` check, with its tests (a burst pixel not
+       armed at the edge gives 0), and the unit test of ``doc/tile.rst``,
+       section 4, that finds ``armed`` in the extracted tile. In the
+       sign-off runs the four burst events rise within 2 ns of the edge at
+       every corner.
    * - 52
-     - The latch fault's cases need a held read across the lag
-     - The idle rung lifts the step limit in any stall; each catching case
-       holds a burst pixel's read until the late request is present.
-     - Not covered yet: the handshake bench is not built, and
-       ``tile:latch_open_handshake`` stays pending.
+     - The cut arbiter fails only when its other input is acknowledged and
+       its own request comes later, which a burst and spike order do not
+       give.
+     - serious
+     - Three reads are held across the comparator's lag until late
+       requests are present, on both inputs of every level of both trees,
+       with the step cap lifted in those stalls and restored on the
+       waiting pixel's comparator output.
+     - The judge's ``held`` check (nine cases, ``CASES`` of
+       ``benches/handshake.py``) and the fault ``latch_open``, now aimed at
+       ``spec:handshake_corners`` (``doc/tile.rst``, section 7).
    * - 53
-     - The reads alone cost about four times the run target
-     - The floor is stated, and the cuts go in order: the iterations of a
-       read, the instance count, the opening and idle rung, shared bursts.
-     - The instance count is cut. Every multi-finger device of the arbiter,
-       sender and control is one device but one, so ``aer_edge4`` went from
-       656 to 534 instances and ``aer_edge16`` from 2,456 to 1,986, and one
-       ``edgepattern`` run at tt from 413 to 367 core-seconds; the pixel
-       keeps its 62 (``doc/tile.rst``, section 5). Every row of the edge is
-       signed off again on the new drawing. The rungs of the iterations of a
-       read and the other cuts belong to the handshake bench.
+     - The reads alone cost about four times the run target of 100
+       core-seconds.
+     - serious
+     - The floor is stated and the cost is worked down in order.
+     - The corner row's runs are measured (``doc/budget.rst``, section 2).
+       A run costs about five times the target, so the 60-sample row stays
+       pending for the next part, which works the cost down.
    * - 54
-     - Burst pixels fire again inside the run
+     - A burst pixel given photocurrent spikes again inside the run and is
+       read twice.
+     - moderate
      - Burst pixels get no bench photocurrent after the operating point.
-     - Not covered yet: the handshake bench is not built.
+     - The deck has no current source on a burst pixel (a unit test of the
+       written deck), and the judge's ``reads`` check fails any pixel read
+       twice.
    * - 55
-     - The budget table had gone stale
+     - The budget table had gone stale.
+     - moderate
      - The table is recomputed from measured runs and the floor, with the
        2-core total beside it.
-     - ``doc/budget.rst`` gives the clean-clone run of the tile's drawing,
-       with its 2-core figure worked out from rounds.
+     - ``doc/budget.rst`` gives the clean-clone run with the corner row and
+       its 2-core figure worked out from rounds.

@@ -306,3 +306,316 @@ In both pairs the two runs read the same 17 addresses with
 case, where two requests meet, line 0 won before line 1 after the change
 and line 1 before line 0 on the old drawing; every later read came in the
 same order. ``addr_setup_ns`` went from 0.647 to 0.621 ns.
+
+6 Handshake bench
+=================
+
+``benches/handshake.sp`` reads the extracted tile through ``aer_edge4`` on
+its rows and another ``aer_edge4`` on its columns, linked as in
+``doc/aer.rst``, section 5, with a four-phase receiver that raises
+``bus_ack`` about 0.2 ns after both chip requests are high and lowers it
+when either falls. It is configured as ``handshake_corners`` and runs at
+every corner. The deck is written by ``python -m kapode.handshake`` from
+the pattern table of its judge ``benches/handshake.py``, which prints
+``pattern_ok`` and the figures below.
+
+6.1 Write pattern
+-----------------
+
+Every pixel fires once. Each pixel has a role, and the table gives where
+each role starts. A pixel ``k`` sits at row ``k // 4``, column ``k % 4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Pixels
+     - Start
+     - Purpose
+   * - burst
+     - 0, 1, 2, 3 (row 0)
+     - ``pd`` at 0.6 V and ``armed`` at ``vdd`` by ``.ic``, no photocurrent
+     - a full-row burst stored by the ``win`` edge at 4 ns, meeting at every
+       column level; the last of its reads is held (``hold_a``)
+   * - first
+     - 4, 12
+     - ``pd`` at ``vbot`` + 5 mV, 10 nA
+     - late requests at row 1 and row 3 while row 0 is held; pixel 12 is
+       then held itself (``hold_b``)
+   * - second
+     - 7, 8, 13, 14
+     - ``vbot`` + 60 mV, 10 nA
+     - late requests at rows 1 and 2 and columns 1 and 2 of row 3 while
+       pixel 12 is held; pixel 7 is then held (``hold_c``)
+   * - masked
+     - 10, 11
+     - ``vbot`` + 110 mV, 10 nA
+     - spike wholly while ``win`` is low, never stored or read
+   * - window
+     - 5, 6, 9, 15
+     - ``vbot`` + 250 mV, 10 nA
+     - stored together by a ``win`` edge 1 ns into the last of their
+       spikes, while pixel 7 is held; rows 2 and 3 meet at their level-1
+       arbiter
+
+No other node has an ``.ic``. The control script times every step from
+what it sees: the receiver holds a read by keeping ``bus_ack`` low, and lets
+it go 2 ns after the late requests that the case waits for have pulled
+their lines low. The held read of pixel 12 lowers ``bus_ack`` 20 ns after
+its request falls, and every other read at once. Between the holds the
+edges drain in greedy order, so the read order is fixed but for the column
+order of the burst and the two window rows that meet.
+
+The nine held cases put a late request on each input of every level of both
+trees while the other input is acknowledged, as the table shows. The late
+request's line was idle when the held acknowledge rose, and it falls while
+the read is held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Tree
+     - Arbiter
+     - Held line
+     - Late line, input
+   * - ``hold_a``
+     - rows
+     - level 1 (rows 0, 1)
+     - 0
+     - 1, ``in1``
+   * - ``hold_a``
+     - rows
+     - root
+     - 0
+     - 3, ``in1``
+   * - ``hold_b``
+     - rows
+     - level 1 (rows 2, 3)
+     - 3
+     - 2, ``in0``
+   * - ``hold_b``
+     - rows
+     - root
+     - 3
+     - 1, ``in0``
+   * - ``hold_b``
+     - columns
+     - level 1 (columns 0, 1)
+     - 0
+     - 1, ``in1``
+   * - ``hold_b``
+     - columns
+     - root
+     - 0
+     - 2, ``in1``
+   * - ``hold_c``
+     - columns
+     - level 1 (columns 2, 3)
+     - 3
+     - 2, ``in0``
+   * - ``hold_c``
+     - columns
+     - root
+     - 3
+     - 1, ``in0``
+   * - ``hold_c``
+     - rows
+     - root
+     - 1
+     - 2, ``in1``
+
+The plan (kapode architecture, section 12) holds a burst pixel's read in
+every catching case. Only the last read of the burst row can be held with
+every other line of the case idle, and its row fixes the order of both row
+cases, so ``hold_b`` and ``hold_c`` hold reads of the first and second
+groups instead. The
+read that each of them holds is known, because the drain before it follows
+the greedy order, which the judge checks. The root of the row tree sees its
+two inputs together only with one of them already granted, after a hold;
+two requests that reach an idle arbiter together are formed at the row
+level-1 arbiter of rows 2 and 3 and at every level of the column tree.
+
+The groups arrive about 1.3 us apart. The latest arrival of each group over
+the three corners and the six crossings, from a probe of the extracted tile
+of commit 9d2a236 alone (no edges, each pixel from one of the starts above
+with 10 nA, ngspice in batch at the nine points), is 3.44 us for the first
+group, 5.20 us for the second, about 6.3 us for the masked pixels
+(spike ends by 7.4 us) and 9.21 us for the window group, each at fs and
+85 °C. Each stall times out at 1.5 times that or later (6, 8, 12 and 14 us,
+and the drain at 16 us), far below the event aging time at ff_hot, and the
+bench then logs the stall and prints ``pattern_ok = 0``. A run also ends
+where two line acknowledges of one edge are high together, which is where
+the latch fault first shows (section 7).
+
+6.2 Rules
+---------
+
+``pattern_ok`` is 1 only when each check of the judge passes: no time-out
+or early end; every case and hold in order; each read gives the address of
+the one pixel whose row and column acknowledges are high, each pixel but the
+masked ones read exactly once and none before the first event; every
+address bit within 10 % of its rail at the read; no two row acknowledges
+and no two column acknowledges high together; the two grants and the two
+latch outputs ahead of the metastability filter of each arbiter and mutex
+of both edges never high together; the greedy read order; the nine held
+cases; the burst pixels' ``spike``, ``armed`` and ``event`` at the first
+``win`` edge; the masked pixels never stored and the window group stored
+within 5 ns of the second ``win`` edge, 0.5 to 3 ns into the last window
+spike; exactly one read with ``bus_ack`` 20 ns late; and no acknowledge
+rising while ``bus_ack`` is high.
+
+6.3 Read sequence and margins
+-----------------------------
+
+The runs below are those of the committed control (``trtol=1``, 0.4 ns
+cap, idle rung) in the ladder run of commit 89cf943 (``doc/ladder.rst``),
+ten runs at a time on the 8-core machine. Each read is the rise of
+``bus_ack``, in ns from the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 to 3, the burst
+     - 15.7, 27.0, 38.5 (pixels 0, 1, 2)
+     - 17.2, 32.6, 48.4 (0, 1, 2)
+     - 14.8, 23.6, 32.5 (2, 3, 0)
+   * - 4, the held burst read
+     - 2,732.4 (pixel 3)
+     - 2,724.5 (3)
+     - 2,703.5 (1)
+   * - 5, 6 (pixels 4, 12)
+     - 2,752.2, 3,987.5
+     - 2,750.9, 3,948.8
+     - 2,719.5, 3,942.3
+   * - 7 to 9 (pixels 13, 14, 8)
+     - 4,018.8, 4,030.4, 4,050.3
+     - 3,984.3, 4,000.1, 4,026.8
+     - 3,971.2, 3,980.3, 3,996.3
+   * - 10 to 12 (pixels 7, 6, 5)
+     - 7,468.6, 7,479.8, 7,491.2
+     - 7,734.9, 7,750.3, 7,765.8
+     - 6,985.2, 6,994.0, 7,003.1
+   * - 13, 14 (pixels 9, 15)
+     - 7,511.7, 7,531.8
+     - 7,793.1, 7,819.9
+     - 7,019.4, 7,035.5
+
+Reads of one row follow each other every 9 to 15 ns, and a read that moves
+to another row takes about 20 to 27 ns. The judged margins are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - shortest gap between two row acknowledges (ns)
+     - 2.344
+     - 3.039
+     - 1.915
+   * - shortest gap between two column acknowledges (ns)
+     - 2.337
+     - 3.026
+     - 1.912
+   * - shortest gap between the grants of an arbiter (ns)
+     - 0.281
+     - 0.404
+     - 0.199
+   * - shortest gap between the latch outputs of an arbiter (ns)
+     - 0.321
+     - 0.423
+     - 0.261
+   * - least address set-up to ``row_req`` (ns)
+     - 0.691
+     - 0.911
+     - 0.543
+   * - least address set-up to ``col_req`` (ns)
+     - 0.674
+     - 0.883
+     - 0.526
+   * - burst events after the ``win`` edge (ns)
+     - 0.68
+     - 1.12
+     - 0.51
+   * - second ``win`` edge after the last window spike (ns)
+     - 1.005
+     - 1.082
+     - 1.011
+   * - least time a late request is present at a held read (ns)
+     - 9.7
+     - 12.8
+     - 8.0
+
+6.4 Cost of a run
+-----------------
+
+The table gives ngspice's own usage of the same runs. The held stretches
+are the three stalls, from the hold to its release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core-seconds
+     - 973
+     - 1,040
+     - 845
+   * - largest program size (GB)
+     - 1.66
+     - 1.66
+     - 1.66
+   * - accepted and rejected time points
+     - 8,624 and 2,550
+     - 9,796 and 2,886
+     - 6,964 and 2,211
+   * - Newton iterations
+     - 41,567
+     - 46,705
+     - 33,755
+   * - ``hold_a``: span (us) and time points
+     - 2.683, 866
+     - 2.661, 927
+     - 2.662, 486
+   * - ``hold_b``
+     - 1.215, 1,003
+     - 1.171, 1,383
+     - 1.207, 796
+   * - ``hold_c``
+     - 3.398, 1,927
+     - 3.681, 2,059
+     - 2.973, 1,301
+
+A run holds 14 reads, so at about 1,000 core-seconds it costs some ten
+times the 100 core-seconds that the budget sets for the 60-sample row,
+whose bench is therefore not configured (``signoff/pending``). The held
+stretches take 44 % of the time points at tt even with the idle rung,
+because the cap comes back about 0.35 us before each awaited spike, when
+the waiting pixel's comparator output passes 1.0 V.
+
+7 Latch fault
+=============
+
+``tests/faults/latch_open.patch`` cuts one cross-coupling wire of every
+arbiter latch of the edges (``doc/aer.rst``, section 10), so ``l0`` follows
+its own request while ``l1`` is high. The fault is aimed at
+``spec:handshake_corners``. On the patched tree of commit 89cf943 with the
+deck of that commit, ``signoff sim signoff/octopus.toml handshake_corners``
+gave ``pattern_ok = 0`` at every corner. The first check that failed is
+``double_ack_row``: when ``hold_b`` lets the read of pixel 12 go, the late
+request of row 1, which came in on ``in0`` of the row root while row 3 was
+acknowledged, takes the grant at once, and ``ack_row1`` rises while
+``ack_row3`` is still high (from 4,041.6 ns at tt, 4,014.5 ns at ss_cold,
+3,984.9 ns at ff_hot, for 1.3 to 2.3 ns). The reads, order, held and
+``double_ack_col`` checks fail as well later in those runs. The deck now
+ends a run at the first two acknowledges of one edge high together, so a
+faulted run stops about 4.0 us into the pattern and is judged on its
+waveforms up to there.
