@@ -6,10 +6,14 @@
 import math
 import os
 import re
-import struct
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+# the shared helpers sit beside this script, which signoff runs by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import (LogError, crossings, deck_figure, gaps, integer, level, level_at,  # noqa: E402
+                   ns, overlaps, read_raw)
 
 # ============================================================================
 # Pattern
@@ -68,12 +72,7 @@ SIGNALS = {"ack": LINES, "rst": LINES, "ev": LINES, "grant": 2 * ARBITERS, "latc
 LEVELS  = ("req", "bus_ack", "rst_n")
 WORDS   = {"case": 3, "done": 3, "read": 3, "point": 6, "timeout": 4, "end": 2} \
           | {signal: 4 for signal in SIGNALS} | {name: 3 for name in LEVELS}
-INTEGER = re.compile(r"-?\d+")
 TIME    = re.compile(r"\d+(\.\d+)?")
-
-
-class LogError(Exception):
-    pass
 
 
 class TimedOut(LogError):
@@ -115,25 +114,6 @@ class Pattern:
         if state:
             spans.append((rise, math.inf))
         return spans
-
-
-def ns(time):
-    return f"{time / 1000:.3f}"
-
-
-def integer(word, where, what, high=None, low=0):
-    if not INTEGER.fullmatch(word):
-        raise LogError(f"{where}: {what} '{word}' is not an integer")
-    value = int(word)
-    if low is not None and value < low or high is not None and value > high:
-        raise LogError(f"{where}: {what} {value} is out of range")
-    return value
-
-
-def level(word, where):
-    if word not in ("0", "1"):
-        raise LogError(f"{where}: value '{word}' is neither 0 nor 1")
-    return int(word)
 
 
 def part_of(first, where="the first line"):
@@ -215,7 +195,6 @@ RAW_BUS       = "edgepattern_bus.raw"
 BUS_VECTORS   = ("req", "bus_ack", "rst_n", "addr0", "addr1", "addr2", "addr3")
 ADDRESS_BITS  = 4
 LATCH_LEVEL   = 0.75                  # of the supply, for the latch outputs
-FIGURE        = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def arbiter_vectors():
@@ -234,41 +213,6 @@ def arbiter_vectors():
     return grants, latches
 
 
-def read_raw(path):
-    """Vectors of an ngspice binary raw file with one real plot, by name."""
-    try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise LogError(f"cannot read {path}: {error}") from None
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise LogError(f"{path} is not a binary raw file")
-    lines = data[:marker].decode(errors="replace").splitlines()
-
-    fields = {}
-    for number, line in enumerate(lines):
-        key, _, value = line.partition(":")
-        fields.setdefault(key.strip(), (number, value.strip()))
-    try:
-        count = int(fields["No. Variables"][1])
-        points = int(fields["No. Points"][1])
-        start = fields["Variables"][0] + 1
-    except (KeyError, ValueError):
-        raise LogError(f"{path} has no variable or point count") from None
-    if "complex" in fields.get("Flags", (0, ""))[1]:
-        raise LogError(f"{path} holds complex data")
-    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) > 2]
-    if len(names) != count or names[0] != "time":
-        raise LogError(f"{path} lists {len(names)} of {count} variables, or none is time")
-
-    size = 8 * count * points
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) < size or points < 2:
-        raise LogError(f"{path} is cut short: {len(body)} bytes for {points} points of {count}")
-    values = [struct.unpack_from(f"<{count}d", body, 8 * count * row) for row in range(points)]
-    return {name: [row[column] for row in values] for column, name in enumerate(names)}
-
-
 def flat_name(name):
     """A probe as an extracted netlist names it, v(xdut.a.b) as v(xdut.a_b)."""
     head, dot, rest = name.partition("xdut.")
@@ -281,31 +225,6 @@ def vector(waves, name, path):
         if known in waves:
             return waves[known]
     raise LogError(f"{path} has no vector {name}")
-
-
-def crossings(times, values, threshold):
-    """(ps, level) of each crossing, interpolated between the points on each side."""
-    found = []
-    above = values[0] > threshold
-    for index in range(1, len(values)):
-        now = values[index] > threshold
-        if now != above:
-            low, high = values[index - 1], values[index]
-            share = (threshold - low) / (high - low)
-            time = times[index - 1] + share * (times[index] - times[index - 1])
-            found.append((time * 1e12, int(now)))
-        above = now
-    return found
-
-
-def level_at(times, values, moment):
-    """Value of a vector at a time in ps, linear between points."""
-    seconds = moment * 1e-12
-    for index in range(1, len(times)):
-        if times[index] >= seconds:
-            share = (seconds - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
 
 
 def actions(path):
@@ -405,23 +324,6 @@ def derive(folder, expected=None):
     return "\n".join(text) + "\n"
 
 
-def deck_figure(folder, name):
-    """A figure that the deck measured itself, in ns, from its run log."""
-    path = Path(folder) / "run.log"
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise LogError(f"cannot read {path}: {error}") from None
-    for line in lines:
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            try:
-                return float(match.group(2))
-            except ValueError:
-                raise LogError(f"{path}: {name} is '{match.group(2)}'") from None
-    raise LogError(f"{path} holds no {name}")
-
-
 def deck_handover(folder):
     return deck_figure(folder, "handover_ns")
 
@@ -470,27 +372,6 @@ def ack_rises(pattern, start, stop):
     """
     return sorted((rise, line) for line in range(LINES) for rise, _ in pattern.high("ack", line)
                   if start < rise <= stop)
-
-
-def overlaps(groups):
-    """(key, key, from, to) for every two intervals of different keys high together."""
-    spans = sorted((rise, fall, key) for key, intervals in groups.items() for rise, fall in intervals)
-    found = []
-    for position, (rise, fall, key) in enumerate(spans):
-        for other_rise, other_fall, other_key in spans[position + 1:]:
-            if other_rise >= fall:
-                break
-            if other_key != key and max(rise, other_rise) < min(fall, other_fall):
-                found.append((key, other_key, other_rise, min(fall, other_fall)))
-    return found
-
-
-def gaps(groups):
-    """(gap, fall, rise) from each fall to the next rise of another key, in ps."""
-    spans = sorted((rise, fall, key) for key, intervals in groups.items() for rise, fall in intervals)
-    return [(rise - fall, fall, rise)
-            for (_, fall, key), (rise, _, other_key) in zip(spans, spans[1:])
-            if key != other_key and fall != math.inf]
 
 
 def acks(pattern):

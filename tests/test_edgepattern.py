@@ -666,7 +666,7 @@ def test_raw_round_trip(tmp_path):
     path.write_bytes(raw_bytes(vectors))
     waves = edgepattern.read_raw(path)
     assert list(waves) == list(vectors)
-    assert waves == vectors
+    assert {name: list(values) for name, values in waves.items()} == vectors
 
 
 def test_raw_extracted_names(tmp_path):
@@ -674,7 +674,7 @@ def test_raw_extracted_names(tmp_path):
     path = tmp_path / "flat.raw"
     path.write_bytes(raw_bytes(vectors))
     waves = edgepattern.read_raw(path)
-    assert edgepattern.vector(waves, "v(xdut.xtree.xa1_0.l0)", path) == [0.0, 1.62]
+    assert list(edgepattern.vector(waves, "v(xdut.xtree.xa1_0.l0)", path)) == [0.0, 1.62]
     with pytest.raises(edgepattern.LogError, match="has no vector v\\(xdut.xtree.xa1_0.l1\\)"):
         edgepattern.vector(waves, "v(xdut.xtree.xa1_0.l1)", path)
 
