@@ -293,13 +293,7 @@ def control_script(roles, holds, control):
     held = holds["hold_b"]
     script.add("", "* hold_b: the read of pixel 12 held across the second group's lag")
     script.log("case hold_b")
-    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["first"], "hold_b")
-    hold_on(script)
-    script.run_to("v(reqs) > 0.81", LIMITS_NAME["first"], "hold_b")
-    script.timed_out("hold_b", "first", "held_read")
-    script.guard()
-    script.log("hold hold_b")
-    script.add("let points = length(time)")
+    held_read(script, held, "first", "hold_b", "hold_b")
     waits = []
     for pixel in members["second"]:
         row, column = divmod(pixel, SIZE)
@@ -319,13 +313,7 @@ def control_script(roles, holds, control):
     held = holds["hold_c"]
     script.add("", "* window: the masked pixels fire wholly while win is low")
     script.log("case window")
-    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME["second"], "window")
-    hold_on(script)
-    script.run_to("v(reqs) > 0.81", LIMITS_NAME["second"], "window")
-    script.timed_out("window", "second", "held_read")
-    script.guard()
-    script.log("hold hold_c")
-    script.add("let points = length(time)")
+    held_read(script, held, "second", "window", "hold_c")
     spikes = [(f"v({name(pixel)}.spike) > 0.81", pixel) for pixel in members["masked"]]
     script.await_lines("window", "masked_up", spikes, LIMITS_NAME["masked"])
     script.guard()
@@ -390,6 +378,17 @@ def window_rises(roles):
                       f"    let last_window = t_spike{index}",
                       "  end"]
     return lines
+
+
+def held_read(script, held, limit, case, hold):
+    """Holds the read of a pixel once its row is acknowledged."""
+    script.run_to(f"v(ack_row{held // SIZE}) > 0.81", LIMITS_NAME[limit], case)
+    hold_on(script)
+    script.run_to("v(reqs) > 0.81", LIMITS_NAME[limit], case)
+    script.timed_out(case, limit, "held_read")
+    script.guard()
+    script.log(f"hold {hold}")
+    script.add("let points = length(time)")
 
 
 def hold_on(script):
