@@ -3,15 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import os
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy
 import pytest
+
+import judges
+from judges import values_of
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "edgepattern.py"
@@ -190,20 +190,7 @@ def outcome(tmp_path, capsys, text):
 
 
 def script(*arguments, folder=None):
-    """The script run as signoff runs it, with SIGNOFF_DIR set only when a folder is given."""
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def values_of(output):
-    values = {}
-    for line in output.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return judges.script(SCRIPT, *arguments, folder=folder)
 
 
 # ============================================================================
@@ -211,17 +198,7 @@ def values_of(output):
 # ============================================================================
 
 def raw_bytes(vectors, flags="real"):
-    """An ngspice binary raw file of the vectors, time first."""
-    names = list(vectors)
-    points = len(vectors["time"])
-    head = ["Title: edgepattern test", f"Date: {time.ctime()}", "Plotname: Transient Analysis",
-            f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    head.append("Binary:")
-    table = numpy.column_stack([numpy.asarray(vectors[name], dtype=float) for name in names])
-    if flags == "complex":
-        table = numpy.stack([table, numpy.zeros_like(table)], axis=-1)
-    return ("\n".join(head) + "\n").encode() + table.astype("<f8").tobytes()
+    return judges.raw_bytes(vectors, flags, "edgepattern test")
 
 
 def corners(changes, share=0.5):
