@@ -18,15 +18,15 @@ starts the faults check when the spec check has ended. A check therefore
 lasts at least as long as its slowest run, and at least its core-seconds
 over 8 cores, which the plan counts at 1.4 times for a loaded machine. The
 runs start in the order of the rows that use them, the locked rows first, so
-the runs of ``reqack_rc`` (locked row ``req_ack``) and ``edgepattern``
-(locked row ``edge_pattern``) are queued before those of ``edgesweep`` (the
-project's row ``edge_sweep``). Most runs of the locked rows ahead of them
-take seconds, so in the clean-clone run of section 4 two of the three
-``edgesweep`` runs started 186 s after the virtual environment was
-installed, with the others, and the third at 314 s, when a ``reqack_rc``
-run ended. The faults check gives each of its three faults a third of the
-cores, two of eight, so the three faulted runs of ``latch_open`` go two at a
-time. ``make test`` runs ``make check-size`` under ``nice -n 19`` beside the
+the runs of ``reqack_rc`` (locked row ``req_ack``), ``edgepattern``
+(locked row ``edge_pattern``) and ``handshake_corners`` (locked row
+``handshake_corners``) are queued before those of ``edgesweep`` (the
+project's row ``edge_sweep``). In the clean-clone run of section 4 the nine
+runs of the locked rows started together about 144 s after the virtual
+environment was installed, and the three ``edgesweep`` runs at 266, 297 and
+524 s, as cores came free, so part 2 at ss_cold ended last. The faults check
+gives each of its three faults a third of the cores, two of eight, so the
+three faulted runs of ``latch_open`` go two at a time. ``make test`` runs ``make check-size`` under ``nice -n 19`` beside the
 sign-off, so that the sizing study takes the cores that the spec and faults
 checks leave idle.
 
@@ -38,12 +38,14 @@ the clean-clone run of section 4, where eight runs share the machine.
 ==================================
 
 The edge pattern runs in two parts at the step control that the convergence
-ladder accepted (``trtol=1``, a 0.4 ns limit; ``doc/aer.rst``, section 12).
-The edges have been drawn with single wide devices in place of fingers since
-commit 6dbc24a (``doc/tile.rst``, section 5), which cut their instances by
-19 %. The table gives the runs of the clean-clone run of section 4 on that
-drawing, with the slowest run of each bench; the stalled runs are those of
-part 1 on the faulted extracted edge of ``latch_open``.
+ladder accepted (``trtol=1``, a 0.4 ns limit; ``doc/aer.rst``, section 12),
+and the tile's handshake deck at the control that its own ladder accepted
+(``trtol=1``, ``bypass=1``, a 0.4 ns cap lifted in stalls;
+``doc/tile.rst``, section 6.4). The table gives the runs of the clean-clone
+run of section 4, with the slowest run of each bench; the runs that end
+early are those of the handshake deck on the faulted extracted edges of
+``latch_open``, which stop at the first two acknowledges of one edge high
+together (``doc/tile.rst``, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -55,24 +57,29 @@ part 1 on the faulted extracted edge of ``latch_open``.
      - ``minutes`` limit
    * - ``edgesweep`` (``edge_sweep``, ``addr_setup_sweep``)
      - 3
-     - 870 at ss_cold (769 at tt, 720 at ff_hot)
-     - 2,358
+     - 706 at ss_cold (652 at tt, 573 at ff_hot)
+     - 1,930
      - 37
+   * - ``handshake_corners`` (``handshake_corners``)
+     - 3
+     - 522 at ss_cold (433 at tt, 376 at ff_hot)
+     - 1,331
+     - 44
    * - ``edgepattern`` (``edge_pattern``, ``addr_setup``)
      - 3
-     - 518 at ss_cold (477 at tt, 446 at ff_hot)
-     - 1,441
+     - 450 at ss_cold (409 at tt, 380 at ff_hot)
+     - 1,239
      - 25
    * - ``reqack_rc`` (``req_ack``)
      - 3
-     - 173 at ss_cold (145 at tt, 131 at ff_hot)
-     - 449
+     - 155 at ss_cold (123 at tt, 110 at ff_hot)
+     - 388
      - 21
-   * - ``edgepattern``, stalled (``latch_open``)
+   * - ``handshake_corners``, ended early (``latch_open``)
      - 3 in the faults check
-     - 322 at ss_cold, 320 at tt, 251 at ff_hot
-     - 893 in the faults check
-     - 25
+     - 258 at ss_cold, 231 at tt, 199 at ff_hot
+     - 688 in the faults check
+     - 44
    * - ``spike`` (``spike_spread``, ``linearity``)
      - 33
      - 10
@@ -94,23 +101,23 @@ part 1 on the faulted extracted edge of ``latch_open``.
      - 4
      - 2
 
-The ``minutes`` limits were set on the drawing with fingers at 2.5 times the
-slower of the good and the stalled run at ss_cold (883, 591 and 491 s, the
-first row of section 5) and are kept. They are now 2.6, 2.9 and 7.3 times
-the slowest runs above, so a run that stalls still prints ``pattern_ok =
-0`` long before its limit. ``reqack_rc`` took 131 to 173 s against 316 to
-392 s in the spec check of commit ba94d73, because its RC netlist is smaller
-with single devices. The stalled runs end at the time-out of ``chain_1`` at
-every corner: at 292.4, 331.1 and 272.6 ns into the pattern at tt, ss_cold
-and ff_hot. At ff_hot the faulted run used to fail ``reset_meet`` at
-252.1 ns after 36 s; it now passes that case and stalls in ``chain_1``,
-which costs 251 s. The spec check read ``reqack`` in no row, so its runs are
-not made.
+The ``minutes`` limits of the edge benches were set on the drawing with
+fingers at 2.5 times the slower of the good and the stalled run at ss_cold
+(883, 591 and 491 s, the first row of section 5) and are kept. They are now
+3.1, 3.3 and 8.1 times the slowest runs above. The limit of
+``handshake_corners`` is 2.5 times the slower of its good run at ss_cold in
+the ladder of commit 89cf943, 1,047 s with nine others on the machine, and a
+stalled run at ss_cold, in which pixel 15 was left dark so that ``hold_c``
+timed out at 14.04 us and the judge gave ``pattern_ok = 0`` (``signoff sim
+--corner ss_cold`` of that deck, 511 s beside part of the ladder). The
+faulted runs end at 4.08, 4.16 and 4.01 us into the pattern at tt, ss_cold
+and ff_hot, about half of a good run. The spec check read ``reqack`` in no
+row, so its runs are not made.
 
-The spec check holds about 4,510 core-seconds: at 1.4 times over 8 cores,
-about 790 s, less than its slowest run, part 2 at ss_cold. In the
-clean-clone run it took 913 s, about that run and the 186 s before it
-started.
+The spec check holds about 5,100 core-seconds: at 1.4 times over 8 cores,
+about 890 s, about its slowest run, part 2 at ss_cold, which started 297 s
+after the virtual environment was installed. In the clean-clone run it took
+986 s.
 
 3 The other checks
 ==================
@@ -118,27 +125,28 @@ started.
 The views, unit tests and own checks run before the sign-off, each with the
 machine to itself. The sign-off's ``lock``, ``rebuilt``, ``lef``, ``lvs``
 and ``pex`` checks took 0, 3, 3, 26 and 33 s in the clean-clone run of
-section 4, and its ``drc`` 172 s, beside the runs of the spec check. The
+section 4, and its ``drc`` 143 s, beside the runs of the spec check. The
 tile's density rules and the flat DRC of the 8x8 array are most of the
 growth: ``signoff run --only lock,rebuilt,lef,lvs,pex,drc`` on that clone
 with nothing else running took 69 s wall and 183 core-seconds, its ``drc``
-67 s (41 s before the tile and the array). The spec check took 913 s and
-the faults check 598 s. The faults check rebuilt and extracted the patched
-layouts and ran the three faulted edge pattern runs in two rounds (320 s at
-tt and 322 s at ss_cold, then 251 s at ff_hot), beside the offset runs of
-``narrow_input_device`` and the own check of ``guard_ring_removed``.
+67 s (41 s before the tile and the array), on the clone of commit e46f7a1.
+The spec check took 986 s and the faults check 450 s. The faults check
+rebuilt and extracted the patched layouts and ran the three faulted
+handshake runs in two rounds (231 s at tt and 258 s at ss_cold, then 199 s
+at ff_hot), beside the offset runs of ``narrow_input_device`` and the own
+check of ``guard_ring_removed``.
 
 ``make check-size`` runs 240 trials of about 7 core-seconds (five ngspice
-decks each). Beside the sign-off, under ``nice -n 19``, it ended 597 s after
-it started in the clean-clone run, during the spec check, and gave the
-committed files again.
+decks each). Beside the sign-off, under ``nice -n 19``, it ended during the
+spec check of the clean-clone run, 860 s after the clone's ``.ci/run``
+started, and gave the committed files again.
 
 4 Clean-clone CI on 8 cores
 ===========================
 
-A clean clone of commit e46f7a1 ran ``.ci/run`` with an empty ``HOME`` and
+A clean clone of commit 693c196 ran ``.ci/run`` with an empty ``HOME`` and
 ``CI=true`` on this 8-core machine, with nothing else running, and passed in
-1671 s (27 min 51 s), against the 46 minutes that leave 30 % spare. The
+1561 s (26 min 1 s), against the 46 minutes that leave 30 % spare. The
 table splits it by the times of its build folders; the 2-core column is
 worked out from rounds.
 
@@ -149,45 +157,52 @@ worked out from rounds.
      - Wall (s)
      - Worked out for 2 cores (s)
    * - ``.ci/run`` set-up and the virtual environment
-     - 15
-     - 15
-   * - views, extraction of the pixel and the tile, unit tests (625 passed,
-       2 listed misses), guard and hand-calculation checks
-     - 93
-     - 110
-   * - rest, cases, C_int and row line checks
-     - 51
-     - 165
-   * - sign-off ``lock`` to ``pex`` and ``drc``
-     - 14 before the spec check, ``drc`` beside it
+     - 13
+     - 13
+   * - views, extraction of the pixel and the tile, unit tests (780 passed,
+       2 listed misses), guard, hand-calculation and rest checks
+     - 74
+     - 200
+   * - cases, C_int, row line and handshake deck checks
+     - 25
+     - 75
+   * - sign-off ``lock`` to ``pex``, and ``drc`` beside the spec check
+     - in the spec check
      - 100
-   * - sign-off ``spec`` (edge pattern runs 446 to 870 s, ``reqack_rc``
-       131 to 173 s)
-     - 913
-     - 2,300
+   * - sign-off ``spec`` (``handshake_corners`` runs 376 to 522 s, edge
+       pattern runs 380 to 706 s, ``reqack_rc`` 110 to 155 s)
+     - 986
+     - 2,550
    * - sign-off ``faults``
-     - 598
-     - 960
+     - 450
+     - 750
    * - ``make check-size``, beside the sign-off
-     - (597, beside)
+     - (ended at 860, beside)
      - 840 after the sign-off
    * - total
-     - 1671
-     - about 4,500
+     - 1561
+     - about 4,530
 
-On 2 cores the spec check packs its nine long runs into two queues (part 2
-at ss_cold and tt with part 1 at ss_cold and ``reqack_rc`` at ff_hot,
-2,288 s, beside the rest, 1,961 s, and the other runs of the check, about
-260 core-seconds): about 2,300 s. The faults check gives each fault one
-core, so the three ``latch_open`` runs follow each other, 893 s and the
-rebuild, beside the offset runs of ``narrow_input_device``. The sizing check
-finds few idle cores on 2 cores, so most of its 1,680 core-seconds (840 s)
-come after the sign-off. On 2 cores CI would take about 75 minutes, over the
-60 minutes of the specification; the 8 cores that the budget counts take
-27.9 minutes.
+On 2 cores the spec check packs its twelve long runs (about 4,890
+core-seconds) and the other runs of the check (about 210) into two queues of
+about 2,550 s. The faults check gives each fault one core, so the three
+``latch_open`` runs follow each other, 688 s and the rebuild, beside the
+offset runs of ``narrow_input_device``. The sizing check finds few idle
+cores on 2 cores, so most of its 1,680 core-seconds (840 s) come after the
+sign-off. On 2 cores CI would take about 75 minutes, over the 60 minutes of
+the specification; the 8 cores that the budget counts take 26.0 minutes.
+The handshake corner row added 1,331 core-seconds to the spec check, and its
+faulted runs, which end at the first overlap, cost 205 core-seconds less
+than the edge pattern's stalled runs of the run before.
 
 5 Earlier runs
 ==============
+
+The clean-clone run of commit e46f7a1, the tile without its handshake
+bench, on the same machine: 1671 s (27 min 51 s), with a spec check of
+913 s (edge pattern runs 446 to 870 s) and a faults check of 598 s, the
+latch fault then on the edge pattern (stalled runs 251 to 322 s, 893
+core-seconds).
 
 The clean-clone runs on the compact drawing of the edge with fingers, on the
 same machine: at commit fe0bdc0, 1535 s (25 min 35 s), with a spec check of

@@ -608,7 +608,7 @@ as ``handshake_corners``.
      - serious
      - The floor is stated and the cost is worked down in order.
      - The corner row's runs are measured (``doc/budget.rst``, section 2).
-       A run costs about five times the target, so the 60-sample row stays
+       A run costs four to six times the target, so the 60-sample row stays
        pending for the next part, which works the cost down.
    * - 54
      - A burst pixel given photocurrent spikes again inside the run and is

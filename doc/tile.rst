@@ -468,10 +468,10 @@ rising while ``bus_ack`` is high.
 6.3 Read sequence and margins
 -----------------------------
 
-The runs below are those of the committed control (``trtol=1``, 0.4 ns
-cap, idle rung) in the ladder run of commit 89cf943 (``doc/ladder.rst``),
-ten runs at a time on the 8-core machine. Each read is the rise of
-``bus_ack``, in ns from the start.
+The runs below are those of ``handshake_corners`` in the spec check of the
+clean-clone CI run at commit 693c196 (``doc/budget.rst``, section 4), at the
+committed control (``trtol=1``, ``bypass=1``, 0.4 ns cap, idle rung). Each
+read is the rise of ``bus_ack``, in ns from the start.
 
 .. list-table::
    :header-rows: 1
@@ -483,30 +483,31 @@ ten runs at a time on the 8-core machine. Each read is the rise of
    * - 1 to 3, the burst
      - 15.7, 27.0, 38.5 (pixels 0, 1, 2)
      - 17.2, 32.6, 48.4 (0, 1, 2)
-     - 14.8, 23.6, 32.5 (2, 3, 0)
+     - 14.7, 23.6, 32.5 (2, 3, 0)
    * - 4, the held burst read
-     - 2,732.4 (pixel 3)
-     - 2,724.5 (3)
-     - 2,703.5 (1)
+     - 2,736.5 (pixel 3)
+     - 2,757.5 (3)
+     - 2,700.6 (1)
    * - 5, 6 (pixels 4, 12)
-     - 2,752.2, 3,987.5
-     - 2,750.9, 3,948.8
-     - 2,719.5, 3,942.3
+     - 2,756.3, 4,060.4
+     - 2,783.9, 4,112.0
+     - 2,716.5, 3,972.6
    * - 7 to 9 (pixels 13, 14, 8)
-     - 4,018.8, 4,030.4, 4,050.3
-     - 3,984.3, 4,000.1, 4,026.8
-     - 3,971.2, 3,980.3, 3,996.3
+     - 4,091.7, 4,103.3, 4,123.2
+     - 4,147.4, 4,163.2, 4,189.9
+     - 4,001.4, 4,010.5, 4,026.4
    * - 10 to 12 (pixels 7, 6, 5)
-     - 7,468.6, 7,479.8, 7,491.2
-     - 7,734.9, 7,750.3, 7,765.8
-     - 6,985.2, 6,994.0, 7,003.1
+     - 7,634.0, 7,645.1, 7,656.6
+     - 7,867.3, 7,882.5, 7,898.2
+     - 7,132.4, 7,141.2, 7,150.2
    * - 13, 14 (pixels 9, 15)
-     - 7,511.7, 7,531.8
-     - 7,793.1, 7,819.9
-     - 7,019.4, 7,035.5
+     - 7,677.0, 7,697.1
+     - 7,925.4, 7,952.2
+     - 7,166.5, 7,182.6
 
-Reads of one row follow each other every 9 to 15 ns, and a read that moves
-to another row takes about 20 to 27 ns. The judged margins are below.
+Reads of one row follow each other every 9 to 16 ns, and a read in another
+row comes 16 to 28 ns after the one before. The read after the slow read of
+pixel 12 comes 29 to 36 ns after it. The judged margins are below.
 
 .. list-table::
    :header-rows: 1
@@ -516,47 +517,54 @@ to another row takes about 20 to 27 ns. The judged margins are below.
      - ss_cold
      - ff_hot
    * - shortest gap between two row acknowledges (ns)
-     - 2.344
-     - 3.039
+     - 2.342
+     - 3.041
      - 1.915
    * - shortest gap between two column acknowledges (ns)
      - 2.337
      - 3.026
-     - 1.912
+     - 1.911
    * - shortest gap between the grants of an arbiter (ns)
      - 0.281
-     - 0.404
-     - 0.199
+     - 0.405
+     - 0.198
    * - shortest gap between the latch outputs of an arbiter (ns)
      - 0.321
-     - 0.423
-     - 0.261
+     - 0.424
+     - 0.262
    * - least address set-up to ``row_req`` (ns)
-     - 0.691
-     - 0.911
-     - 0.543
+     - 0.685
+     - 0.908
+     - 0.541
    * - least address set-up to ``col_req`` (ns)
      - 0.674
-     - 0.883
+     - 0.895
      - 0.526
    * - burst events after the ``win`` edge (ns)
      - 0.68
      - 1.12
      - 0.51
    * - second ``win`` edge after the last window spike (ns)
-     - 1.005
-     - 1.082
-     - 1.011
+     - 1.044
+     - 1.046
+     - 1.136
    * - least time a late request is present at a held read (ns)
      - 9.7
-     - 12.8
+     - 12.7
      - 8.0
+
+The same runs in the ladder (``doc/ladder.rst``), on the deck before it
+stopped at overlapping acknowledges, gave the same reads at the same times
+and the same figures.
 
 6.4 Cost of a run
 -----------------
 
-The table gives ngspice's own usage of the same runs. The held stretches
-are the three stalls, from the hold to its release.
+The sign-off runs took 433, 522 and 376 s at tt, ss_cold and ff_hot, with
+eight runs on the machine (``doc/budget.rst``, section 2). ngspice's own
+usage of the same runs in the ladder is below; those runs shared the
+machine with 6 to 10 others. The held stretches are the three stalls, from
+the hold to its release.
 
 .. list-table::
    :header-rows: 1
@@ -565,39 +573,45 @@ are the three stalls, from the hold to its release.
      - tt
      - ss_cold
      - ff_hot
-   * - core-seconds
-     - 973
-     - 1,040
-     - 845
+   * - core-seconds in the ladder
+     - 465
+     - 557
+     - 410
    * - largest program size (GB)
      - 1.66
      - 1.66
      - 1.66
    * - accepted and rejected time points
-     - 8,624 and 2,550
-     - 9,796 and 2,886
-     - 6,964 and 2,211
+     - 8,822 and 2,535
+     - 10,615 and 2,894
+     - 7,251 and 2,231
    * - Newton iterations
-     - 41,567
-     - 46,705
-     - 33,755
+     - 41,150
+     - 47,194
+     - 34,756
    * - ``hold_a``: span (us) and time points
-     - 2.683, 866
-     - 2.661, 927
-     - 2.662, 486
+     - 2.687, 868
+     - 2.694, 926
+     - 2.659, 549
    * - ``hold_b``
-     - 1.215, 1,003
-     - 1.171, 1,383
-     - 1.207, 796
+     - 1.284, 1,150
+     - 1.301, 1,529
+     - 1.240, 1,036
    * - ``hold_c``
-     - 3.398, 1,927
-     - 3.681, 2,059
-     - 2.973, 1,301
+     - 3.490, 1,984
+     - 3.650, 2,748
+     - 3.090, 1,324
 
-A run holds 14 reads, so at about 1,000 core-seconds it costs some ten
+The ladder accepted the idle rung with and without ``bypass=1``. Run side by
+side at tt with nothing else on the machine (``signoff sim -j 2 --corner
+tt`` of the ladder's decks of commit 89cf943), the rung without bypass took
+473 core-seconds and 41,567 iterations, and with bypass 406 core-seconds
+and 41,150 iterations, so the deck runs with bypass.
+
+A run holds 14 reads, so at 400 to 560 core-seconds it costs four to six
 times the 100 core-seconds that the budget sets for the 60-sample row,
 whose bench is therefore not configured (``signoff/pending``). The held
-stretches take 44 % of the time points at tt even with the idle rung,
+stretches take about half of the time points even with the idle rung,
 because the cap comes back about 0.35 us before each awaited spike, when
 the waiting pixel's comparator output passes 1.0 V.
 
@@ -607,15 +621,22 @@ the waiting pixel's comparator output passes 1.0 V.
 ``tests/faults/latch_open.patch`` cuts one cross-coupling wire of every
 arbiter latch of the edges (``doc/aer.rst``, section 10), so ``l0`` follows
 its own request while ``l1`` is high. The fault is aimed at
-``spec:handshake_corners``. On the patched tree of commit 89cf943 with the
-deck of that commit, ``signoff sim signoff/octopus.toml handshake_corners``
-gave ``pattern_ok = 0`` at every corner. The first check that failed is
-``double_ack_row``: when ``hold_b`` lets the read of pixel 12 go, the late
-request of row 1, which came in on ``in0`` of the row root while row 3 was
-acknowledged, takes the grant at once, and ``ack_row1`` rises while
-``ack_row3`` is still high (from 4,041.6 ns at tt, 4,014.5 ns at ss_cold,
-3,984.9 ns at ff_hot, for 1.3 to 2.3 ns). The reads, order, held and
-``double_ack_col`` checks fail as well later in those runs. The deck now
-ends a run at the first two acknowledges of one edge high together, so a
-faulted run stops about 4.0 us into the pattern and is judged on its
-waveforms up to there.
+``spec:handshake_corners``. The cases of ``hold_a`` bring their late
+requests in on ``in1`` and pass. In ``hold_b`` the late request of row 1
+comes in on ``in0`` of the row root while row 3 is acknowledged. When the
+read of pixel 12 is let go, row 1 takes the grant at once, and ``ack_row1``
+rises while ``ack_row3`` is still high. The deck stops the run there.
+
+In the faults check of the clean-clone run at commit 693c196 the faulted
+runs ended at 4,084.8, 4,158.1 and 4,014.2 ns at tt, ss_cold and ff_hot,
+after 231, 258 and 199 s, and the judge gave ``pattern_ok = 0`` at every
+corner. The checks that failed at every corner are ``abort`` and
+``double_ack_row`` (``ack_row3`` and ``ack_row1`` high together from the
+times above), and with them ``cases``, ``reads``, ``order``, ``held`` and
+``window`` for the cases that the early end left out. At ss_cold the
+``arbiters`` check also saw the two latch outputs of the level-1 arbiter of
+rows 2 and 3 high together for 18 ps at 4,091.4 ns, ahead of its
+metastability filter. Before the deck stopped at the overlap, the same
+fault on the deck of commit 89cf943 ran to the end of the pattern and
+failed the ``double_ack_col``, ``reads``, ``order`` and ``held`` checks as
+well (``signoff sim`` on the patched tree).
