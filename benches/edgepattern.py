@@ -13,7 +13,7 @@ from pathlib import Path
 # the shared helpers sit beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import (LogError, crossings, deck_figure, gaps, integer, level, level_at,  # noqa: E402
-                   ns, overlaps, read_raw)
+                   log_lines, log_text, ns, overlaps, read_raw)
 
 # ============================================================================
 # Pattern
@@ -72,7 +72,6 @@ SIGNALS = {"ack": LINES, "rst": LINES, "ev": LINES, "grant": 2 * ARBITERS, "latc
 LEVELS  = ("req", "bus_ack", "rst_n")
 WORDS   = {"case": 3, "done": 3, "read": 3, "point": 6, "timeout": 4, "end": 2} \
           | {signal: 4 for signal in SIGNALS} | {name: 3 for name in LEVELS}
-TIME    = re.compile(r"\d+(\.\d+)?")
 
 
 class TimedOut(LogError):
@@ -128,28 +127,8 @@ def parse(text):
     lines = text.splitlines()
     pattern = Pattern(part=part_of(lines[0] if lines else ""))
     last = 0
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        where = f"line {number} ({line.strip()})"
-
-        # shape and time
-        if pattern.end is not None:
-            raise LogError(f"{where}: text after the end line")
-        if len(words) < 2 or words[1] not in WORDS:
-            raise LogError(f"{where}: unknown event")
-        keyword = words[1]
-        if len(words) != WORDS[keyword]:
-            raise LogError(f"{where}: {keyword} takes {WORDS[keyword] - 2} fields")
-        if not TIME.fullmatch(words[0]):
-            raise LogError(f"{where}: time '{words[0]}' is not a number of ps")
-        time = float(words[0])
-        if time < last:
-            raise LogError(f"{where}: time goes back from {last} ps")
+    for where, keyword, time, words in log_lines(lines, WORDS):
         last = time
-
-        # events
         if keyword in SIGNALS:
             index = integer(words[2], where, keyword, SIGNALS[keyword] - 1)
             pattern.changes.setdefault((keyword, index), []).append((time, level(words[3], where)))
@@ -177,11 +156,7 @@ def parse(text):
 
 
 def read(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LogError(f"cannot read {path}: {error}") from None
-    return parse(text)
+    return parse(log_text(path))
 
 
 # ============================================================================

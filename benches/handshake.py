@@ -15,7 +15,7 @@ from pathlib import Path
 # the shared helpers sit beside this script, which signoff runs by its path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import (LogError, crossings, deck_figure, gaps, integer, level, level_at,  # noqa: E402
-                   ns, overlaps, read_raw)
+                   log_lines, log_text, ns, overlaps, read_raw)
 
 # ============================================================================
 # Pattern
@@ -95,7 +95,6 @@ SIGNALS = {f"{name}_{tree}": SIZE for tree in TREES for name in ("ack", "rst")} 
 LEVELS  = ("row_req", "col_req", "bus_ack", "rst_n", "win")
 WORDS   = {"case": 3, "done": 3, "hold": 3, "free": 4, "read": 3, "timeout": 4, "abort": 4, "end": 2} \
           | {signal: 4 for signal in SIGNALS} | {name: 3 for name in LEVELS}
-TIME    = re.compile(r"\d+(\.\d+)?")
 
 
 class TimedOut(LogError):
@@ -136,28 +135,8 @@ def parse(text):
     check_header(lines[0] if lines else "")
     pattern = Pattern()
     last = 0
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        where = f"line {number} ({line.strip()})"
-
-        # shape and time
-        if pattern.end is not None:
-            raise LogError(f"{where}: text after the end line")
-        if len(words) < 2 or words[1] not in WORDS:
-            raise LogError(f"{where}: unknown event")
-        keyword = words[1]
-        if len(words) != WORDS[keyword]:
-            raise LogError(f"{where}: {keyword} takes {WORDS[keyword] - 2} fields")
-        if not TIME.fullmatch(words[0]):
-            raise LogError(f"{where}: time '{words[0]}' is not a number of ps")
-        time = float(words[0])
-        if time < last:
-            raise LogError(f"{where}: time goes back from {last} ps")
+    for where, keyword, time, words in log_lines(lines, WORDS):
         last = time
-
-        # events
         if keyword in SIGNALS:
             index = integer(words[2], where, keyword, SIGNALS[keyword] - 1)
             pattern.changes.setdefault((keyword, index), []).append((time, level(words[3], where)))
@@ -186,11 +165,7 @@ def parse(text):
 
 
 def read(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LogError(f"cannot read {path}: {error}") from None
-    return parse(text)
+    return parse(log_text(path))
 
 
 # ============================================================================

@@ -10,6 +10,7 @@ from array import array
 from pathlib import Path
 
 INTEGER = re.compile(r"-?\d+")
+TIME    = re.compile(r"\d+(\.\d+)?")
 FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -38,6 +39,41 @@ def level(word, where):
     if word not in ("0", "1"):
         raise LogError(f"{where}: value '{word}' is neither 0 nor 1")
     return int(word)
+
+
+def log_text(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LogError(f"cannot read {path}: {error}") from None
+
+
+def log_lines(lines, fields):
+    """(where, keyword, ps, words) of each event line after the header.
+
+    fields gives the words of each keyword, its time included; a line of
+    another shape, a time that goes back, or text after the end line fails.
+    """
+    last, ended = 0.0, False
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        where = f"line {number} ({line.strip()})"
+        if ended:
+            raise LogError(f"{where}: text after the end line")
+        if len(words) < 2 or words[1] not in fields:
+            raise LogError(f"{where}: unknown event")
+        keyword = words[1]
+        if len(words) != fields[keyword]:
+            raise LogError(f"{where}: {keyword} takes {fields[keyword] - 2} fields")
+        if not TIME.fullmatch(words[0]):
+            raise LogError(f"{where}: time '{words[0]}' is not a number of ps")
+        time = float(words[0])
+        if time < last:
+            raise LogError(f"{where}: time goes back from {last} ps")
+        last, ended = time, keyword == "end"
+        yield where, keyword, time, words
 
 
 # ============================================================================
