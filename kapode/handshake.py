@@ -244,6 +244,14 @@ def request(pixel, tree):
     return f"v(req_row_n{row}) < 0.81" if tree == "row" else f"v(req_col_n{column}) < 0.81"
 
 
+def late(pixels, held, wake):
+    """Waits for the late requests at a held read: a pixel in the held row
+    pulls its column line, any other its row line. With wake, the idle rung
+    hands the cap back on each pixel's comparator."""
+    return [(request(pixel, "col" if pixel // SIZE == held // SIZE else "row"), pixel if wake else None)
+            for pixel in pixels]
+
+
 def control_script(roles, holds, control):
     members = {role: sorted(index for index, kind in roles.items() if kind == role)
                for role in set(roles.values())}
@@ -294,11 +302,7 @@ def control_script(roles, holds, control):
     script.add("", "* hold_b: the read of pixel 12 held across the second group's lag")
     script.log("case hold_b")
     held_read(script, held, "first", "hold_b", "hold_b")
-    waits = []
-    for pixel in members["second"]:
-        row, column = divmod(pixel, SIZE)
-        waits.append((request(pixel, "col" if row == held // SIZE else "row"), pixel))
-    script.await_lines("hold_b", "second", waits, LIMITS_NAME["second"])
+    script.await_lines("hold_b", "second", late(members["second"], held, wake=True), LIMITS_NAME["second"])
     script.guard()
     release(script, "hold_b", slow=True)
 
@@ -329,11 +333,8 @@ def control_script(roles, holds, control):
     # hold_c: the window group's requests meet the held read of pixel 7
     script.add("", "* hold_c: the window group arrives at the held read")
     script.log("case hold_c")
-    waits = []
-    for pixel in members["window"]:
-        row, column = divmod(pixel, SIZE)
-        waits.append((request(pixel, "col" if row == held // SIZE else "row"), None))
-    script.await_lines("hold_c", "window_events", waits, LIMITS_NAME["window"])
+    script.await_lines("hold_c", "window_events", late(members["window"], held, wake=False),
+                       LIMITS_NAME["window"])
     script.guard()
     release(script, "hold_c")
     script.log("done hold_c")
