@@ -1,12 +1,24 @@
-* dark.sp : pixel supply current with no photocurrent
+* dark.sp : pixel supply current over one dark cycle
 * ----------------------------------------------------------------------------
 * Only the pixel hangs on Vdd. The bias reference and the line pull-ups
 * have their own sources, so i(Vdd) is the pixel's own current.
+*
+* win stays high and nothing reads or clears the event (ack_row, rst_row and
+* rst_col low). A 2 us pulse of 100 nA just after the grst release takes pd
+* well below vbot, so one spike follows and stores an event, at every
+* corner, however long the dark period. The run then goes on in the dark
+* until the event has aged (stored below vdd/2) and pd has fallen to vbot
+* again, where the next spike is due. The figure is the supply current
+* averaged from the first spike to that point: a whole dark cycle, which
+* holds the aging of the event and, where the aging is longer than one
+* dark period, the spikes that come during it.
 
 .param ibias = 40n
 .param vbot_dc = 1.00
+.param half = {vdd / 2}
 * gmin is lowered from its default of 1e-12 S, which puts about 1.6 pA
-* across each junction on pd, more than their own leakage at tt
+* across each junction on pd and on the event node, more than their own
+* leakage at tt and ss_cold
 .option method=gear trtol=1 gmin=1e-15
 
 * supplies and bias
@@ -16,7 +28,7 @@ Vline line 0 {vdd}
 Ibias ref vbn {ibias}
 xbias 0 vbn octopus_bias
 
-* controls, reset released at 1 us
+* controls, reset released at 1 us, no read and no clear
 Vbot  vbot    0 {vbot_dc}
 Vwin  win     0 {vdd}
 Vgrst grst    0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
@@ -28,19 +40,89 @@ Vrc   rst_col 0 0
 Rrow line req_row_n 50k
 Rcol line req_col_n 50k
 
+* photocurrent for the spike that stores the event
+Iph pd 0 pwl(0 0 1u 0 1.01u 100n 3u 100n 3.01u 0)
+
+* The step is held at a ten-thousandth of each run, which at a cap of
+* 100 ms and more misses the set of the event node, so a 50 ns pulse train
+* on a dummy node holds the steps under about 25 ns from 2 us to 8 us, where
+* the first spike falls.
+Vfine fine 0 pulse(0 1 2u 22.5n 22.5n 5n 50n 120)
+Rfine fine 0 1meg
+
+* stop flags, once the event has aged and at the next spike
+Baged   aged   0 V = (time > 8u) * (v(xpix.stored) < {half})
+Bspiked spiked 0 V = v(xpix.spike) > {half}
+
 xpix vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col octopus_pixel
 
 .control
-tran 100n 102u
-meas tran idd avg i(Vdd) from=2u to=102u
-let idd_na = -idd * 1e9
-echo "idd_na = $&idd_na"
+* print gives the figures numdgt digits, echo only six
+set numdgt = 10
 
-* fall of pd over the window, from the leakage of its junctions
-meas tran pd_start find v(pd) at=2u
-meas tran pd_end   find v(pd) at=102u
+* Each run of the ladder is ten times longer than the one before and steps
+* at a ten-thousandth of its length, from 10 ms at 85 C to 1000 s at -40 C.
+* It stops once the event has aged and goes on to the next spike.
+let cap_s = 10m
+let rungs = 6
+let rung = 0
+let fine_s = 8u
+let closed = 0
+while rung < rungs
+  let rung = rung + 1
+  let step_s = cap_s / 10000
+  delete all
+  stop when v(aged) > 0.5
+  tran $&step_s $&cap_s
+  if vecmax(v(aged)) > 0.5
+    delete all
+    stop when v(spiked) > 0.5
+    resume
+    let last = length(time) - 1
+    if v(aged)[last] > 0.5
+      let closed = v(spiked)[last] > 0.5
+    end
+  end
+  if closed
+    break
+  end
+  if rung < rungs
+    let cap_s = cap_s * 10
+  end
+end
+let end_s = time[length(time) - 1]
+let half = 0.5 * v(vdd)[0]
+print cap_s
+print end_s
+
+* the first spike and the set, inside the fine steps
+meas tran spike_at when v(xpix.spike)=$&half rise=1
+meas tran set_at when v(xpix.stored)=$&half rise=1
+let spike_s = spike_at
+let set_s = set_at
+print spike_s
+print set_s
+
+* droop of pd over 100 us after the first spike, from the leakage of its junctions
+let droop_end = fine_s + 100u
+meas tran pd_start find v(pd) at=$&fine_s
+meas tran pd_end   find v(pd) at=$&droop_end
 let droop_mv = (pd_start - pd_end) * 1000
 echo "droop_mv = $&droop_mv"
+
+* the supply current over the dark cycle, only when it has closed
+if closed
+  meas tran fall_at when v(xpix.stored)=$&half fall=1
+  let aging_s = fall_at - set_at
+  let period_s = end_s - spike_at
+  print aging_s
+  print period_s
+  meas tran idd avg i(Vdd) from=$&spike_s to=$&end_s
+  let idd_na = -idd * 1e9
+  echo "idd_na = $&idd_na"
+else
+  echo "closed = 0"
+end
 .endc
 
 .end

@@ -227,11 +227,11 @@ class Aging:
     seconds: float          # measured, or the bound
     bound: bool
     slope_v_s: float
-    hand_s: float
     cap_s: float
     set_s: float
     start_s: float          # end of the fine steps
     start_v: float          # event node there
+    before_v: float = math.nan  # event node just before stored falls
 
 
 # meas results carry seven digits, so an edge timed at the last step of a
@@ -243,10 +243,10 @@ DARK_FIGURES  = ["span_s", "cap_s", "droop_v_s"]
 AGING_FIGURES = ["cap_s", "fine_s", "end_s", "spike_s", "spike_end_s", "set_s",
                  "event_start_v", "event_end_v", "slope_end_s"]
 
-# A decay by leakage brings the event node close to vdd/2 in the last
-# hundredth of the aging time. Newton steps have been seen to drop the node
-# from above 1.1 V to ground in one step at a comparator edge, so a fall from
-# higher up than this share of the swing above vdd/2 fails the run.
+# A decay by leakage brings the event node close to the trip of stored in
+# the last hundredth of the aging time. Newton steps have been seen to drop
+# the node to ground in one step at a comparator edge, so a fall from higher
+# up than this share of the swing above the trip fails the run.
 STEP_FALL_SHARE = 0.2
 
 
@@ -296,21 +296,17 @@ def parse_aging(found, vdd, where="aging"):
                          f" {spike_end:g} s are not in order inside the fine steps to {fine:g} s")
 
     slope = (start_v - end_v) / (slope_end - fine)
-    hand = (fine - stored) + (start_v - vdd / 2) / slope if slope > 0 else math.inf
 
     if flag(found, "aged", where):
         fall, before = require(found, ["fall_s", "event_before_v"], where)
         if not stored < fall <= end * (1 + ROUNDING):
             raise SpiceError(f"{where}: stored falls at {fall:g} s, outside the run after the set")
-        if before - vdd / 2 > STEP_FALL_SHARE * (start_v - vdd / 2):
-            raise SpiceError(f"{where}: the event node stood at {before:.3f} V just before"
-                             " stored fell, so it fell in one step and not by leakage")
-        return Aging(fall - stored, False, slope, hand, cap, stored, fine, start_v)
+        return Aging(fall - stored, False, slope, cap, stored, fine, start_v, before)
     for name in ("fall_s", "event_before_v"):
         if name in found:
             raise SpiceError(f"{where}: {name} is printed for a run without a fall")
     reached_cap(found, where)
-    return Aging(end - stored, True, slope, hand, cap, stored, fine, start_v)
+    return Aging(end - stored, True, slope, cap, stored, fine, start_v)
 
 
 # ============================================================================
@@ -337,6 +333,7 @@ class Leakage:
 class Estimate:
     seconds: float
     trip_v: float
+    linear_s: float = math.nan  # the first slope of the event node extended to the trip
 
 
 def parse_leakage(found, where="leakage"):
@@ -421,8 +418,13 @@ def decay_time(table, start_v, end_v, where="leakage"):
 def aging_estimate(aging, table, vdd, where="leakage"):
     """Aging time from the leakage table, from the set to the trip of stored."""
     trip = trip_voltage(table, vdd, where)
+    if aging.before_v - trip > STEP_FALL_SHARE * (aging.start_v - trip):
+        raise SpiceError(f"{where}: the event node stood at {aging.before_v:.3f} V just before"
+                         f" stored fell, against a trip at {trip:.3f} V, so it fell in one step"
+                         " and not by leakage")
     lead = aging.start_s - aging.set_s
-    return Estimate(lead + decay_time(table, aging.start_v, trip, where), trip)
+    linear = lead + (aging.start_v - trip) / aging.slope_v_s if aging.slope_v_s > 0 else math.inf
+    return Estimate(lead + decay_time(table, aging.start_v, trip, where), trip, linear)
 
 
 def agrees(aging, estimate):
@@ -438,6 +440,7 @@ class Crossing:
     corner: dict
     idd_na: float = math.nan
     droop_mv: float = math.nan
+    cycle_s: float = math.nan
     f_hz: float = math.nan
     linearity: float = math.nan
     dark_error: str = ""
@@ -455,8 +458,8 @@ class Crossing:
 def parse_crossing(name, corner, dark, spike):
     crossing = Crossing(name, corner, dark_seconds=dark.seconds, spike_seconds=spike.seconds)
     try:
-        crossing.idd_na, crossing.droop_mv = require(figures_of(dark, f"dark {name}"),
-                                                     ["idd_na", "droop_mv"], f"dark {name}")
+        crossing.idd_na, crossing.droop_mv, crossing.cycle_s = require(
+            figures_of(dark, f"dark {name}"), ["idd_na", "droop_mv", "period_s"], f"dark {name}")
     except SpiceError as error:
         crossing.dark_error = str(error)
     try:
@@ -686,7 +689,6 @@ class Results:
     crossings: list
     seconds: dict
     limit_na: float
-    dark_caps: list
     spike_caps: list
     workers: int
     points: dict
@@ -767,7 +769,8 @@ def report(results, origin):
         if aging.bound:
             value = f"longer than {value}"
             ratio = f"{ratio} of the bound"
-        hand = _duration(aging.hand_s) if math.isfinite(aging.hand_s) else "none, no decay"
+        hand = (_duration(estimate.linear_s) if math.isfinite(estimate.linear_s)
+                else "none, no decay")
         rows.append([name, value, hand, _duration(estimate.seconds), ratio,
                      f"{estimate.trip_v:.3f}", _duration(aging.cap_s),
                      _wall(results.seconds[f"aging_{name}"]),
@@ -813,9 +816,10 @@ def report(results, origin):
     for crossing in results.crossings:
         corner = crossing.corner
         if crossing.dark_error:
-            current, droop, verdict = "no figure", "no figure", "not measured"
+            current, cycle, droop, verdict = "no figure", "no figure", "no figure", "not measured"
         else:
             current = f"{crossing.idd_na:.1f}"
+            cycle = _duration(crossing.cycle_s)
             droop = f"{crossing.droop_mv:.1f}"
             verdict = "met" if crossing.meets(results.limit_na) else "MISSED"
         if crossing.spikes():
@@ -823,18 +827,19 @@ def report(results, origin):
         else:
             spikes, rate, linearity = "NO", "no figure", "no figure"
         rows.append([crossing.name, corner["process"], _temperature(corner), _passives(corner),
-                     current, verdict, droop, spikes, rate, linearity,
+                     current, cycle, verdict, droop, spikes, rate, linearity,
                      _wall(crossing.dark_seconds), _wall(crossing.spike_seconds)])
-    dark_cap = ", ".join(_duration(cap) for cap in results.dark_caps)
     spike_cap = " and ".join(_duration(cap) for cap in results.spike_caps)
     text += [
         cint.prose("The crossings combine process, passives and temperature in ways that the"
                " three corners of the specification do not. The sign-off benches ``dark.sp``"
-               " and ``spike.sp`` run on them unchanged, with their gmin of 1e-15 S, the dark"
-               f" bench for {dark_cap} and the spike bench up to {spike_cap} at 100 pA and 1 nA."
-               " Row"
-               f" ``dark_current`` allows at most {results.limit_na:g} nA."),
+               " and ``spike.sp`` run on them unchanged, with their gmin of 1e-15 S, and the"
+               f" spike bench runs up to {spike_cap} at 100 pA and 1 nA. The dark bench averages"
+               " the supply current over one dark cycle, from the spike that stores an event"
+               " to the first spike after that event has aged unread, and the cycle column gives"
+               f" its length. Row ``dark_current`` allows at most {results.limit_na:g} nA."),
         cint.list_table(["Crossing", "Process", "Temperature", "Passives", "Supply current, dark (nA)",
+                "Dark cycle",
                 f"At most {results.limit_na:g} nA", "Droop of pd (mV)", "Spikes",
                 "Rate at 100 pA", "Linearity", "Wall, dark (s)", "Wall, spike (s)"], rows),
     ]
@@ -984,7 +989,7 @@ def characterise(args, program=None):
                  for name, corner in crossing_table.items()]
     return Results(args.netlist, limits, cint_ff, args.cint, rates, darks, agings, leakages,
                    estimates, crossings, seconds, limit_na,
-                   bench_caps(BENCHES / "dark.sp"), bench_caps(BENCHES / "spike.sp"),
+                   bench_caps(BENCHES / "spike.sp"),
                    args.workers, points, case_rows, states, caps.pop())
 
 
@@ -1012,7 +1017,7 @@ def summary(results):
         estimate = results.estimates[name]
         value = ("longer than " if aging.bound else "") + _duration(aging.seconds)
         walls = f"{seconds[f'aging_{name}']:.1f} s + {seconds[f'leakage_{name}']:.1f} s"
-        lines.append(f"character: aging {name:<8} {value}, linear {_duration(aging.hand_s)},"
+        lines.append(f"character: aging {name:<8} {value}, linear {_duration(estimate.linear_s)},"
                      f" integral {_duration(estimate.seconds)}"
                      f" ratio {estimate.seconds / aging.seconds:.3f},"
                      f" trip {estimate.trip_v:.3f} V, cap {_duration(aging.cap_s)}"

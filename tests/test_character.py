@@ -201,7 +201,8 @@ def test_aging_from_set_to_fall_with_its_hand_estimate():
 
     slope = (1.758944 - 1.584333) / (0.00708411 - 8e-6)
     assert aging.slope_v_s == pytest.approx(slope)
-    assert aging.hand_s == pytest.approx(8e-6 - 3.648774e-6 + (1.758944 - VDD / 2) / slope)
+    estimate = character.aging_estimate(aging, character.parse_leakage(proportional(0.9)), VDD)
+    assert estimate.linear_s == pytest.approx(8e-6 - 3.648774e-6 + (1.758944 - TRIP) / slope)
 
 
 def test_no_fall_before_the_cap_is_a_bound():
@@ -222,14 +223,17 @@ def test_aging_misread_fails(change, words):
         character.parse_aging(dict(AGING, **change), VDD)
 
 
-@pytest.mark.parametrize("before, falls", [(0.83, True), (1.14, False)])
+@pytest.mark.parametrize("before, falls", [(0.83, True), (0.99, True), (1.01, False),
+                                           (1.14, False)])
 def test_aging_fall_in_one_step_fails(before, falls):
-    found = dict(AGING, event_before_v=before)
+    # the trip is at 0.805 V, so the limit lies at 0.805 + 0.2 (1.758944 - 0.805) = 0.9958 V
+    aging = character.parse_aging(dict(AGING, event_before_v=before), VDD)
+    table = character.parse_leakage(proportional(0.9))
     if falls:
-        assert not character.parse_aging(found, VDD).bound
+        assert character.aging_estimate(aging, table, VDD).trip_v == pytest.approx(TRIP)
     else:
         with pytest.raises(SpiceError, match="one step"):
-            character.parse_aging(found, VDD)
+            character.aging_estimate(aging, table, VDD)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -389,7 +393,6 @@ def test_dark_limit_both_ways():
 
 
 def test_bench_caps_from_the_sign_off_benches():
-    assert character.bench_caps(character.BENCHES / "dark.sp") == pytest.approx([102e-6])
     assert character.bench_caps(character.BENCHES / "spike.sp") == pytest.approx([40e-3, 4e-3])
 
 
@@ -459,7 +462,8 @@ case "$(head -n 1 run.sp)" in
   *spike.sp*)    if grep -q '^\\* fs_cold:' run.sp; then echo "Error: measure slow3 failed"; \
                  else echo "f_hz = 953.9"; echo "linearity = 0.951"; fi ;;
   *dark.sp*)     if grep -q '^\\* fs_hot:' run.sp; then echo "idd_na = 151.2"; \
-                 else echo "idd_na = 86.1"; fi; echo "droop_mv = 1.2" ;;
+                 else echo "idd_na = 86.1"; fi; echo "droop_mv = 1.2"; \
+                 echo "period_s = 0.334" ;;
   *"spike rate"*) {rate} ;;
 esac
 """
