@@ -50,9 +50,9 @@ Iph pd 0 pwl(0 0 1u 0 1.01u 100n 3u 100n 3.01u 0)
 Vfine fine 0 pulse(0 1 2u 22.5n 22.5n 5n 50n 120)
 Rfine fine 0 1meg
 
-* stop flags, once the event has aged and at the next spike
-Baged   aged   0 V = (time > 8u) * (v(xpix.stored) < {half})
-Bspiked spiked 0 V = v(xpix.spike) > {half}
+* stop flag, raised at a spike that finds no event stored, which after the
+* first spike is the one that follows the aging
+Bdone done 0 V = (time > 8u) * (v(xpix.spike) > {half}) * (v(xpix.stored) < {half})
 
 xpix vdd 0 vbn vbot win grst pd req_row_n ack_row req_col_n rst_row rst_col octopus_pixel
 
@@ -62,27 +62,17 @@ set numdgt = 10
 
 * Each run of the ladder is ten times longer than the one before and steps
 * at a ten-thousandth of its length, from 10 ms at 85 C to 1000 s at -40 C.
-* It stops once the event has aged and goes on to the next spike.
 let cap_s = 10m
 let rungs = 6
 let rung = 0
 let fine_s = 8u
-let closed = 0
 while rung < rungs
   let rung = rung + 1
   let step_s = cap_s / 10000
   delete all
-  stop when v(aged) > 0.5
+  stop when v(done) > 0.5
   tran $&step_s $&cap_s
-  if vecmax(v(aged)) > 0.5
-    delete all
-    stop when v(spiked) > 0.5
-    resume
-    let last = length(time) - 1
-    if v(aged)[last] > 0.5
-      let closed = v(spiked)[last] > 0.5
-    end
-  end
+  let closed = vecmax(v(done)) > 0.5
   if closed
     break
   end

@@ -60,8 +60,12 @@ XMEG event grst    vss vss sky130_fd_pr__nfet_01v8 W={meg.w} L={meg.l} m={meg.fi
 * keeper, holds 'no event' only, so a stored event decays by leakage
 XMEK event event_n vss vss sky130_fd_pr__nfet_01v8 W={mek.w} L={mek.l} m={mek.fingers}
 
-* event buffer
-XMBN1 event_n event   vss vss sky130_fd_pr__nfet_01v8 W={mbn.w} L={mbn.l} m={mbn.fingers}
+* event buffer, whose first stage sinks no more than the bias allows except
+* during the spike, so an event that ages or is set part way draws no through
+* current
+XMBN1 event_n event   sink vss sky130_fd_pr__nfet_01v8 W={mbn.w} L={mbn.l} m={mbn.fingers}
+XMBF  sink    spike   vss  vss sky130_fd_pr__nfet_01v8 W={mbf.w} L={mbf.l} m={mbf.fingers}
+XMBT  sink    vbn     vss  vss sky130_fd_pr__nfet_01v8 W={mbt.w} L={mbt.l} m={mbt.fingers}
 XMBP1 event_n event   vdd vdd sky130_fd_pr__pfet_01v8 W={mbp.w} L={mbp.l} m={mbp.fingers}
 XMBN2 stored  event_n vss vss sky130_fd_pr__nfet_01v8 W={mbn.w} L={mbn.l} m={mbn.fingers}
 XMBP2 stored  event_n vdd vdd sky130_fd_pr__pfet_01v8 W={mbp.w} L={mbp.l} m={mbp.fingers}

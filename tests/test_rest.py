@@ -104,7 +104,7 @@ def test_planted_table_holds_an_event(tmp_path, capsys):
     assert check(tmp_path, PLANTED) == 1
     held = [line.split()[:2] for line in capsys.readouterr().out.splitlines()
             if line.endswith("EVENT")]
-    assert ["ss", "high"] in held and ["fs", "high"] in held
+    assert held == [["ss", "high"]]
 
 
 def test_decay_agrees_with_the_operating_point(tmp_path):

@@ -55,9 +55,11 @@ def columns(sizes):
         # event buffer
         ("event_n", "event_n"),
         (gate("mbn1", "mbn", "event"), gate("mbp1", "mbp", "event")),
-        ("vss", "vdd"),
-        (gate("mbn2", "mbn", "event_n"), gate("mbp2", "mbp", "event_n")),
-        ("stored", "stored"), Break(),
+        ("sink", "vdd"),
+        (gate("mbf", "mbf", "spike"), gate("mbp2", "mbp", "event_n")),
+        ("vss", "stored"),
+        (gate("mbn2", "mbn", "event_n"), None),
+        ("stored", None), Break(),
 
         # arm latch and window NAND
         ("armed_n", "armed_n"),
@@ -102,10 +104,12 @@ def columns(sizes):
         (gate("mtn1", "mtn", "out"), gate("mtp1", "mtp", "out")),
         ("vss", "vdd"), hvt,
 
-        # event clear and keeper under the reset switch
-        ("vss", "pd"),
-        (gate("mec", "mec", "rst_col"), gate("mr", "mr", "rst_n", "hvt")),
-        ("clr", "vdd"),
+        # event buffer sink, clear and keeper under the reset switch
+        ("sink", "pd"),
+        (gate("mbt", "mbt", "vbn"), gate("mr", "mr", "rst_n", "hvt")),
+        ("vss", "vdd"),
+        (gate("mec", "mec", "rst_col"), None),
+        ("clr", None),
         (gate("mer", "mec", "rst_row"), None),
         ("event", None),
         (gate("meg", "meg", "grst"), None),
@@ -205,6 +209,7 @@ def build(layout, sizes_path="sizes/pixel.toml", comparator_sizes="sizes/compara
         "pd":        [pins["pd"][0] - STRIP_X],
         "out":       [pins["out"][0] - STRIP_X],
         "event":     [EVENT_X - STRIP_X],
+        "vbn":       [pins["vbn"][0] - STRIP_X],
         "rst_col":   [fp.COLUMN_LINES["rst_col"] - STRIP_X],
         "req_col_n": [fp.COLUMN_LINES["req_col_n"] - STRIP_X],
     }
@@ -236,12 +241,13 @@ def build(layout, sizes_path="sizes/pixel.toml", comparator_sizes="sizes/compara
         pin(top, "met3", Box(column.left, 0.0, column.right, 0.5), net)
         _landing(top, x, track[net])
 
-    # comparator pins up to the band
-    for net in ("vbn", "vbot"):
-        x, ceiling = pins[net]
-        _riser(top, x, ceiling - 0.3, lines[net] + 0.2, 0.37)
-        cut(top, "via2", x, lines[net])
-    for net in ("out", "pd"):
+    # comparator pins up to the band, vbn on to its track for the event buffer
+    x, ceiling = pins["vbot"]
+    _riser(top, x, ceiling - 0.3, lines["vbot"] + 0.2, 0.37)
+    cut(top, "via2", x, lines["vbot"])
+    x, ceiling = pins["vbn"]
+    cut(top, "via2", x, lines["vbn"])
+    for net in ("vbn", "out", "pd"):
         x, ceiling = pins[net]
         _riser(top, x, ceiling - 0.3, track[net] + 0.2, 0.37)
         _landing(top, x, track[net])

@@ -6,8 +6,9 @@
 # the minimum length of 0.15 um. The short keeper leaks about ten times less
 # when off than the 2 um one (0.07 pA against 0.74 pA at fs, 85 C, event node
 # at 1.3 V). The wide hvt PMOS then leaks more into the event node than the
-# clear side draws out, so a stored event is held near vdd at ss and fs and
-# the rest check must fail.
+# clear side draws out, so a stored event is held near vdd at ss and the rest
+# check must fail. At fs the event buffer's trip, near 1.4 V, lets the keeper
+# clear the node.
 
 # diode area (um2) and perimeter (um); capacitor plate w and l (um);
 # transistors: w of one finger (um), l (um), fingers
@@ -151,6 +152,18 @@ fingers = 1
 role    = "event buffer"
 w       = 0.42
 l       = 0.15
+fingers = 1
+
+[mbf]
+role    = "event buffer sink while the spike is high"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[mbt]
+role    = "event buffer sink limited by vbn"
+w       = 0.42
+l       = 1.0
 fingers = 1
 
 [mbp]
