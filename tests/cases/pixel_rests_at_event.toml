@@ -104,7 +104,7 @@ fingers = 1
 [mwk]
 role    = "arm latch weak feedback"
 w       = 0.42
-l       = 4.0
+l       = 3.0
 fingers = 1
 
 [mwn]
