@@ -353,12 +353,6 @@ def parse_leakage(found, where="leakage"):
     for upper, lower in zip(rows, rows[1:]):
         if upper[0] == lower[0]:
             raise SpiceError(f"{where}: the event node is forced to {upper[0]:g} V twice")
-    for volt, current, capacitance, _ in rows:
-        if current <= 0:
-            raise SpiceError(f"{where}: the leakage at {volt:g} V is {current:g} A, not positive")
-        if capacitance <= 0:
-            raise SpiceError(f"{where}: the capacitance at {volt:g} V is {capacitance:g} F,"
-                             " not positive")
     volts, amperes, farads, stored = (list(column) for column in zip(*rows))
     return Leakage(volts, amperes, farads, stored, ac_hz)
 
@@ -377,12 +371,24 @@ def trip_voltage(table, vdd, where="leakage"):
     return upper + (half - high) * (lower - upper) / (low - high)
 
 
-def integrand(table, volt):
-    """C / I at one voltage, with the leakage interpolated on a log scale."""
+def integrand(table, volt, where="leakage"):
+    """C / I at one voltage, with the leakage interpolated on a log scale.
+
+    Below the trip the keeper's feedback makes the forced node's current and
+    capacitance meaningless, so only the rows that an integral uses must be
+    positive.
+    """
     volts = table.volts
     for index in range(len(volts) - 1):
         upper, lower = volts[index], volts[index + 1]
         if lower <= volt <= upper:
+            for row in (index, index + 1):
+                if table.amperes[row] <= 0:
+                    raise SpiceError(f"{where}: the leakage at {volts[row]:g} V is"
+                                     f" {table.amperes[row]:g} A, not positive")
+                if table.farads[row] <= 0:
+                    raise SpiceError(f"{where}: the capacitance at {volts[row]:g} V is"
+                                     f" {table.farads[row]:g} F, not positive")
             share = (upper - volt) / (upper - lower)
             high, low = table.amperes[index], table.amperes[index + 1]
             current = math.exp(math.log(high) + share * (math.log(low) - math.log(high)))
@@ -410,7 +416,7 @@ def decay_time(table, start_v, end_v, where="leakage"):
     # Each step takes the log mean of C / I at its ends, which is exact for a
     # constant C and a leakage exponential in the voltage, as below threshold.
     points = [start_v] + [volt for volt in table.volts if end_v < volt < start_v] + [end_v]
-    values = [integrand(table, volt) for volt in points]
+    values = [integrand(table, volt, where) for volt in points]
     return sum((upper - lower) * log_mean(high, low)
                for upper, lower, high, low in zip(points, points[1:], values, values[1:]))
 

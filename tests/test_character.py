@@ -309,10 +309,6 @@ def test_estimate_adds_the_time_to_the_start_of_the_integral():
     ({"cap_142": 25e-15}, "past the 142 points"),
     ({"points": 141.5}, "make no table"),
     ({"volt_4": 1.89}, "1.89 V twice"),
-    ({"leak_30": 0.0}, "not positive"),
-    ({"leak_30": -2e-15}, "not positive"),
-    ({"leak_141": -1e-5}, "not positive"),
-    ({"cap_30": 0.0}, "not positive"),
 ])
 def test_leakage_table_misread_fails(change, words):
     found = leakage(lambda volt: 1e-13 * volt)
@@ -323,6 +319,25 @@ def test_leakage_table_misread_fails(change, words):
             found[name] = value
     with pytest.raises(SpiceError, match=words):
         character.parse_leakage(found)
+
+
+@pytest.mark.parametrize("change, fails", [
+    ({"leak_30": 0.0}, True),       # 1.62 V
+    ({"leak_30": -2e-15}, True),
+    ({"cap_30": 0.0}, True),
+    ({"cap_95": -1e-15}, True),     # 0.97 V, the lower end of the last step
+    ({"leak_141": -1e-5}, False),   # 0.51 V, below the integral
+    ({"cap_100": -1e-14}, False),   # 0.92 V, below the integral
+])
+def test_leakage_must_be_positive_where_the_integral_runs(change, fails):
+    found = leakage(lambda volt: 1e-13 * volt)
+    found.update(change)
+    table = character.parse_leakage(found)
+    if fails:
+        with pytest.raises(SpiceError, match="not positive"):
+            character.decay_time(table, 1.758944, 0.975)
+    else:
+        assert character.decay_time(table, 1.758944, 0.975) > 0
 
 
 def test_garbled_leakage_output_fails(tmp_path):
