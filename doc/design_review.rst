@@ -562,7 +562,7 @@ built yet, and are not entered here.
 6 Findings of the review of the handshake bench's cost
 ======================================================
 
-Findings 51 to 55 are summarised in the table below, each with the case
+Findings 51 to 56 are summarised in the table below, each with the case
 that failed, its severity, the fix and what covers it now. The handshake
 bench is ``benches/handshake.sp`` (``doc/tile.rst``, section 6), configured
 as ``handshake_corners``.
@@ -625,3 +625,10 @@ as ``handshake_corners``.
        2-core total beside it.
      - ``doc/budget.rst`` gives the clean-clone run with the corner row and
        its 2-core figure worked out from rounds.
+   * - 56
+     - An unread aging event drew the event buffer's through current, 1237 nA
+       at ff_hot.
+     - serious
+     - Outside the spike the first buffer stage sinks only through XMBT,
+       biased from ``vbn``.
+     - Row ``dark_current`` over a dark cycle holding the aging.

@@ -39,6 +39,13 @@ and an event is never stored twice by one spike. A spike that starts while
 ``win`` is low sets nothing, and one that is still high when ``win`` rises
 sets the event at that edge.
 
+The event node is buffered by two inverters into ``stored``. The first
+(XMBN1, XMBP1) pulls ``event_n`` low through one of two NMOS sinks in
+parallel, XMBF while ``spike`` is high and XMBT, whose gate is on ``vbn``,
+at all other times. The set inside the spike is therefore fast, while a node
+that later sags between the rails draws no more than XMBT passes, about 4 nA
+at tt (section 3).
+
 The stored event pulls the open-drain line ``req_row_n`` low, and
 ``req_col_n`` as well while the row edge holds ``ack_row`` high. The event is
 cleared when ``rst_row`` and ``rst_col`` are high together, through two NMOS
@@ -111,11 +118,11 @@ the ramp is taken out. The parts are set up as follows:
 
 The spike bench (``benches/spike.sp``) drives the pixel with a constant
 photocurrent and stops at its third spike, so it assumes no rate. Its rates
-on the extracted netlist at tt, from ``signoff sim signoff/octopus.toml dark
-spike`` on the tree of commit 8ec64c0, stand in the last column of the table
-above. The rate at 1 nA is the printed linearity times ten times the rate at
-100 pA. They lie 0.2 % above and 4.6 % below the expected rates, inside the
-20 % that the budget allows.
+on the extracted netlist at tt, from the sign-off spec check of the
+clean-clone CI run of commit 45c8dfb, stand in the last column of the table
+above. The rate at 1 nA is the printed
+linearity times ten times the rate at 100 pA. They lie 0.3 % above and 4.8 %
+below the expected rates, inside the 20 % that the budget allows.
 
 3 Handshake and rest state
 ==========================
@@ -123,7 +130,13 @@ above. The rate at 1 nA is the printed linearity times ten times the rate at
 The event node carries a MIM of 2 x 2 um (about 9 fF) besides its device
 junctions. It has no keeper for the stored state. The keeper XMEK, a long
 NMOS gated by ``event_n``, holds "no event" only, so a stored event that is
-never read decays through the leakage of the clear side (event aging). The
+never read decays through the leakage of the clear side (event aging). Outside
+the spike the first buffer stage sinks only the current of XMBT, so it trips
+while the node is still high, at 1.21 V at tt, 0.95 V at ss_cold and 1.46 V
+at ff_hot (section 7), and XMEK then pulls the node to ``vss`` at once. An
+event that ages, or one that a slow ``win`` edge sets only part way, draws
+at most that current through the buffer, so the aging costs no supply
+current (section 6). The
 clear side leaks more than the set side at every process at 85 °C, because
 the set device is an hvt PMOS and the keeper, grst and row-column clear
 devices are standard NMOS. The own check ``make check-rest`` solves the node
@@ -131,7 +144,7 @@ in DC with ``win`` high, ``grst`` low and ``pd`` pinned at ``vdd``, from both
 starting states, at tt, ss, ff, sf and fs at 85 °C, on the schematic and on
 the extracted netlists of the pixel and the bias master. It requires the node
 at or below 0.162 V (10 % of ``vdd``). The table below gives its result on
-the tree of commit fc3ffd1. Both starting states
+the tree of commit 45c8dfb. Both starting states
 settle at the same voltage in every run.
 
 .. list-table::
@@ -177,18 +190,18 @@ the same cases at the six crossings as well (section 7).
 The clear, read and window testbenches end on the edges that they wait for.
 Each stops at its spikes and line releases in turn and then runs 1 us on,
 in which a second read or a late set would show, within a cap of 30 us of
-simulated time. The latest end over the nine points is 11.4 us, at fs and
-85 °C, where ``pd`` crosses ``vbot`` later and the comparator lags by
-3.9 us. A run that reaches the cap first leaves the measures of the missing
-edges empty, and the check reports the case as missed with the names of
+simulated time. The latest end over the nine points is 11.38 us, at fs and
+85 °C, where ``pd`` crosses ``vbot`` later and the comparator lags longest.
+A run that reaches the cap first leaves the measures of the missing edges
+empty, and the check reports the case as missed with the names of
 those measures and the time at which the run ended. The check judges every
 case of a run, and names each one that has no figure. ``grst.sp`` holds
 ``grst`` high for a fixed 200 us and waits for no edge.
 
 The table below gives the figures at the three corners from ``make
-character`` at commit 03b54a6, which equal those of ``make check-cases`` on
-the same tree. On the schematic (``python -m kapode.checks.cases`` without
-``--extracted``) the same twelve cases are met as well.
+character`` at commit 32766ec. On the schematic (``python -m
+kapode.checks.cases`` without ``--extracted``) the same twelve cases are met
+as well.
 
 .. list-table::
    :header-rows: 1
@@ -205,30 +218,30 @@ the same tree. On the schematic (``python -m kapode.checks.cases`` without
      - 0.051 mV
    * - ``clear.sp``, receiver answering in 0.1 ns
      - one read, clear before the spike ends
-     - 1 read, 1326.0 ns early
-     - 1 read, 1431.1 ns early
-     - 1 read, 1259.4 ns early
+     - 1 read, 1312.1 ns early
+     - 1 read, 1417.0 ns early
+     - 1 read, 1245.3 ns early
    * - ``clear.sp``, after the clear
      - event node at most 0.162 V, row line above 0.9 ``vdd``
-     - 3.1 mV, 1.581 V
-     - 4.0 mV, 1.575 V
-     - 2.2 mV, 1.585 V
+     - 0.3 mV, 1.581 V
+     - 0.3 mV, 1.575 V
+     - 0.3 mV, 1.585 V
    * - ``window.sp``, a pixel with ``win`` low
      - event node at most 0.162 V
-     - 5.5 mV
-     - 5.1 mV
-     - 6.1 mV
+     - 11.5 mV
+     - 10.4 mV
+     - 11.8 mV
    * - ``window.sp``, ``win`` rising 1 ns into the spike
      - event stored after ``win`` rises
      - 1.10 ns after
      - 1.67 ns after
-     - 0.85 ns after
+     - 0.86 ns after
 
 The read testbench ``read.sp`` plays both edges. It acknowledges the row and
 resets the pixel through 10 kOhm and 1 pF each, with lines loaded by
 50 kOhm to ``vdd`` and 40 fF, and prints each step in ns from the spike. The
 check requires the steps in this order, both releases after the clear, and
-one read. The acknowledge follows the row request by 6.98 ns at tt, against
+one read. The acknowledge follows the row request by 6.97 ns at tt, against
 RC ln 2 = 6.93 ns for the testbench's delay (a unit test compares the two on
 the schematic, where it is 6.94 ns).
 
@@ -240,37 +253,37 @@ the schematic, where it is 6.94 ns).
      - ss_cold
      - ff_hot
    * - event stored
-     - 0.74
-     - 1.20
-     - 0.56
+     - 0.77
+     - 1.22
+     - 0.58
    * - ``req_row_n`` low
-     - 1.62
-     - 2.58
-     - 1.21
+     - 1.73
+     - 2.64
+     - 1.30
    * - ``ack_row`` high (testbench)
-     - 8.60
-     - 9.55
-     - 8.18
+     - 8.70
+     - 9.60
+     - 8.27
    * - ``req_col_n`` low
-     - 10.52
-     - 12.54
-     - 9.33
+     - 10.62
+     - 12.59
+     - 9.42
    * - ``rst_row``, ``rst_col`` high (testbench)
-     - 17.52
-     - 19.54
-     - 16.34
+     - 17.62
+     - 19.59
+     - 16.42
    * - event cleared
-     - 20.79
-     - 24.72
-     - 18.23
+     - 20.89
+     - 24.78
+     - 18.31
    * - ``req_row_n`` released
-     - 23.77
-     - 28.29
-     - 20.78
-   * - ``req_col_n`` released
-     - 23.76
-     - 28.29
+     - 23.74
+     - 28.20
      - 20.76
+   * - ``req_col_n`` released
+     - 23.73
+     - 28.19
+     - 20.74
 
 5 Layout
 ========
@@ -279,7 +292,7 @@ The pixel is drawn by ``kapode/cells/octopus_pixel.py`` at a pitch of
 30.0 x 30.0 um. The comparator of the datasheet *Pixel comparator* is placed
 in the lower left corner, unchanged, with its met3 routing channel on its
 right. The handshake, window gate, reset NOR, spike trigger and the two hvt
-switches form one strip of 41 transistors across the upper band, NMOS under
+switches form one strip of 43 transistors across the upper band, NMOS under
 PMOS in shared gate columns, with one met1 channel between the rows. The
 photodiode fills the column to the right of the comparator, under the band,
 and the two MIM capacitors lie over the comparator on met3 and met4. The
@@ -296,7 +309,7 @@ table below gives the placement.
      - 20.735 x 19.33
    * - logic strip, NMOS diffusion bottom to PMOS diffusion top
      - x from 1.0, y 19.27 to 29.21
-     - 28.17 long
+     - 28.53 long
    * - photodiode XD1 (n+ junction and marker)
      - (20.98, 0.32) to (29.68, 18.32)
      - 8.7 x 18.0, area 156.6 um², perimeter 53.4 um
@@ -341,8 +354,10 @@ via in place. The table below lists the boundary tracks.
      - y = 29.50 to 30.00
 
 The channel holds 17 tracks at a pitch of 0.46 um, of which the router used
-11 (tracks 0 to 10). The nwell of the PMOS row, the implant of the n+ tap
-row and the supply strap run to the top edge, and the implants of both tap
+13 (tracks 0 to 12). ``vbn`` reaches its track, for the gate of XMBT, on the
+comparator's ``vbn`` riser, which continues past the ``vbn`` line. The
+nwell of the PMOS row, the implant of the n+ tap row and the supply strap run
+to the top edge, and the implants of both tap
 rows run to the side edges, so a pixel mirrored about any edge shares them.
 The tap rows themselves stop 0.18 um inside the edges, because a tap cut by
 the cell edge would fail DRC of the pixel on its own, so mirrored pixels
@@ -353,16 +368,16 @@ kit's KLayout deck on it, and both report no error.
 
 The pixel is clean in both DRC decks and in LVS in
 ``signoff run signoff/octopus.toml``, and its extracted netlist is the one
-that the rows of section 6 simulate. The extraction adds 12.6 fF of wiring
+that the rows of section 6 simulate. The extraction adds 12.9 fF of wiring
 capacitance on ``pd`` (section 2), 6.8 fF of it to ``vss``, and no coupling
-to a switching net of the strip above 0.6 fF (``out``).
+to a switching net of the strip above 0.4 fF (``event_n``).
 
 6 Figures on the extracted netlist
 ==================================
 
 The rows of the pixel hold on its extracted netlist. The table below gives
-them from ``signoff sim signoff/octopus.toml dark spike`` on the tree of
-commit 8ec64c0, with the bias master and the pixel extracted. Both benches
+them from the sign-off spec check of the clean-clone CI run of commit
+45c8dfb, with the bias master and the pixel extracted. Both benches
 lower gmin to 1e-15 S, as the rest check does, so that the droop of ``pd``,
 the dark rate and the rate at 100 pA come from the junctions and not from
 the 1.6 pA that the default gmin puts across each of them.
@@ -375,26 +390,33 @@ the 1.6 pA that the default gmin puts across each of them.
      - tt
      - ss_cold
      - ff_hot
-   * - supply current, dark (``dark.idd_na``)
+   * - supply current over a dark cycle with an unread event
+       (``dark.idd_na``)
      - at most 150 nA
-     - 86.1 nA
+     - 86.3 nA
      - 85.6 nA
-     - 113.1 nA
-   * - droop of ``pd`` in 100 us, dark (``dark.droop_mv``)
+     - 121.2 nA
+   * - dark cycle (``dark.period_s``), of which the event ages
+       (``dark.aging_s``)
      - none
-     - 0.197 mV
-     - 0.003 mV
-     - 57.8 mV
+     - 334 ms, 86.9 ms
+     - 35.8 s, 1.95 s
+     - 1.12 ms, 0.32 ms
+   * - droop of ``pd`` in 100 us after a spike, dark (``dark.droop_mv``)
+     - none
+     - 0.201 mV
+     - 0.059 mV
+     - 57.5 mV
    * - spike rate at 100 pA (``spike.f_hz``)
      - none
-     - 896.1 Hz
-     - 799.2 Hz
-     - 1917.5 Hz
+     - 896.0 Hz
+     - 798.3 Hz
+     - 1904.4 Hz
    * - linearity (``spike.linearity``), stretch
      - 0.9 to 1.1
-     - 0.952
-     - 0.960
-     - 0.550
+     - 0.949
+     - 0.959
+     - 0.554
    * - width and height (``pitch_x``, ``pitch_y``)
      - at most 35 um
      - 30.0 um
@@ -402,14 +424,21 @@ the 1.6 pA that the default gmin puts across each of them.
      - 30.0 um
 
 Over 30 mismatch samples at tt the rate at 100 pA has a sigma over mean of
-0.0073 against the limit of 0.03. On the schematic the same row gave
+0.0105 against the limit of 0.03, about the comparator's offset sigma of
+6.2 mV over the swing of 0.62 V. On the schematic the same row gave
 0.0130, because there each comparator device with several fingers is one
 instance with ``m``, which draws one mismatch for all of its fingers, and
 the extraction draws one per finger.
 
-The supply current is the comparator's two 40 nA branches and the leakage of
-the logic, which brings it to 113 nA at ff_hot. At ff_hot ``pd`` also droops
-by 57.8 mV in the 100 us window of the dark testbench (``dark.droop_mv``),
+The dark testbench (``benches/dark.sp``) keeps ``win`` high and reads
+nothing. A short light pulse after the ``grst`` release makes one spike, which
+stores an event, and the supply current is averaged from that spike to the
+first spike after the event has aged, so the cycle holds one whole aging at
+every corner. The current is the comparator's two 40 nA branches and the
+leakage of the logic, which brings it to 121 nA at ff_hot. The aging adds
+next to nothing, because the event buffer trips while the node is still
+high (section 3). At ff_hot ``pd`` also droops by 57.5 mV in 100 us
+(``dark.droop_mv``),
 which on the C_int of section 2 is a dark current of about 104 pA, mostly the
 photodiode junction at 85 °C. That
 dark current is why the linearity misses at ff_hot. With a dark current I_d
@@ -436,30 +465,31 @@ at 57 mV/us) adds to each period, so the rate is 0.72 of the expected one at
 .. include:: character.rst
 
 All six crossings still spike, and their supply current in the dark stays
-below the 150 nA of the ``dark_current`` row, at most 113.5 nA at fs and
-85 °C. At the three crossings at 85 °C the linearity is about 0.55, for the
-dark current of section 6, as at ff_hot. The four cases and the rest check
-are met at all nine points, and the case benches end at most 11.4 us into
-their cap of 30 us. No crossing breaks the pixel, so none is added as a row
-or listed in ``signoff/pending``. These figures are from ``make character``
-at commit 03b54a6.
+below the 150 nA of the ``dark_current`` row over a dark cycle with an
+unread event, at most 120.3 nA at ff and 85 °C with high passives. At the
+three crossings at 85 °C the linearity is about 0.55, for the dark current of
+section 6, as at ff_hot. The four cases and the rest check are met at all
+nine points, and the case benches end at most 11.38 us into their cap of
+30 us. No crossing breaks the pixel, so none is added as a row or listed in
+``signoff/pending``. These figures are from ``make character`` at commit
+32766ec.
 
 8 Open items
 ============
 
-The stretch row ``linearity`` misses at ff_hot (0.550) and at every crossing
+The stretch row ``linearity`` misses at ff_hot (0.554) and at every crossing
 at 85 °C, because of the photodiode's dark current (section 6). It is listed
 in ``signoff/pending`` as ``stretch:linearity``.
 
 The comparator is slow on a fast ramp. In the read testbench at tt, where
-``pd`` falls at about 57 mV/us, the spike comes 3108 ns after ``pd`` passes
-``vbot`` on the extracted netlist (``read.lag_ns``, ``make check-cases`` on
-the tree of commit 1a6f207). The read and clear testbenches therefore bring
+``pd`` falls at about 57 mV/us, the spike comes 3104 ns after ``pd`` passes
+``vbot`` on the extracted netlist (``read.lag_ns``, ``make character`` at
+commit 32766ec). The read and clear testbenches therefore bring
 ``pd`` near ``vbot`` at 100 nA and cross it at 10 nA.
 
-Six of the 17 channel tracks of the logic strip are unused. The track of
+Four of the 17 channel tracks of the logic strip are unused. The track of
 ``rst_col`` runs the length of the strip, from the column line at the left
 edge to the clear devices at the right end.
 
-.. |spike_100pA| replace:: 896.1 Hz
-.. |spike_1nA| replace:: 8.53 kHz
+.. |spike_100pA| replace:: 896.0 Hz
+.. |spike_1nA| replace:: 8.50 kHz
