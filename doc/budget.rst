@@ -90,16 +90,21 @@ together (``doc/tile.rst``, section 7).
      - 1
      - 55
      - 2
-   * - ``dark`` (``dark_current``)
+   * - ``dark`` (``dark_current``), from the run of commit 45c8dfb
      - 3
-     - 2
-     - 5
+     - 27 at ss_cold (19 at tt, 3 at ff_hot)
+     - 49
      - 2
    * - ``gain`` (``gain``)
      - 3
      - 1
      - 4
      - 2
+
+The dark bench now spans a whole dark cycle, 35.8 s of simulated time at
+ss_cold, so its row is taken from the spec check of the clean-clone run of
+commit 45c8dfb, again with eight runs on the machine. It adds about
+44 core-seconds to the spec check.
 
 The ``minutes`` limits of the edge benches were set on the drawing with
 fingers at 2.5 times the slower of the good and the stalled run at ss_cold
