@@ -3,15 +3,11 @@
 * Only the pixel hangs on Vdd. The bias reference and the line pull-ups
 * have their own sources, so i(Vdd) is the pixel's own current.
 *
-* win stays high and nothing reads or clears the event (ack_row, rst_row and
-* rst_col low). A 2 us pulse of 100 nA just after the grst release takes pd
-* well below vbot, so one spike follows and stores an event, at every
-* corner, however long the dark period. The run then goes on in the dark
-* until the event has aged (stored below vdd/2) and pd has fallen to vbot
-* again, where the next spike is due. The figure is the supply current
-* averaged from the first spike to that point: a whole dark cycle, which
-* holds the aging of the event and, where the aging is longer than one
-* dark period, the spikes that come during it.
+* win stays high and nothing reads or clears the event. A 2 us pulse of
+* 100 nA after the grst release gives one spike, which stores an event at
+* every corner, and the run goes on in the dark to the first spike that
+* finds no event stored, the one after the aging. The supply current is
+* averaged between the two spikes.
 
 .param ibias = 40n
 .param vbot_dc = 1.00

@@ -805,7 +805,8 @@ def report(results, origin):
                " divides the integral by the simulated time, and a ratio more than"
                f" {_percent(AGING_AGREEMENT)} from 1 fails the characterisation. The linear"
                " estimate extends the slope of ``event`` over the first tenth of the decay to"
-               " vdd/2. Because the leakage of the event node falls with its voltage, it comes"
+               " the trip voltage. Because the leakage of the event node falls with its voltage,"
+               " it comes"
                " out short of the simulated time and is given for comparison only."),
         cint.list_table(["Corner", "Aging time", "Linear estimate", "Leakage integral",
                 "Ratio", "Trip of event (V)", "Cap (simulated)", "Wall, aging (s)",
