@@ -199,7 +199,7 @@ case of a run, and names each one that has no figure. ``grst.sp`` holds
 ``grst`` high for a fixed 200 us and waits for no edge.
 
 The table below gives the figures at the three corners from ``make
-character`` at commit 32766ec. On the schematic (``python -m
+character`` at commit 1c0f473. On the schematic (``python -m
 kapode.checks.cases`` without ``--extracted``) the same twelve cases are met
 as well.
 
@@ -472,7 +472,7 @@ section 6, as at ff_hot. The four cases and the rest check are met at all
 nine points, and the case benches end at most 11.38 us into their cap of
 30 us. No crossing breaks the pixel, so none is added as a row or listed in
 ``signoff/pending``. These figures are from ``make character`` at commit
-32766ec.
+1c0f473.
 
 8 Open items
 ============
@@ -484,7 +484,7 @@ in ``signoff/pending`` as ``stretch:linearity``.
 The comparator is slow on a fast ramp. In the read testbench at tt, where
 ``pd`` falls at about 57 mV/us, the spike comes 3104 ns after ``pd`` passes
 ``vbot`` on the extracted netlist (``read.lag_ns``, ``make character`` at
-commit 32766ec). The read and clear testbenches therefore bring
+commit 1c0f473). The read and clear testbenches therefore bring
 ``pd`` near ``vbot`` at 100 nA and cross it at 10 nA.
 
 Four of the 17 channel tracks of the logic strip are unused. The track of
