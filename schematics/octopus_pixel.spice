@@ -61,8 +61,8 @@ XMEG event grst    vss vss sky130_fd_pr__nfet_01v8 W={meg.w} L={meg.l} m={meg.fi
 XMEK event event_n vss vss sky130_fd_pr__nfet_01v8 W={mek.w} L={mek.l} m={mek.fingers}
 
 * event buffer, whose first stage sinks no more than the bias allows except
-* during the spike, so an event that ages or is set part way draws no through
-* current
+* during the spike, so an event that ages or is set part way draws at most
+* that current through it
 XMBN1 event_n event   sink vss sky130_fd_pr__nfet_01v8 W={mbn.w} L={mbn.l} m={mbn.fingers}
 XMBF  sink    spike   vss  vss sky130_fd_pr__nfet_01v8 W={mbf.w} L={mbf.l} m={mbf.fingers}
 XMBT  sink    vbn     vss  vss sky130_fd_pr__nfet_01v8 W={mbt.w} L={mbt.l} m={mbt.fingers}

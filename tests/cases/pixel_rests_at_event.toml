@@ -7,8 +7,8 @@
 # when off than the 2 um one (0.07 pA against 0.74 pA at fs, 85 C, event node
 # at 1.3 V). The wide hvt PMOS then leaks more into the event node than the
 # clear side draws out, so a stored event is held near vdd at ss and the rest
-# check must fail. At fs the event buffer's trip, near 1.4 V, lets the keeper
-# clear the node.
+# check must fail. At fs the event buffer trips while the node is still high,
+# and the keeper then clears it.
 
 # diode area (um2) and perimeter (um); capacitor plate w and l (um);
 # transistors: w of one finger (um), l (um), fingers
