@@ -167,7 +167,12 @@ ports are numbered from 0 (``req_n0`` to ``req_n15``).
      - gate bias of the line pull-ups
    * - ``rst_n``
      - input
-     - power-up reset, active low
+     - power-up reset, active low; low holds every latch clear but does not
+       clear the pixels. After power-up, hold the tile's ``grst`` high until
+       ``vbn`` has settled. Released sooner, the unbiased comparators fire
+       and every pixel with ``win`` high stores a false event, which the edges
+       read once ``rst_n`` is high. A power-on reset that drives both
+       ``rst_n`` and ``grst`` must last that long.
    * - ``row_req``
      - input
      - the row edge's chip request; while high, a line is held until

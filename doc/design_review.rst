@@ -562,7 +562,7 @@ built yet, and are not entered here.
 6 Findings of the review of the handshake bench's cost
 ======================================================
 
-Findings 51 to 56 are summarised in the table below, each with the case
+Findings 51 to 57 are summarised in the table below, each with the case
 that failed, its severity, the fix and what covers it now. The handshake
 bench is ``benches/handshake.sp`` (``doc/tile.rst``, section 6), configured
 as ``handshake_corners``.
@@ -632,3 +632,9 @@ as ``handshake_corners``.
      - Outside the spike the first buffer stage sinks only through XMBT,
        biased from ``vbn``.
      - Row ``dark_current`` over a dark cycle holding the aging.
+   * - 57
+     - ``grst`` released after a fast supply ramp, before ``vbn`` settled,
+       let the unbiased comparators fire, storing false events.
+     - moderate
+     - The port tables say to hold ``grst`` until ``vbn`` settles.
+     - Documents only; no bench.

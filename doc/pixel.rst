@@ -67,7 +67,10 @@ The pixel has the ports below.
    * - ``pd``
      - integration node, where the testbenches apply the photocurrent
    * - ``grst``
-     - global reset, high holds ``pd`` at ``vdd`` and clears the event
+     - global reset, high holds ``pd`` at ``vdd`` and clears the event.
+       After power-up, hold it high until ``vbn`` has settled. Released
+       sooner, the unbiased comparator fires and, with ``win`` high, the
+       pixel stores a false event.
    * - ``win``
      - window enable, high lets a spike set the event
    * - ``req_row_n``

@@ -40,7 +40,10 @@ node on ``pd<4r + c>``.
      - comparator bias gate and threshold reference, met2, one line a pixel row
    * - ``win``, ``grst``
      - input
-     - window and global reset, met2, one line a pixel row
+     - window and global reset, met2, one line a pixel row. After power-up,
+       hold ``grst`` high until ``vbn`` has settled. Released sooner, the
+       unbiased comparators fire and, with ``win`` high, every pixel stores a
+       false event.
    * - ``req_row_n0`` to ``req_row_n3``
      - open drain
      - row requests, active low
